@@ -1,0 +1,64 @@
+# ==============================================================================
+# envelope.py: tone envelope and settling time
+# ==============================================================================
+
+import numpy as np
+
+from .wrdata import MeasureError
+
+SAMPLES_PER_PERIOD = 32
+
+
+def envelope(time, signal, frequency):
+    """Amplitude of a tone, one value per whole period.
+
+    The signal is resampled on a uniform grid and demodulated against cosine
+    and sine over each period, so an offset or slow drift does not read as
+    amplitude. Returns the mid-times of the periods and the amplitudes.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise MeasureError("envelope: time and signal must be equal 1-D arrays")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("envelope: time is not increasing")
+    period = 1.0 / frequency
+    periods = int(np.floor((time[-1] - time[0]) / period + 1e-9))
+    if periods < 2:
+        raise MeasureError("envelope: record shorter than two periods")
+
+    step = period / SAMPLES_PER_PERIOD
+    grid = time[0] + step * np.arange(periods * SAMPLES_PER_PERIOD)
+    samples = np.interp(grid, time, signal).reshape(periods, SAMPLES_PER_PERIOD)
+    phase = 2 * np.pi * np.arange(SAMPLES_PER_PERIOD) / SAMPLES_PER_PERIOD
+    in_phase = samples @ np.cos(phase) * 2 / SAMPLES_PER_PERIOD
+    quadrature = samples @ np.sin(phase) * 2 / SAMPLES_PER_PERIOD
+    middle = time[0] + period * (np.arange(periods) + 0.5)
+    return middle, np.hypot(in_phase, quadrature)
+
+
+def settling_time(middle, amplitude, settled, start, tolerance_db=1.0):
+    """Time from start until the envelope stays within tolerance_db of settled.
+
+    Works for an envelope that rises or falls into its final value. Raises when
+    the record ends outside the band, since the settling time is then unknown.
+    """
+    middle = np.asarray(middle, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if settled <= 0 or not np.isfinite(settled):
+        raise MeasureError("settling_time: settled amplitude must be positive")
+    if middle.shape != amplitude.shape or len(middle) == 0:
+        raise MeasureError("settling_time: envelope arrays do not match")
+
+    after = middle >= start
+    if not np.any(after):
+        raise MeasureError("settling_time: no envelope after the start time")
+    low = settled * 10 ** (-tolerance_db / 20)
+    high = settled * 10 ** (tolerance_db / 20)
+    outside = after & ((amplitude < low) | (amplitude > high))
+    if outside[-1]:
+        raise MeasureError("settling_time: envelope is outside the band at the end of the record")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(middle[last] - start)

@@ -1,0 +1,58 @@
+# ==============================================================================
+# wake.py: wake-up time and settled gain, bench post script
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .envelope import envelope, settling_time
+from .wrdata import MeasureError, read_table, require
+
+TONE_HZ = 4.5e9
+SOURCE_DBM = -40.0
+ENABLE_S = 5e-9
+SETTLED_WINDOW_S = 10e-9
+MODES = ("hg", "lg")
+
+
+def available_amplitude(dbm, impedance=50.0):
+    """Peak voltage that a matched source of this power gives its load."""
+    return np.sqrt(2 * impedance * 1e-3 * 10 ** (dbm / 10))
+
+
+def read_output(path):
+    time, vectors = read_table(path)
+    (output,) = require(vectors, ["v(rfout)"], path)
+    return time, output
+
+
+def figures(folder):
+    folder = Path(folder)
+    results = {}
+    for mode in MODES:
+        settled_time, settled_output = read_output(folder / f"settled_{mode}.txt")
+        middle, amplitude = envelope(settled_time, settled_output, TONE_HZ)
+        window = middle >= middle[-1] - SETTLED_WINDOW_S
+        settled = float(np.mean(amplitude[window]))
+
+        wake_time, wake_output = read_output(folder / f"wake_{mode}.txt")
+        middle, amplitude = envelope(wake_time, wake_output, TONE_HZ)
+        results[f"settle_{mode}_ns"] = settling_time(middle, amplitude, settled, ENABLE_S) * 1e9
+        results[f"gain_{mode}_db"] = 20 * np.log10(settled / available_amplitude(SOURCE_DBM))
+    return results
+
+
+def main(folder):
+    for name, value in figures(folder).items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    except MeasureError as error:
+        print(f"wake: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,16 @@
+* ==============================================================================
+* lna.spice: core with the off-chip ladder coils
+* ==============================================================================
+
+.include coil.spice
+.include lna_core.spice
+
+.subckt lna rfin rfout vdd vss en lowgain iref
+
+* ladder coils
+XL1   rfin  vss  coil l=2.0n
+XL2   rfin  rfb  coil l=1.5n
+
+Xcore rfin rfb rfout vdd vss en lowgain iref lna_core
+
+.ends lna

@@ -1,0 +1,16 @@
+* ==============================================================================
+* lna_core.spice: drawn core, four leaf cells and C1
+* ==============================================================================
+
+.subckt lna_core rfin rfb rfout vdd vss en lowgain iref
+
+* ladder shunt capacitor
+XC1     rfin  vss   cap_cmim w=14e-6 l=14e-6 m=1
+
+* leaf cells
+Xgain   rfb   base  col   bias  vdd  vss  lna_gain
+Xstep   base  col   lowgain     vdd  vss  lna_step
+Xfollow col   rfout nsink vdd   vss        lna_follower
+Xbias   iref  en    bias  nsink vdd  vss  lna_bias
+
+.ends lna_core
