@@ -4,6 +4,12 @@
 # The deck names its vectors DEVICE_vce, DEVICE_vbe, DEVICE_ic, DEVICE_ib and
 # DEVICE_rbase for each HBT, DEVICE_vgs and DEVICE_vgd for each sg13_lv device,
 # and pdwin, which is 1 where power-down is judged.
+#
+# The avalanche figure is taken from tone-period means, and only where the
+# device conducts (mean Vbe at least 0.5 V) and its mean Vbe and Vce move by
+# less than 5 mV in a period. At the state edges the terminal base current is
+# mostly charge moving through the junction and block capacitances, not
+# avalanche current, and there vce_max and held_off do the judging.
 
 import os
 import sys
@@ -15,6 +21,10 @@ from .wrdata import MeasureError, read_table
 
 BVCEO_MIN = 1.4
 CONDUCTING = 1e-6
+CONDUCTING_VBE = 0.5
+STEADY_PER_PERIOD = 5e-3
+TONE_HZ = 4.5e9
+SAMPLES_PER_PERIOD = 16
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 HBT_FIELDS = ("vce", "vbe", "ic", "ib", "rbase")
 MOS_FIELDS = ("vgs", "vgd")
@@ -29,7 +39,18 @@ def devices(vectors, fields):
     return sorted(names)
 
 
-def figures(vectors, celsius):
+def period_means(time, values):
+    """Mean of each vector over each whole tone period."""
+    period = 1.0 / TONE_HZ
+    periods = int(np.floor((time[-1] - time[0]) / period + 1e-9))
+    if periods < 2:
+        raise MeasureError("record shorter than two tone periods")
+    grid = time[0] + period / SAMPLES_PER_PERIOD * (np.arange(periods * SAMPLES_PER_PERIOD) + 0.5)
+    return {name: np.interp(grid, time, vector).reshape(periods, SAMPLES_PER_PERIOD).mean(axis=1)
+            for name, vector in values.items()}
+
+
+def figures(time, vectors, celsius):
     if "pdwin" not in vectors:
         raise MeasureError("missing pdwin")
     hbts = devices(vectors, HBT_FIELDS)
@@ -51,8 +72,12 @@ def figures(vectors, celsius):
         exposed = power_down & (vce > BVCEO_MIN)
         if np.any(exposed):
             held.append(np.max(vbe[exposed]))
-        conducting = vectors[f"{name}_ic"] > CONDUCTING
-        reverse = -vectors[f"{name}_ib"] * vectors[f"{name}_rbase"] / thermal
+        means = period_means(time, {field: vectors[f"{name}_{field}"] for field in HBT_FIELDS})
+        steady = np.ones(len(means["vbe"]), dtype=bool)
+        for field in ("vbe", "vce"):
+            steady &= np.abs(np.diff(means[field], prepend=means[field][0])) < STEADY_PER_PERIOD
+        conducting = (means["ic"] > CONDUCTING) & (means["vbe"] >= CONDUCTING_VBE) & steady
+        reverse = -means["ib"] * means["rbase"] / thermal
         if np.any(conducting):
             loop.append(np.max(np.clip(reverse[conducting], 0, None)))
     gate = max(max(np.max(np.abs(vectors[f"{name}_vgs"])), np.max(np.abs(vectors[f"{name}_vgd"])))
@@ -69,8 +94,8 @@ def main(folder):
     celsius = os.environ.get("SIGNOFF_TEMP")
     if celsius is None:
         raise MeasureError("SIGNOFF_TEMP is not set")
-    _, vectors = read_table(Path(folder) / "breakdown.txt")
-    for name, value in figures(vectors, float(celsius)).items():
+    time, vectors = read_table(Path(folder) / "breakdown.txt")
+    for name, value in figures(time, vectors, float(celsius)).items():
         print(f"{name} = {value:.5f}")
 
 

@@ -1,0 +1,135 @@
+breakdown: every HBT and sg13_lv device through every state at 1.575 V
+* ==============================================================================
+* breakdown.sp: device voltages through every state with a tone
+* ==============================================================================
+* Typed out by benches/make_breakdown.py from the leaf netlists; edit that
+* script, not this deck. Power-down to 20 ns, en rises at 20 ns, lowgain rises
+* at 60 ns and falls at 80 ns, en falls at 100 ns; power-down is judged from
+* 120 ns on. A -10 dBm tone runs throughout.
+
+.include $ROOT/spice/lna.spice
+.include $ROOT/benches/fixture.spice
+
+* control pins through 1 kohm, 50 ps edges
+Ven       ens 0       PULSE(0 {vdd} 20n 50p 50p 80n 1u)
+Ren       ens en      1k
+Vlowgain  lgs 0       PULSE(0 {vdd} 60n 50p 50p 20n 1u)
+Rlowgain  lgs lowgain 1k
+
+* -10 dBm tone from 50 ohm
+Vtone src   0     SIN(0 0.2 4.5e9)
+Rsrc  src   rfin  50
+Rload rfout 0     50
+Cmix  rfout 0     150f
+
+Xdut rfin rfout vdd 0 en lowgain iref lna
+
+.control
+set wr_singlescale
+set wr_vecnames
+save @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1a.qnpn13g2[ib] @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1b.qnpn13g2[ib]
+save @q.xdut.xcore.xgain.xq1c.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1c.qnpn13g2[ib] @q.xdut.xcore.xgain.xq1d.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1d.qnpn13g2[ib]
+save @q.xdut.xcore.xgain.xq1e.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1e.qnpn13g2[ib] @q.xdut.xcore.xgain.xq1f.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1f.qnpn13g2[ib]
+save v(xdut.xcore.col) v(xdut.xcore.base) @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ib]
+save @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ib] @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ib]
+save v(vdd) v(xdut.xcore.xfollow.emitter) @q.xdut.xcore.xbias.xqref.qnpn13g2[ic] @q.xdut.xcore.xbias.xqref.qnpn13g2[ib]
+save v(iref) v(xdut.xcore.xbias.refbase) @q.xdut.xcore.xbias.xqcopy.qnpn13g2[ic] @q.xdut.xcore.xbias.xqcopy.qnpn13g2[ib]
+save v(xdut.xcore.xbias.copycol) v(xdut.xcore.xbias.copybase) v(xdut.xcore.xstep.fbcol) v(xdut.xcore.xstep.switch)
+save v(xdut.xcore.xstep.fbsw) v(xdut.xcore.xstep.loadsw) v(xdut.xcore.xstep.lowgainb) v(lowgain)
+save v(xdut.xcore.nsink) v(xdut.xcore.xbias.mirror) v(xdut.xcore.xbias.drive) v(xdut.xcore.xbias.tail)
+save v(xdut.xcore.xbias.tailfoot) v(en) v(xdut.xcore.xbias.copysupply) v(xdut.xcore.xbias.en_n)
+save v(xdut.xcore.bias)
+tran 4p 140n 0 8p
+
+* judged power-down
+let pdwin = (time lt 20n) + (time gt 120n)
+
+* probes
+let q1_vce = v(xdut.xcore.col)
+let q1_vbe = v(xdut.xcore.base)
+let q1_ic = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1d.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1e.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1f.qnpn13g2[ic]
+let q1_ib = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1c.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1d.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1e.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1f.qnpn13g2[ib]
+let q1_rbase = 1204.8 + 0 * time
+let q2_vce = v(vdd) - v(xdut.xcore.xfollow.emitter)
+let q2_vbe = v(xdut.xcore.col) - v(xdut.xcore.xfollow.emitter)
+let q2_ic = @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] + @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] + @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic]
+let q2_ib = @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ib] + @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ib] + @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ib]
+let q2_rbase = 45.5 + 0 * time
+let qref_vce = v(iref)
+let qref_vbe = v(xdut.xcore.xbias.refbase)
+let qref_ic = @q.xdut.xcore.xbias.xqref.qnpn13g2[ic]
+let qref_ib = @q.xdut.xcore.xbias.xqref.qnpn13g2[ib]
+let qref_rbase = 72347.9 + 0 * time
+let qcopy_vce = v(xdut.xcore.xbias.copycol)
+let qcopy_vbe = v(xdut.xcore.xbias.copybase)
+let qcopy_ic = @q.xdut.xcore.xbias.xqcopy.qnpn13g2[ic]
+let qcopy_ib = @q.xdut.xcore.xbias.xqcopy.qnpn13g2[ib]
+let qcopy_rbase = 72347.9 + 0 * time
+let step_mfb_vgs = v(xdut.xcore.xstep.switch) - v(xdut.xcore.xstep.fbsw)
+let step_mfb_vgd = v(xdut.xcore.xstep.switch) - v(xdut.xcore.xstep.fbcol)
+let step_mls_vgs = v(xdut.xcore.xstep.switch)
+let step_mls_vgd = v(xdut.xcore.xstep.switch) - v(xdut.xcore.xstep.loadsw)
+let step_mp1_vgs = v(lowgain) - v(vdd)
+let step_mp1_vgd = v(lowgain) - v(xdut.xcore.xstep.lowgainb)
+let step_mn1_vgs = v(lowgain)
+let step_mn1_vgd = v(lowgain) - v(xdut.xcore.xstep.lowgainb)
+let step_mp2_vgs = v(xdut.xcore.xstep.lowgainb) - v(vdd)
+let step_mp2_vgd = v(xdut.xcore.xstep.lowgainb) - v(xdut.xcore.xstep.switch)
+let step_mn2_vgs = v(xdut.xcore.xstep.lowgainb)
+let step_mn2_vgd = v(xdut.xcore.xstep.lowgainb) - v(xdut.xcore.xstep.switch)
+let follow_msink1_vgs = v(xdut.xcore.nsink)
+let follow_msink1_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.emitter)
+let follow_msink2_vgs = v(xdut.xcore.nsink)
+let follow_msink2_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.emitter)
+let follow_msink3_vgs = v(xdut.xcore.nsink)
+let follow_msink3_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.emitter)
+let bias_m3_vgs = v(xdut.xcore.xbias.mirror) - v(vdd)
+let bias_m3_vgd = v(xdut.xcore.xbias.mirror) - v(xdut.xcore.xbias.mirror)
+let bias_m4_vgs = v(xdut.xcore.xbias.mirror) - v(vdd)
+let bias_m4_vgd = v(xdut.xcore.xbias.mirror) - v(xdut.xcore.xbias.drive)
+let bias_m1_vgs = v(iref) - v(xdut.xcore.xbias.tail)
+let bias_m1_vgd = v(iref) - v(xdut.xcore.xbias.mirror)
+let bias_m2_vgs = v(xdut.xcore.xbias.drive) - v(xdut.xcore.xbias.tail)
+let bias_m2_vgd = v(xdut.xcore.xbias.drive) - v(xdut.xcore.xbias.drive)
+let bias_mtail_vgs = v(en)
+let bias_mtail_vgd = v(en) - v(xdut.xcore.xbias.tailfoot)
+let bias_mboost_vgs = v(iref) - v(xdut.xcore.xbias.drive)
+let bias_mboost_vgd = v(iref) - v(vdd)
+let bias_mpdiode_vgs = v(xdut.xcore.xbias.copycol) - v(xdut.xcore.xbias.copysupply)
+let bias_mpdiode_vgd = v(xdut.xcore.xbias.copycol) - v(xdut.xcore.xbias.copycol)
+let bias_mpcopy_vgs = v(xdut.xcore.xbias.copycol) - v(xdut.xcore.xbias.copysupply)
+let bias_mpcopy_vgd = v(xdut.xcore.xbias.copycol) - v(xdut.xcore.nsink)
+let bias_mhead_vgs = v(xdut.xcore.xbias.en_n) - v(vdd)
+let bias_mhead_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.xbias.copysupply)
+let bias_mref_vgs = v(xdut.xcore.nsink)
+let bias_mref_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.nsink)
+let bias_minvp_vgs = v(en) - v(vdd)
+let bias_minvp_vgd = v(en) - v(xdut.xcore.xbias.en_n)
+let bias_minvn_vgs = v(en)
+let bias_minvn_vgd = v(en) - v(xdut.xcore.xbias.en_n)
+let bias_moffbias_vgs = v(xdut.xcore.xbias.en_n)
+let bias_moffbias_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.bias)
+let bias_moffdrive_vgs = v(xdut.xcore.xbias.en_n)
+let bias_moffdrive_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.xbias.drive)
+let bias_moffiref_vgs = v(xdut.xcore.xbias.en_n)
+let bias_moffiref_vgd = v(xdut.xcore.xbias.en_n) - v(iref)
+let bias_moffcopy_vgs = v(xdut.xcore.xbias.en_n)
+let bias_moffcopy_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.xbias.copycol)
+let bias_moffsink_vgs = v(xdut.xcore.xbias.en_n)
+let bias_moffsink_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.nsink)
+
+wrdata breakdown.txt pdwin
++ q1_vce q1_vbe q1_ic q1_ib q1_rbase q2_vce
++ q2_vbe q2_ic q2_ib q2_rbase qref_vce qref_vbe
++ qref_ic qref_ib qref_rbase qcopy_vce qcopy_vbe qcopy_ic
++ qcopy_ib qcopy_rbase step_mfb_vgs step_mfb_vgd step_mls_vgs step_mls_vgd
++ step_mp1_vgs step_mp1_vgd step_mn1_vgs step_mn1_vgd step_mp2_vgs step_mp2_vgd
++ step_mn2_vgs step_mn2_vgd follow_msink1_vgs follow_msink1_vgd follow_msink2_vgs follow_msink2_vgd
++ follow_msink3_vgs follow_msink3_vgd bias_m3_vgs bias_m3_vgd bias_m4_vgs bias_m4_vgd
++ bias_m1_vgs bias_m1_vgd bias_m2_vgs bias_m2_vgd bias_mtail_vgs bias_mtail_vgd
++ bias_mboost_vgs bias_mboost_vgd bias_mpdiode_vgs bias_mpdiode_vgd bias_mpcopy_vgs bias_mpcopy_vgd
++ bias_mhead_vgs bias_mhead_vgd bias_mref_vgs bias_mref_vgd bias_minvp_vgs bias_minvp_vgd
++ bias_minvn_vgs bias_minvn_vgd bias_moffbias_vgs bias_moffbias_vgd bias_moffdrive_vgs bias_moffdrive_vgd
++ bias_moffiref_vgs bias_moffiref_vgd bias_moffcopy_vgs bias_moffcopy_vgd bias_moffsink_vgs bias_moffsink_vgd
+.endc
+.end

@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# make_breakdown.py: types out breakdown.sp from the leaf netlists
+# ==============================================================================
+# Every npn13G2 and sg13_lv device of the core gets its probes, so the deck
+# must be typed out again after any schematic change (tests check this).
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORE = ROOT / "spice/lna_core.spice"
+NETLISTS = ROOT / "build/xschem"
+DECK = ROOT / "benches/breakdown.sp"
+
+# Deck instance of lna and lna's instance of the core
+TOP_PORTS = {"rfin": "rfin", "rfout": "rfout", "vdd": "vdd", "vss": "0",
+             "en": "en", "lowgain": "lowgain", "iref": "iref"}
+CORE_PATH = "xdut.xcore"
+
+# DC resistance from each HBT group's base to its driver: the resistors in the
+# path, by instance, summed at their drawn size
+BASE_PATHS = {
+    "q1":   ["xgain.xrb", "xbias.xrfilter"],
+    "q2":   ["xgain.xrl"],
+    "qref": ["xbias.xrreplica"],
+    "qcopy": ["xbias.xrcopy"],
+}
+
+
+def subcircuits(text):
+    cells = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        name, ports, body = match.groups()
+        lines = [line.split() for line in body.splitlines() if line.strip() and not line.startswith("*")]
+        cells[name.lower()] = (ports.split(), lines)
+    return cells
+
+
+def rppd_ohms(parameters):
+    width = float(parameters["w"])
+    length = float(parameters["l"])
+    bends = float(parameters.get("b", 0))
+    return 70e-6 / width + 260.0 * ((bends + 1) * length + (1.081 * (width + 6e-9) + 0.18e-6) * bends) / (width + 6e-9)
+
+
+def flatten():
+    """Every kit device in the core, with its nets as the deck names them."""
+    cells = subcircuits(CORE.read_text())
+    for path in sorted(NETLISTS.glob("lna_*.spice")):
+        cells.update(subcircuits(path.read_text()))
+    core_ports, core_lines = cells["lna_core"]
+    core_nets = dict(zip(core_ports, ["rfin", "rfb", "rfout", "vdd", "vss", "en", "lowgain", "iref"]))
+
+    def core_net(net):
+        if net in core_nets:
+            outer = core_nets[net]
+            return TOP_PORTS.get(outer, f"xdut.{outer}")
+        return f"{CORE_PATH}.{net}"
+
+    devices = []
+    for words in core_lines:
+        instance, *rest = words
+        nets = [word for word in rest if "=" not in word]
+        cell = nets[-1].lower()
+        if cell not in cells or not cell.startswith("lna_"):
+            continue
+        ports, lines = cells[cell]
+        mapping = {port: core_net(net) for port, net in zip(ports, nets[:-1])}
+        prefix = f"{CORE_PATH}.{instance.lower()}"
+        for device in lines:
+            name, *fields = device
+            nodes = [field for field in fields if "=" not in field]
+            parameters = dict(field.split("=", 1) for field in fields if "=" in field)
+            model = nodes[-1]
+            path = lambda net: mapping.get(net, f"{prefix}.{net}")
+            devices.append({
+                "name": f"{instance.lower()}.{name.lower()}",
+                "path": f"{prefix}.{name.lower()}",
+                "model": model,
+                "nodes": [path(net) for net in nodes[:-1]],
+                "parameters": parameters,
+            })
+    return devices
+
+
+def voltage(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def difference(first, second):
+    if second == "0":
+        return voltage(first)
+    if first == "0":
+        return f"-{voltage(second)}"
+    return f"{voltage(first)} - {voltage(second)}"
+
+
+def deck_text(devices):
+    resistors = {device["name"]: rppd_ohms(device["parameters"]) for device in devices if device["model"] == "rppd"}
+    groups = {}
+    for device in devices:
+        if device["model"] == "npn13G2":
+            collector, base, emitter = device["nodes"][:3]
+            groups.setdefault((collector, base, emitter), []).append(device)
+
+    saves, lets, names = [], [], []
+    for (collector, base, emitter), members in groups.items():
+        label = members[0]["name"].split(".")[1][1:]
+        if len(members) > 1:
+            label = label[:-1]
+        if label not in BASE_PATHS:
+            raise SystemExit(f"make_breakdown: no base path for HBT group {label}")
+        base_ohms = sum(resistors[name] for name in BASE_PATHS[label])
+        ic = " + ".join(f"@q.{member['path']}.qnpn13g2[ic]" for member in members)
+        ib = " + ".join(f"@q.{member['path']}.qnpn13g2[ib]" for member in members)
+        saves += [f"@q.{member['path']}.qnpn13g2[{kind}]" for member in members for kind in ("ic", "ib")]
+        saves += [node for node in (collector, base, emitter) if node != "0"]
+        lets += [
+            f"let {label}_vce = {difference(collector, emitter)}",
+            f"let {label}_vbe = {difference(base, emitter)}",
+            f"let {label}_ic = {ic}",
+            f"let {label}_ib = {ib}",
+            f"let {label}_rbase = {base_ohms:.1f} + 0 * time",
+        ]
+        names += [f"{label}_{field}" for field in ("vce", "vbe", "ic", "ib", "rbase")]
+
+    for device in devices:
+        if not device["model"].startswith("sg13_lv_"):
+            continue
+        drain, gate, source = device["nodes"][:3]
+        label = device["name"].replace(".x", "_").lstrip("x")
+        saves += [node for node in (drain, gate, source) if node != "0"]
+        lets += [f"let {label}_vgs = {difference(gate, source)}", f"let {label}_vgd = {difference(gate, drain)}"]
+        names += [f"{label}_vgs", f"{label}_vgd"]
+
+    unique = list(dict.fromkeys(voltage(save) if not save.startswith("@") else save for save in saves))
+    save_lines = "\n".join(f"save {' '.join(unique[index:index + 4])}" for index in range(0, len(unique), 4))
+    write_lines = "\n".join(f"+ {' '.join(names[index:index + 6])}" for index in range(0, len(names), 6))
+    return TEMPLATE.format(saves=save_lines, lets="\n".join(lets), names=write_lines)
+
+
+TEMPLATE = """breakdown: every HBT and sg13_lv device through every state at 1.575 V
+* ==============================================================================
+* breakdown.sp: device voltages through every state with a tone
+* ==============================================================================
+* Typed out by benches/make_breakdown.py from the leaf netlists; edit that
+* script, not this deck. Power-down to 20 ns, en rises at 20 ns, lowgain rises
+* at 60 ns and falls at 80 ns, en falls at 100 ns; power-down is judged from
+* 120 ns on. A -10 dBm tone runs throughout.
+
+.include $ROOT/spice/lna.spice
+.include $ROOT/benches/fixture.spice
+
+* control pins through 1 kohm, 50 ps edges
+Ven       ens 0       PULSE(0 {{vdd}} 20n 50p 50p 80n 1u)
+Ren       ens en      1k
+Vlowgain  lgs 0       PULSE(0 {{vdd}} 60n 50p 50p 20n 1u)
+Rlowgain  lgs lowgain 1k
+
+* -10 dBm tone from 50 ohm
+Vtone src   0     SIN(0 0.2 4.5e9)
+Rsrc  src   rfin  50
+Rload rfout 0     50
+Cmix  rfout 0     150f
+
+Xdut rfin rfout vdd 0 en lowgain iref lna
+
+.control
+set wr_singlescale
+set wr_vecnames
+{saves}
+tran 4p 140n 0 8p
+
+* judged power-down
+let pdwin = (time lt 20n) + (time gt 120n)
+
+* probes
+{lets}
+
+wrdata breakdown.txt pdwin
+{names}
+.endc
+.end
+"""
+
+
+def main():
+    text = deck_text(flatten())
+    if len(sys.argv) > 1 and sys.argv[1] == "--print":
+        sys.stdout.write(text)
+    else:
+        DECK.write_text(text)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,61 @@
+# ==============================================================================
+# test_design.py: design equations against hand-worked numbers
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from design import equations as eq
+from design.modelcard import device
+
+
+def test_ladder_equation_2_31():
+    # L1 = 50 / (2 pi 3.1 GHz) = 2.567 nH, C2 = 1.027 pF; L2 = 50 / (2 pi 5.8 GHz) = 1.372 nH, C1 = 0.549 pF
+    ladder = eq.ladder_thesis(3.1e9, 5.8e9, 50)
+    assert ladder["l1"] == pytest.approx(2.567e-9, rel=1e-3)
+    assert ladder["c2"] == pytest.approx(1.027e-12, rel=1e-3)
+    assert ladder["l2"] == pytest.approx(1.372e-9, rel=1e-3)
+    assert ladder["c1"] == pytest.approx(0.5488e-12, rel=1e-3)
+
+
+def test_miller_equation_2_29():
+    # gm RL = 0.2 x 45 = 9: C_M = 10 x 100 fF, R_M = 4.5 ohm x (1 + 50 / 100)
+    r_m, c_m = eq.miller_thesis(0.2, 45, 50e-15, 100e-15)
+    assert c_m == pytest.approx(1.0e-12)
+    assert r_m == pytest.approx(6.75)
+
+
+def test_input_equations_2_30():
+    # R_IN = 6.75 x (1.0 / 1.2)^2 = 4.6875 ohm, C_IN = 0.2 pF + 10 x 0.1 pF
+    r_in, c_in = eq.input_thesis(0.2, 45, 50e-15, 0.2e-12, 60e-15, 40e-15)
+    assert r_in == pytest.approx(4.6875)
+    assert c_in == pytest.approx(1.2e-12)
+
+
+def test_full_miller_form_reduces_to_2_29_without_load_capacitance():
+    frequency = 4.5e9
+    z_feedback = 1 / (2j * np.pi * frequency * 100e-15)
+    z_m = eq.miller_full(z_feedback, 45.0, 0.2)
+    r_m, c_m = eq.miller_thesis(0.2, 45, 0, 100e-15)
+    r_series, c_series = eq.series_rc(z_m, frequency)
+    assert r_series == pytest.approx(r_m)
+    assert c_series == pytest.approx(c_m)
+
+
+def test_gm_effective_is_degenerated_by_re():
+    # 6 mA: VT / I_C = 4.31 ohm with n = 1, plus 0.5 ohm of re gives 0.208 S
+    assert eq.gm_effective(6e-3, 1.0, 0.5) == pytest.approx(1 / (0.025865 / 6e-3 + 0.5), rel=1e-3)
+
+
+def test_transimpedance_of_a_resistive_feedback_stage():
+    # gm = 0.2, RF = 500, RL = 50: -(100 - 1) x 50 / 11 = -450 ohm
+    assert eq.transimpedance(500.0, 50.0, 0.2) == pytest.approx(-450.0)
+
+
+def test_model_card_values_at_q1_size():
+    # six npn13G2 of ten emitters: (6.93 + 22) x 0.4^0.95 / 6 ohm of base resistance
+    q1 = device(10, 6)
+    assert q1["rb"] == pytest.approx(28.93 * 0.4 ** 0.95 / 6, rel=1e-3)
+    assert q1["re"] == pytest.approx(7.13 * 0.4 / 6, rel=1e-3)
+    assert 150e-15 < q1["cje"] < 190e-15
+    assert 90e-15 < q1["cmu"] < 120e-15

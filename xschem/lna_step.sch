@@ -1,0 +1,100 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+lna_step.sch: switched feedback and load for the gain step
+------------------------------------------------------------} -300 -420 0 0 0.3 0.3 {}
+
+T {ports} -300 -260 0 0 0.25 0.25 {}
+C {iopin.sym} -280 -220 0 0 {name=p1 lab=base}
+C {iopin.sym} -280 -190 0 0 {name=p2 lab=col}
+C {ipin.sym} -280 -160 0 0 {name=p3 lab=lowgain}
+C {iopin.sym} -280 -130 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -280 -100 0 0 {name=p5 lab=vss}
+
+T {feedback branch} 0 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CSB w=18.2e-6 l=18.2e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=base}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=fbbase}
+T {0.5 pF, the base-side limit
+for the wake time constant} 20 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=RFB w=4e-6 l=2.06e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 -30 0 0 {name=l3 lab=fbbase}
+C {lab_pin.sym} 220 30 0 0 {name=l4 lab=fbsw}
+T {150 ohm: with the 25 ohm switch and
+the 0.39 pF of the two blocks it sets
+the low-gain feedback and match} 240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=MFB w=20e-6 l=0.13e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=fbcol}
+C {lab_pin.sym} 440 0 0 0 {name=l6 lab=switch}
+C {lab_pin.sym} 480 30 0 1 {name=l7 lab=fbsw}
+C {lab_pin.sym} 480 0 0 1 {name=l8 lab=vss}
+T {about 25 ohm on, channel held
+at 0 V so the gate sees vdd} 500 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CSC w=33.5e-6 l=33.5e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 0 {name=l9 lab=col}
+C {lab_pin.sym} 700 30 0 0 {name=l10 lab=fbcol}
+T {1.7 pF, 3.4 times CSB: the base rise
+and collector fall at enable then
+cancel on the switch channel} 720 40 0 0 0.2 0.2 {}
+
+T {channel bleeds} 0 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RBB w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 270 0 0 {name=l11 lab=fbsw}
+C {lab_pin.sym} 0 330 0 0 {name=l12 lab=vss}
+T {20 kohm x 0.5 pF = 10 ns} 20 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 220 300 0 0 {name=RBC w=0.5e-6 l=9.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 270 0 0 {name=l13 lab=fbcol}
+C {lab_pin.sym} 220 330 0 0 {name=l14 lab=vss}
+T {5 kohm x 1.7 pF = 8.5 ns} 240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 440 300 0 0 {name=RBL w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 270 0 0 {name=l15 lab=loadsw}
+C {lab_pin.sym} 440 330 0 0 {name=l16 lab=vss}
+T {20 kohm. The load switch source is
+vss, so this node only has to sit
+at 0 V before the switch closes} 460 340 0 0 0.2 0.2 {}
+
+T {load branch} 0 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RLS w=40e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l17 lab=col}
+C {lab_pin.sym} 0 630 0 0 {name=l18 lab=loadmid}
+T {13 ohm: with the 6 ohm switch and
+the 4 pF block it lowers the loop
+gain for a 10 dB step} 20 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 600 0 0 {name=CLS w=51.4e-6 l=51.4e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 220 570 0 0 {name=l19 lab=loadmid}
+C {lab_pin.sym} 220 630 0 0 {name=l20 lab=loadsw}
+T {4 pF, 9 ohm at 4.5 GHz} 240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 600 0 0 {name=MLS w=80e-6 l=0.13e-6 ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 570 0 1 {name=l21 lab=loadsw}
+C {lab_pin.sym} 420 600 0 0 {name=l22 lab=switch}
+C {lab_pin.sym} 460 630 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 460 600 0 1 {name=l24 lab=vss}
+T {about 6 ohm on} 480 640 0 0 0.2 0.2 {}
+
+T {lowgain decode} 0 780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MP1 w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} -20 900 0 0 {name=l26 lab=lowgain}
+C {lab_pin.sym} 20 930 0 1 {name=l27 lab=lowgainb}
+C {lab_pin.sym} 20 900 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1020 0 0 {name=MN1 w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 990 0 1 {name=l29 lab=lowgainb}
+C {lab_pin.sym} -20 1020 0 0 {name=l30 lab=lowgain}
+C {lab_pin.sym} 20 1050 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 20 1020 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 900 0 0 {name=MP2 w=4e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 870 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 200 900 0 0 {name=l34 lab=lowgainb}
+C {lab_pin.sym} 240 930 0 1 {name=l35 lab=switch}
+C {lab_pin.sym} 240 900 0 1 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1020 0 0 {name=MN2 w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 990 0 1 {name=l37 lab=switch}
+C {lab_pin.sym} 200 1020 0 0 {name=l38 lab=lowgainb}
+C {lab_pin.sym} 240 1050 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 240 1020 0 1 {name=l40 lab=vss}
+T {two inverters from vdd: lowgain high
+closes both switches} 280 960 0 0 0.2 0.2 {}
