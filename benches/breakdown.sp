@@ -28,17 +28,15 @@ Xdut rfin rfout vdd 0 en lowgain iref lna
 set wr_singlescale
 set wr_vecnames
 save @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1a.qnpn13g2[ib] @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1b.qnpn13g2[ib]
-save @q.xdut.xcore.xgain.xq1c.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1c.qnpn13g2[ib] @q.xdut.xcore.xgain.xq1d.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1d.qnpn13g2[ib]
-save @q.xdut.xcore.xgain.xq1e.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1e.qnpn13g2[ib] @q.xdut.xcore.xgain.xq1f.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1f.qnpn13g2[ib]
-save v(xdut.xcore.col) v(xdut.xcore.base) @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ib]
-save @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ib] @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ib]
-save v(vdd) v(xdut.xcore.xfollow.emitter) @q.xdut.xcore.xbias.xqref.qnpn13g2[ic] @q.xdut.xcore.xbias.xqref.qnpn13g2[ib]
-save v(iref) v(xdut.xcore.xbias.refbase) @q.xdut.xcore.xbias.xqcopy.qnpn13g2[ic] @q.xdut.xcore.xbias.xqcopy.qnpn13g2[ib]
-save v(xdut.xcore.xbias.copycol) v(xdut.xcore.xbias.copybase) v(xdut.xcore.xstep.fbcol) v(xdut.xcore.xstep.switch)
-save v(xdut.xcore.xstep.fbsw) v(xdut.xcore.xstep.loadsw) v(xdut.xcore.xstep.lowgainb) v(lowgain)
-save v(xdut.xcore.nsink) v(xdut.xcore.xbias.mirror) v(xdut.xcore.xbias.drive) v(xdut.xcore.xbias.tail)
-save v(xdut.xcore.xbias.tailfoot) v(en) v(xdut.xcore.xbias.copysupply) v(xdut.xcore.xbias.en_n)
-save v(xdut.xcore.bias)
+save @q.xdut.xcore.xgain.xq1c.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1c.qnpn13g2[ib] v(xdut.xcore.col) v(xdut.xcore.base)
+save @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ib] @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ib]
+save @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ib] v(vdd) v(xdut.xcore.xfollow.emitter)
+save @q.xdut.xcore.xbias.xqref.qnpn13g2[ic] @q.xdut.xcore.xbias.xqref.qnpn13g2[ib] v(xdut.xcore.xbias.refcol) v(xdut.xcore.xbias.refbase)
+save v(xdut.xcore.xstep.fbcol) v(xdut.xcore.xstep.switch) v(xdut.xcore.xstep.fbsw) v(xdut.xcore.xstep.loadsw)
+save v(xdut.xcore.xstep.lowgainb) v(lowgain) v(xdut.xcore.nsink) v(xdut.xcore.xbias.mirror)
+save v(xdut.xcore.xbias.drive) v(xdut.xcore.xbias.tail) v(xdut.xcore.xbias.tailfoot) v(en)
+save v(xdut.xcore.xbias.copydrain) v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.cbias) v(xdut.xcore.xbias.en_n)
+save v(xdut.xcore.xbias.stackmid) v(xdut.xcore.bias)
 tran 4p 140n 0 8p
 
 * judged power-down
@@ -47,24 +45,19 @@ let pdwin = (time lt 20n) + (time gt 120n)
 * probes
 let q1_vce = v(xdut.xcore.col)
 let q1_vbe = v(xdut.xcore.base)
-let q1_ic = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1d.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1e.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1f.qnpn13g2[ic]
-let q1_ib = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1c.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1d.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1e.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1f.qnpn13g2[ib]
+let q1_ic = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1c.qnpn13g2[ic]
+let q1_ib = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1c.qnpn13g2[ib]
 let q1_rbase = 1204.8 + 0 * time
 let q2_vce = v(vdd) - v(xdut.xcore.xfollow.emitter)
 let q2_vbe = v(xdut.xcore.col) - v(xdut.xcore.xfollow.emitter)
 let q2_ic = @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] + @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] + @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic]
 let q2_ib = @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ib] + @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ib] + @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ib]
 let q2_rbase = 45.5 + 0 * time
-let qref_vce = v(iref)
+let qref_vce = v(xdut.xcore.xbias.refcol)
 let qref_vbe = v(xdut.xcore.xbias.refbase)
 let qref_ic = @q.xdut.xcore.xbias.xqref.qnpn13g2[ic]
 let qref_ib = @q.xdut.xcore.xbias.xqref.qnpn13g2[ib]
-let qref_rbase = 72347.9 + 0 * time
-let qcopy_vce = v(xdut.xcore.xbias.copycol)
-let qcopy_vbe = v(xdut.xcore.xbias.copybase)
-let qcopy_ic = @q.xdut.xcore.xbias.xqcopy.qnpn13g2[ic]
-let qcopy_ib = @q.xdut.xcore.xbias.xqcopy.qnpn13g2[ib]
-let qcopy_rbase = 72347.9 + 0 * time
+let qref_rbase = 36175.4 + 0 * time
 let step_mfb_vgs = v(xdut.xcore.xstep.switch) - v(xdut.xcore.xstep.fbsw)
 let step_mfb_vgd = v(xdut.xcore.xstep.switch) - v(xdut.xcore.xstep.fbcol)
 let step_mls_vgs = v(xdut.xcore.xstep.switch)
@@ -87,22 +80,32 @@ let bias_m3_vgs = v(xdut.xcore.xbias.mirror) - v(vdd)
 let bias_m3_vgd = v(xdut.xcore.xbias.mirror) - v(xdut.xcore.xbias.mirror)
 let bias_m4_vgs = v(xdut.xcore.xbias.mirror) - v(vdd)
 let bias_m4_vgd = v(xdut.xcore.xbias.mirror) - v(xdut.xcore.xbias.drive)
-let bias_m1_vgs = v(iref) - v(xdut.xcore.xbias.tail)
-let bias_m1_vgd = v(iref) - v(xdut.xcore.xbias.mirror)
+let bias_m1_vgs = v(xdut.xcore.xbias.refcol) - v(xdut.xcore.xbias.tail)
+let bias_m1_vgd = v(xdut.xcore.xbias.refcol) - v(xdut.xcore.xbias.mirror)
 let bias_m2_vgs = v(xdut.xcore.xbias.drive) - v(xdut.xcore.xbias.tail)
 let bias_m2_vgd = v(xdut.xcore.xbias.drive) - v(xdut.xcore.xbias.drive)
 let bias_mtail_vgs = v(en)
 let bias_mtail_vgd = v(en) - v(xdut.xcore.xbias.tailfoot)
-let bias_mboost_vgs = v(iref) - v(xdut.xcore.xbias.drive)
-let bias_mboost_vgd = v(iref) - v(vdd)
-let bias_mpdiode_vgs = v(xdut.xcore.xbias.copycol) - v(xdut.xcore.xbias.copysupply)
-let bias_mpdiode_vgd = v(xdut.xcore.xbias.copycol) - v(xdut.xcore.xbias.copycol)
-let bias_mpcopy_vgs = v(xdut.xcore.xbias.copycol) - v(xdut.xcore.xbias.copysupply)
-let bias_mpcopy_vgd = v(xdut.xcore.xbias.copycol) - v(xdut.xcore.nsink)
-let bias_mhead_vgs = v(xdut.xcore.xbias.en_n) - v(vdd)
-let bias_mhead_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.xbias.copysupply)
+let bias_mclamp_vgs = v(xdut.xcore.xbias.refcol) - v(xdut.xcore.xbias.drive)
+let bias_mclamp_vgd = v(xdut.xcore.xbias.refcol) - v(xdut.xcore.xbias.refcol)
 let bias_mref_vgs = v(xdut.xcore.nsink)
 let bias_mref_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.nsink)
+let bias_mcopy_vgs = v(xdut.xcore.nsink)
+let bias_mcopy_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xbias.copydrain)
+let bias_mcascode_vgs = v(xdut.xcore.xbias.cbias) - v(xdut.xcore.xbias.copydrain)
+let bias_mcascode_vgd = v(xdut.xcore.xbias.cbias) - v(xdut.xcore.xbias.pgate)
+let bias_mpdiode_vgs = v(xdut.xcore.xbias.pgate) - v(vdd)
+let bias_mpdiode_vgd = v(xdut.xcore.xbias.pgate) - v(xdut.xcore.xbias.pgate)
+let bias_mpcopy_vgs = v(xdut.xcore.xbias.pgate) - v(vdd)
+let bias_mpcopy_vgd = v(xdut.xcore.xbias.pgate) - v(xdut.xcore.xbias.refcol)
+let bias_mpstack_vgs = v(xdut.xcore.xbias.pgate) - v(vdd)
+let bias_mpstack_vgd = v(xdut.xcore.xbias.pgate) - v(xdut.xcore.xbias.cbias)
+let bias_mstart_vgs = v(xdut.xcore.xbias.en_n) - v(vdd)
+let bias_mstart_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.xbias.cbias)
+let bias_mstacktop_vgs = v(xdut.xcore.xbias.cbias) - v(xdut.xcore.xbias.stackmid)
+let bias_mstacktop_vgd = v(xdut.xcore.xbias.cbias) - v(xdut.xcore.xbias.cbias)
+let bias_mstackfoot_vgs = v(xdut.xcore.xbias.stackmid)
+let bias_mstackfoot_vgd = v(xdut.xcore.xbias.stackmid) - v(xdut.xcore.xbias.stackmid)
 let bias_minvp_vgs = v(en) - v(vdd)
 let bias_minvp_vgd = v(en) - v(xdut.xcore.xbias.en_n)
 let bias_minvn_vgs = v(en)
@@ -111,25 +114,26 @@ let bias_moffbias_vgs = v(xdut.xcore.xbias.en_n)
 let bias_moffbias_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.bias)
 let bias_moffdrive_vgs = v(xdut.xcore.xbias.en_n)
 let bias_moffdrive_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.xbias.drive)
-let bias_moffiref_vgs = v(xdut.xcore.xbias.en_n)
-let bias_moffiref_vgd = v(xdut.xcore.xbias.en_n) - v(iref)
-let bias_moffcopy_vgs = v(xdut.xcore.xbias.en_n)
-let bias_moffcopy_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.xbias.copycol)
 let bias_moffsink_vgs = v(xdut.xcore.xbias.en_n)
 let bias_moffsink_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.nsink)
+let bias_moffref_vgs = v(xdut.xcore.xbias.en_n)
+let bias_moffref_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.xbias.refcol)
+let bias_moffpgate_vgs = v(en) - v(vdd)
+let bias_moffpgate_vgd = v(en) - v(xdut.xcore.xbias.pgate)
 
 wrdata breakdown.txt pdwin
 + q1_vce q1_vbe q1_ic q1_ib q1_rbase q2_vce
 + q2_vbe q2_ic q2_ib q2_rbase qref_vce qref_vbe
-+ qref_ic qref_ib qref_rbase qcopy_vce qcopy_vbe qcopy_ic
-+ qcopy_ib qcopy_rbase step_mfb_vgs step_mfb_vgd step_mls_vgs step_mls_vgd
-+ step_mp1_vgs step_mp1_vgd step_mn1_vgs step_mn1_vgd step_mp2_vgs step_mp2_vgd
-+ step_mn2_vgs step_mn2_vgd follow_msink1_vgs follow_msink1_vgd follow_msink2_vgs follow_msink2_vgd
-+ follow_msink3_vgs follow_msink3_vgd bias_m3_vgs bias_m3_vgd bias_m4_vgs bias_m4_vgd
-+ bias_m1_vgs bias_m1_vgd bias_m2_vgs bias_m2_vgd bias_mtail_vgs bias_mtail_vgd
-+ bias_mboost_vgs bias_mboost_vgd bias_mpdiode_vgs bias_mpdiode_vgd bias_mpcopy_vgs bias_mpcopy_vgd
-+ bias_mhead_vgs bias_mhead_vgd bias_mref_vgs bias_mref_vgd bias_minvp_vgs bias_minvp_vgd
-+ bias_minvn_vgs bias_minvn_vgd bias_moffbias_vgs bias_moffbias_vgd bias_moffdrive_vgs bias_moffdrive_vgd
-+ bias_moffiref_vgs bias_moffiref_vgd bias_moffcopy_vgs bias_moffcopy_vgd bias_moffsink_vgs bias_moffsink_vgd
++ qref_ic qref_ib qref_rbase step_mfb_vgs step_mfb_vgd step_mls_vgs
++ step_mls_vgd step_mp1_vgs step_mp1_vgd step_mn1_vgs step_mn1_vgd step_mp2_vgs
++ step_mp2_vgd step_mn2_vgs step_mn2_vgd follow_msink1_vgs follow_msink1_vgd follow_msink2_vgs
++ follow_msink2_vgd follow_msink3_vgs follow_msink3_vgd bias_m3_vgs bias_m3_vgd bias_m4_vgs
++ bias_m4_vgd bias_m1_vgs bias_m1_vgd bias_m2_vgs bias_m2_vgd bias_mtail_vgs
++ bias_mtail_vgd bias_mclamp_vgs bias_mclamp_vgd bias_mref_vgs bias_mref_vgd bias_mcopy_vgs
++ bias_mcopy_vgd bias_mcascode_vgs bias_mcascode_vgd bias_mpdiode_vgs bias_mpdiode_vgd bias_mpcopy_vgs
++ bias_mpcopy_vgd bias_mpstack_vgs bias_mpstack_vgd bias_mstart_vgs bias_mstart_vgd bias_mstacktop_vgs
++ bias_mstacktop_vgd bias_mstackfoot_vgs bias_mstackfoot_vgd bias_minvp_vgs bias_minvp_vgd bias_minvn_vgs
++ bias_minvn_vgd bias_moffbias_vgs bias_moffbias_vgd bias_moffdrive_vgs bias_moffdrive_vgd bias_moffsink_vgs
++ bias_moffsink_vgd bias_moffref_vgs bias_moffref_vgd bias_moffpgate_vgs bias_moffpgate_vgd
 .endc
 .end

@@ -25,7 +25,6 @@ BASE_PATHS = {
     "q1":   ["xgain.xrb", "xbias.xrfilter"],
     "q2":   ["xgain.xrl"],
     "qref": ["xbias.xrreplica"],
-    "qcopy": ["xbias.xrcopy"],
 }
 
 

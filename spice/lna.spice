@@ -8,8 +8,8 @@
 .subckt lna rfin rfout vdd vss en lowgain iref
 
 * ladder coils
-XL1   rfin  vss  coil l=3.99n
-XL2   rfin  rfb  coil l=1.79n
+XL1   rfin  vss  coil l=2.6n
+XL2   rfin  rfb  coil l=1.94n
 
 Xcore rfin rfb rfout vdd vss en lowgain iref lna_core
 

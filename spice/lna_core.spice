@@ -5,7 +5,7 @@
 .subckt lna_core rfin rfb rfout vdd vss en lowgain iref
 
 * ladder shunt capacitor
-XC1     rfin  vss   cap_cmim w=21.7e-6 l=21.7e-6 m=1
+XC1     rfin  vss   cap_cmim w=20.9e-6 l=20.9e-6 m=1
 
 * leaf cells
 Xgain   rfb   base  col   bias  vdd  vss  lna_gain

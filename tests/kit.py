@@ -18,6 +18,7 @@ TT_LIBRARIES = """\
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.5
+.options reltol=1e-4
 """
 
 

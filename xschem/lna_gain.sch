@@ -16,8 +16,9 @@ C {iopin.sym} -280 -130 0 0 {name=p4 lab=bias}
 C {iopin.sym} -280 -100 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -280 -70 0 0 {name=p6 lab=vss}
 
-T {Q1, six cells of Nx=10} 0 -120 0 0 0.25 0.25 {}
-T {60 emitters at 0.1 mA each set rb near 5 ohm and gm_eff near 0.2 S at 6 mA} 0 -90 0 0 0.2 0.2 {}
+T {Q1, three cells of Nx=10} 0 -120 0 0 0.25 0.25 {}
+T {30 emitters at 0.2 mA each, rb near 4 ohm. More cells
+add Cmu, which then swamps RF in the feedback at 5.8 GHz} 0 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=col}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=base}
@@ -33,62 +34,47 @@ C {lab_pin.sym} 340 -30 0 1 {name=l9 lab=col}
 C {lab_pin.sym} 300 0 0 0 {name=l10 lab=base}
 C {lab_pin.sym} 340 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 340 0 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=Q1d model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 500 -30 0 1 {name=l13 lab=col}
-C {lab_pin.sym} 460 0 0 0 {name=l14 lab=base}
-C {lab_pin.sym} 500 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 500 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 640 0 0 0 {name=Q1e model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 660 -30 0 1 {name=l17 lab=col}
-C {lab_pin.sym} 620 0 0 0 {name=l18 lab=base}
-C {lab_pin.sym} 660 30 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 660 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q1f model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 820 -30 0 1 {name=l21 lab=col}
-C {lab_pin.sym} 780 0 0 0 {name=l22 lab=base}
-C {lab_pin.sym} 820 30 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 820 0 0 1 {name=l24 lab=vss}
 
 T {load and feedback} 0 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RL w=20e-6 l=3.23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 0 330 0 0 {name=l26 lab=col}
-T {45 ohm: 0.27 V drop at 6 mA leaves
+T {45 ohm: 0.21 V drop at 4.7 mA cold leaves
 the collector a follower Vbe plus sink
-headroom above vss, loop gain near 9.
-20 um wide for 6 mA} 20 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 220 300 0 0 {name=CF w=16.2e-6 l=16.2e-6 model=cap_cmim m=1 spiceprefix=X}
+headroom above vss. Loop gain near 8.
+20 um wide for 7.2 mA hot} 20 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 300 0 0 {name=CF w=11e-6 l=11e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l27 lab=col}
 C {lab_pin.sym} 220 330 0 0 {name=l28 lab=fbmid}
-T {0.4 pF: 88 ohm at 4.5 GHz,
-small beside RF. Smaller values
-shorten the wake but cost match} 240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 300 0 0 {name=RF w=2e-6 l=5.18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.18 pF: 190 ohm at 4.5 GHz. Larger
+values add Miller charge at the base
+and buy almost no gain} 240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 440 300 0 0 {name=RF w=2e-6 l=9.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 270 0 0 {name=l29 lab=fbmid}
 C {lab_pin.sym} 440 330 0 0 {name=l30 lab=base}
-T {700 ohm: sets the real part at
-the base and flattens the
-transimpedance to 5.8 GHz} 460 340 0 0 0.2 0.2 {}
+T {1.2 kohm: flattens the transimpedance
+to 5.8 GHz (S21 0.4 dB above 1 kohm
+at the band top) with R_in near 30 ohm} 460 340 0 0 0.2 0.2 {}
 
 T {input and base feed} 0 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cb w=44.5e-6 l=44.5e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cb w=40e-6 l=40e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l31 lab=rfb}
 C {lab_pin.sym} 0 630 0 0 {name=l32 lab=base}
-T {3 pF: series part of the ladder.
-Below 3 pF the high-gain match
-degrades at 5.8 GHz} 20 640 0 0 0.2 0.2 {}
+T {2.4 pF: series part of the ladder.
+Larger values add to the base time
+constant for about 0.1 dB of S21} 20 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 220 600 0 0 {name=RB w=1e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 570 0 0 {name=l33 lab=bias}
 C {lab_pin.sym} 220 630 0 0 {name=l34 lab=base}
 T {1 kohm, 1 um wide: the bias
-block replicates it 60 times} 240 640 0 0 0.2 0.2 {}
+block replicates it 30 times} 240 640 0 0 0.2 0.2 {}
 
 T {wire loads} 440 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 440 600 0 0 {name=Cwb model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 440 600 0 0 {name=Cwb model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 440 570 0 0 {name=l35 lab=base}
 C {lab_pin.sym} 440 630 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=Cwc model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=Cwc model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l37 lab=col}
 C {lab_pin.sym} 600 630 0 0 {name=l38 lab=vss}
-T {estimated routing to Q1,
-CF, RF and the step network} 460 640 0 0 0.2 0.2 {}
+T {15 fF each, estimated routing to
+three Q1 cells, CF, RF and lna_step} 460 640 0 0 0.2 0.2 {}

@@ -21,12 +21,12 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=base}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=fbbase}
 T {0.5 pF, the base-side limit
 for the wake time constant} 20 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=RFB w=4e-6 l=2.06e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=RFB w=4e-6 l=2.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 lab=fbbase}
 C {lab_pin.sym} 220 30 0 0 {name=l4 lab=fbsw}
-T {150 ohm: with the 25 ohm switch and
+T {200 ohm: with the 25 ohm switch and
 the 0.39 pF of the two blocks it sets
-the low-gain feedback and match} 240 40 0 0 0.2 0.2 {}
+the low-gain R_in near 37 ohm} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=MFB w=20e-6 l=0.13e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=fbcol}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=switch}
@@ -53,27 +53,29 @@ T {5 kohm x 1.7 pF = 8.5 ns} 240 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 440 300 0 0 {name=RBL w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 270 0 0 {name=l15 lab=loadsw}
 C {lab_pin.sym} 440 330 0 0 {name=l16 lab=vss}
-T {20 kohm. The load switch source is
-vss, so this node only has to sit
-at 0 V before the switch closes} 460 340 0 0 0.2 0.2 {}
+T {20 kohm x 2.4 pF = 48 ns. The load
+switch source is vss, so this node only
+has to sit at 0 V before the switch closes} 460 340 0 0 0.2 0.2 {}
 
 T {load branch} 0 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RLS w=40e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RLS w=20e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l17 lab=col}
 C {lab_pin.sym} 0 630 0 0 {name=l18 lab=loadmid}
-T {13 ohm: with the 6 ohm switch and
-the 4 pF block it lowers the loop
-gain for a 10 dB step} 20 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 220 600 0 0 {name=CLS w=51.4e-6 l=51.4e-6 model=cap_cmim m=1 spiceprefix=X}
+T {20 ohm: with the 12 ohm switch and
+the 2.4 pF block it lowers the loop
+gain for the 10 dB step with RFB} 20 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 600 0 0 {name=CLS w=40e-6 l=40e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l19 lab=loadmid}
 C {lab_pin.sym} 220 630 0 0 {name=l20 lab=loadsw}
-T {4 pF, 9 ohm at 4.5 GHz} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 600 0 0 {name=MLS w=80e-6 l=0.13e-6 ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.4 pF, 15 ohm at 4.5 GHz} 240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 600 0 0 {name=MLS w=40e-6 l=0.13e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 570 0 1 {name=l21 lab=loadsw}
 C {lab_pin.sym} 420 600 0 0 {name=l22 lab=switch}
 C {lab_pin.sym} 460 630 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 460 600 0 1 {name=l24 lab=vss}
-T {about 6 ohm on} 480 640 0 0 0.2 0.2 {}
+T {about 12 ohm on. Wider switches cost
+high-gain S21 through their off
+capacitance at the collector} 480 640 0 0 0.2 0.2 {}
 
 T {lowgain decode} 0 780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MP1 w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -1,0 +1,83 @@
+==============================
+cuyladder-lna design failures
+==============================
+
+Each design failure met while building the amplifier is kept here with its
+cause and fix. Figures are from the schematic unless stated, and each names
+the run that produced it.
+
+1 Gain stage
+============
+
+1.1 Six-instance Q1 short of gain and match
+-------------------------------------------
+
+The first cut used six npn13G2 Nx=10 (60 emitters, 0.1 mA each) so that the
+bias reference (one Nx=1 at iref) sat at Q1's current density. At tt the
+whole amplifier gave S21 of 12.5 dB at the band minimum, S11 of -8.8 dB in
+high gain and 13.8 dB of settled gain at 4.5 GHz (signoff sim sp and wake,
+tt, schematic).
+
+Cause: the six devices carry 107 fF of Cmu, whose reactance at 5.8 GHz
+(256 ohm) is below that of the 700 ohm RF branch. The feedback was then
+mostly capacitive, so the transimpedance fell as 1/f and R_in at rfb was only
+16 ohm, which a two-resonator ladder cannot bring to -10 dB.
+
+Fix: Q1 was cut to three npn13G2 Nx=10 (30 emitters, rb about 4 ohm). The
+design equations give R_in of 31 ohm, C_in of 0.83 pF and 15.4 dB at the
+band minimum for that size. The bias reference now carries twice iref to stay
+at Q1's density.
+
+1.2 Low-gain base time constant over budget
+-------------------------------------------
+
+With the first-cut step network the base node time constant in low gain was
+12.4 ns at tt and 14.6 ns at slow_cold against a 12 ns budget, because the
+RFB blocks add to the Miller capacitance (harness AC run at 20 MHz).
+
+2 Follower
+==========
+
+2.1 One small Q2 lost 4 dB
+--------------------------
+
+One npn13G2 Nx=3 gave -4.1 dB from col to rfout into 50 ohm in parallel with
+150 fF (harness AC run, tt). Its emitter resistance (9.5 ohm) and 1/gm at the
+high current density sat in series with the load. Three Nx=10 devices bring
+the loss to 1.9 dB.
+
+2.2 Coupling capacitor too small
+--------------------------------
+
+Cout of 3.5 pF cost 0.4 dB at 3.1 GHz. It is 5.4 pF (60 um square).
+
+3 Bias
+======
+
+3.1 Servo loop ringing
+----------------------
+
+The loop that keeps Q1's base current off iref first had 19 degrees of phase
+margin. A 150 fF lead capacitor across the replica stopped the ringing but
+left a 14 ns tail. A 14 fF lead capacitor gives 56 to 72 degrees with no tail
+(loop broken at the sense input, five corners).
+
+3.2 Gear integration silently ignored
+-------------------------------------
+
+``.options gear`` was not taken and the reference base current changed sign on
+alternate time steps. ``method=gear`` is used instead.
+
+3.3 Copy branch over-voltage at wake
+------------------------------------
+
+The first copy branch left its collector at vdd in power-down, so the device
+was kicked to 1.593 V at wake (fast_hot, 1.575 V). A head switch and a
+collector clamp brought the peak to 1.33 V.
+
+3.4 Leakage mirrored into the drive node
+----------------------------------------
+
+The sense device's leakage was mirrored into the drive node in power-down
+(0.39 uA at fast_hot). A tail switch on en and a stronger clamp on iref
+brought the block to 95 nA.
