@@ -32,7 +32,7 @@ save @q.xdut.xcore.xgain.xq1c.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1c.qnpn13g2[ib]
 save @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ib] @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ib]
 save @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ib] v(vdd) v(xdut.xcore.xfollow.emitter)
 save @q.xdut.xcore.xbias.xqref.qnpn13g2[ic] @q.xdut.xcore.xbias.xqref.qnpn13g2[ib] v(xdut.xcore.xbias.refcol) v(xdut.xcore.xbias.refbase)
-save v(xdut.xcore.xstep.fbcol) v(xdut.xcore.xstep.switch) v(xdut.xcore.xstep.fbsw) v(xdut.xcore.xstep.loadsw)
+save v(xdut.xcore.xstep.fbsw) v(xdut.xcore.xstep.switch) v(xdut.xcore.xstep.fbbase) v(xdut.xcore.xstep.loadsw)
 save v(xdut.xcore.xstep.lowgainb) v(lowgain) v(xdut.xcore.nsink) v(xdut.xcore.xbias.mirror)
 save v(xdut.xcore.xbias.drive) v(xdut.xcore.xbias.tail) v(xdut.xcore.xbias.tailfoot) v(en)
 save v(xdut.xcore.xbias.copydrain) v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.cbias) v(xdut.xcore.xbias.en_n)
@@ -58,8 +58,8 @@ let qref_vbe = v(xdut.xcore.xbias.refbase)
 let qref_ic = @q.xdut.xcore.xbias.xqref.qnpn13g2[ic]
 let qref_ib = @q.xdut.xcore.xbias.xqref.qnpn13g2[ib]
 let qref_rbase = 36175.4 + 0 * time
-let step_mfb_vgs = v(xdut.xcore.xstep.switch) - v(xdut.xcore.xstep.fbsw)
-let step_mfb_vgd = v(xdut.xcore.xstep.switch) - v(xdut.xcore.xstep.fbcol)
+let step_mfb_vgs = v(xdut.xcore.xstep.switch) - v(xdut.xcore.xstep.fbbase)
+let step_mfb_vgd = v(xdut.xcore.xstep.switch) - v(xdut.xcore.xstep.fbsw)
 let step_mls_vgs = v(xdut.xcore.xstep.switch)
 let step_mls_vgd = v(xdut.xcore.xstep.switch) - v(xdut.xcore.xstep.loadsw)
 let step_mp1_vgs = v(lowgain) - v(vdd)

@@ -22,18 +22,20 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=fbbase}
 T {0.5 pF, the base-side limit
 for the wake time constant} 20 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=RFB w=4e-6 l=2.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 -30 0 0 {name=l3 lab=fbbase}
-C {lab_pin.sym} 220 30 0 0 {name=l4 lab=fbsw}
+C {lab_pin.sym} 220 -30 0 0 {name=l3 lab=fbsw}
+C {lab_pin.sym} 220 30 0 0 {name=l4 lab=fbcol}
 T {200 ohm: with the 25 ohm switch and
 the 0.39 pF of the two blocks it sets
 the low-gain R_in near 37 ohm} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=MFB w=20e-6 l=0.13e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=fbcol}
+C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=fbsw}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=switch}
-C {lab_pin.sym} 480 30 0 1 {name=l7 lab=fbsw}
+C {lab_pin.sym} 480 30 0 1 {name=l7 lab=fbbase}
 C {lab_pin.sym} 480 0 0 1 {name=l8 lab=vss}
-T {about 25 ohm on, channel held
-at 0 V so the gate sees vdd} 500 40 0 0 0.2 0.2 {}
+T {about 25 ohm on. Placed next to the
+base block, where the RF swing is
+smallest, so a large tone cannot push
+the channel far from 0 V} 500 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CSC w=33.5e-6 l=33.5e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l9 lab=col}
 C {lab_pin.sym} 700 30 0 0 {name=l10 lab=fbcol}
@@ -43,7 +45,7 @@ cancel on the switch channel} 720 40 0 0 0.2 0.2 {}
 
 T {channel bleeds} 0 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RBB w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l11 lab=fbsw}
+C {lab_pin.sym} 0 270 0 0 {name=l11 lab=fbbase}
 C {lab_pin.sym} 0 330 0 0 {name=l12 lab=vss}
 T {20 kohm x 0.5 pF = 10 ns} 20 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 220 300 0 0 {name=RBC w=0.5e-6 l=9.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -88,7 +90,7 @@ C {lab_pin.sym} 20 990 0 1 {name=l29 lab=lowgainb}
 C {lab_pin.sym} -20 1020 0 0 {name=l30 lab=lowgain}
 C {lab_pin.sym} 20 1050 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 20 1020 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 900 0 0 {name=MP2 w=4e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 900 0 0 {name=MP2 w=1e-6 l=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 870 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 200 900 0 0 {name=l34 lab=lowgainb}
 C {lab_pin.sym} 240 930 0 1 {name=l35 lab=switch}
@@ -99,4 +101,6 @@ C {lab_pin.sym} 200 1020 0 0 {name=l38 lab=lowgainb}
 C {lab_pin.sym} 240 1050 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 240 1020 0 1 {name=l40 lab=vss}
 T {two inverters from vdd: lowgain high
-closes both switches} 280 960 0 0 0.2 0.2 {}
+closes both switches. MP2 is narrow and
+long, so the switches close slowly and a
+large tone does not overstress MFB at turn-on} 280 960 0 0 0.2 0.2 {}
