@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists test signoff design lock clean
+.PHONY: all netlists test signoff design startup lock clean
 
 all: netlists
 
@@ -34,6 +34,11 @@ signoff: netlists
 
 design:
 	$(PYTHON) -m design.lna_design
+
+# power-on with en high; no row judges it, so sign-off does not run it
+startup: netlists
+	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+	    signoff sim signoff/lna.toml startup --corner $$corner --samples 0 || exit 1; done
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -23,17 +23,40 @@ Cause: the six devices carry 107 fF of Cmu, whose reactance at 5.8 GHz
 mostly capacitive, so the transimpedance fell as 1/f and R_in at rfb was only
 16 ohm, which a two-resonator ladder cannot bring to -10 dB.
 
-Fix: Q1 was cut to three npn13G2 Nx=10 (30 emitters, rb about 4 ohm). The
-design equations give R_in of 31 ohm, C_in of 0.83 pF and 15.4 dB at the
-band minimum for that size. The bias reference now carries twice iref to stay
-at Q1's density.
+Fix: Q1 was cut to three npn13G2 Nx=10 (30 emitters, rb about 4 ohm), with RF
+raised to 1.2 kohm, CF 0.18 pF and Cb 2.4 pF. The bias reference now carries
+twice iref to stay at Q1's density. The sign-off run gives 15.4 to 16.7 dB at
+the band minimum and -11.4 dB or lower for S11 over the corners.
 
 1.2 Low-gain base time constant over budget
 -------------------------------------------
 
 With the first-cut step network the base node time constant in low gain was
 12.4 ns at tt and 14.6 ns at slow_cold against a 12 ns budget, because the
-RFB blocks add to the Miller capacitance (harness AC run at 20 MHz).
+RFB blocks add to the Miller capacitance (harness AC run at 20 MHz). With the
+smaller Q1 and CF it is 7.9 ns at tt and 9.2 ns at slow_cold.
+
+1.3 First step network too weak
+-------------------------------
+
+RFB of 330 ohm and RLS of 30 ohm gave a step of only 7.2 dB at tt, because the
+switch resistance and the series blocks add to each branch. RFB is 200 ohm and
+RLS 20 ohm, for 9.5 to 10.4 dB over the corners.
+
+1.4 Gain-step switch over its gate rating
+-----------------------------------------
+
+With a -10 dBm tone at 1.575 V, MFB saw 1.93 V between gate and channel at tt
+(breakdown bench), above the 1.65 V rating. In high gain its drain node
+followed the collector swing through CSC, and at turn-on and in low gain the
+channel sat well below ground. Attempts so far:
+
+1. MFB moved from the collector side of RFB to the base side, where the swing
+   is smallest: 1.79 V at tt.
+2. The second lowgain inverter's PMOS made narrow and long (1u/1u), so the
+   switches close slowly: 1.70 V at tt, 1.69 to 1.75 V over the corners.
+
+The figure stays above the rating and is listed in signoff/pending.
 
 2 Follower
 ==========
@@ -75,7 +98,27 @@ The first copy branch left its collector at vdd in power-down, so the device
 was kicked to 1.593 V at wake (fast_hot, 1.575 V). A head switch and a
 collector clamp brought the peak to 1.33 V.
 
-3.4 Leakage mirrored into the drive node
+3.4 Copy mirror high at fast_cold
+---------------------------------
+
+The NMOS copy of iref that feeds the 200 uA reference read up to 27% high at
+fast_cold, because its drain sat much higher than the diode's. A cascode with
+its own PTAT bias and a start-up device fixed it, and the PMOS copy is 7%
+narrower to centre the remaining error.
+
+3.5 Operating point lost at some corners
+----------------------------------------
+
+With a wake-boost device from the sense node to the mirror node, direct Newton
+and gmin stepping from all-zero nodes ran into NaN at some corners and mismatch
+draws of the whole amplifier, and every bench that hit it gave no figure
+(signoff run). Solver options (rshunt, noopiter, gmin) and a nodeset only moved
+the failures between decks, and a transient operating point gave a wrong
+small-signal result (S21 0.7 dB low at tt). Removing the boost device fixed
+the DC solution at every corner and sample. The wake at slow_cold is
+50 ns.
+
+3.6 Leakage mirrored into the drive node
 ----------------------------------------
 
 The sense device's leakage was mirrored into the drive node in power-down
