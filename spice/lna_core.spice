@@ -5,7 +5,7 @@
 .subckt lna_core rfin rfb rfout vdd vss en lowgain iref
 
 * ladder shunt capacitor
-XC1     rfin  vss   cap_cmim w=20.9e-6 l=20.9e-6 m=1
+XC1     rfin  vss   cap_cmim w=20.6e-6 l=20.6e-6 m=1    ; 0.65 pF from make design
 
 * leaf cells
 Xgain   rfb   base  col   bias  vdd  vss  lna_gain

@@ -59,3 +59,17 @@ def test_model_card_values_at_q1_size():
     assert q1["re"] == pytest.approx(7.13 * 0.4 / 6, rel=1e-3)
     assert 150e-15 < q1["cje"] < 190e-15
     assert 90e-15 < q1["cmu"] < 120e-15
+
+
+def test_schematic_ladder_is_the_designed_one():
+    # Coil values as the levels above carry them, against the sized ladder
+    import re
+
+    from conftest import ROOT
+    from design.lna_design import Choices, size_ladder
+
+    text = (ROOT / "spice/lna.spice").read_text()
+    coils = {name: float(value) * 1e-9 for name, value in re.findall(r"^X(L\d)\s.*coil l=([\d.]+)n", text, re.MULTILINE)}
+    l1, _, l2 = size_ladder(Choices())
+    assert coils["L1"] == pytest.approx(l1, rel=0.02)
+    assert coils["L2"] == pytest.approx(l2, rel=0.02)

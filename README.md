@@ -17,7 +17,7 @@ each radar frame, within 200 ns.
  iref ─► lna_bias: reference at Q1's density, base-feed replica, servo, RC filter, sink mirror, power-down (en)
 ```
 
-The coils L1 (2.6 nH) and L2 (1.94 nH) are lumped models with a Q of 12 at 4.5 GHz (`spice/coil.spice`) and lie
+The coils L1 (2.37 nH) and L2 (1.96 nH) are lumped models with a Q of 12 at 4.5 GHz (`spice/coil.spice`) and lie
 outside the core. The core (`spice/lna_core.spice`) holds the four leaf cells and C1.
 
 | Cell | View | Contents |
