@@ -81,10 +81,11 @@ or run that covers it with its result.
        the gate-to-channel voltage exceeds 1.65 V.
      - serious
      - Blocks in the ratio of the enable swings (3.4 to 1), bleeds of at most
-       20 kohm, the switch next to the base block, slow switch turn-on.
-     - Breakdown bench prints lv_gate_max_v: 1.69 to 1.75 V, still above
-       1.65 V. The stress is MFB in low gain with the -10 dBm tone. Listed in
-       signoff/pending (lv_gate_rating); row gain_step met (9.5 to 10.4 dB).
+       20 kohm, the switch next to the base block, slow switch turn-on, and
+       MFB's gate driven a threshold below vdd by a source follower.
+     - Breakdown bench prints lv_gate_max_v: 1.641 to 1.663 V, so the fast
+       corners are still 8 to 13 mV above 1.65 V from edge overshoot. Listed
+       in signoff/pending (lv_gate_rating); row gain_step met at all corners.
    * - DR7
      - Miller capacitance and bleed tails make the wake about 130 ns cold.
      - serious

@@ -55,8 +55,14 @@ channel sat well below ground. Attempts so far:
    is smallest: 1.79 V at tt.
 2. The second lowgain inverter's PMOS made narrow and long (1u/1u), so the
    switches close slowly: 1.70 V at tt, 1.69 to 1.75 V over the corners.
+3. MFB's gate driven by an NMOS source follower, so it stops a threshold below
+   vdd, and 0.3 pF on the switch gate node against the coupled collector
+   swing: 1.645 V at tt, 1.641 to 1.663 V over the corners.
 
-The figure stays above the rating and is listed in signoff/pending.
+What remains is edge overshoot of about 70 to 90 mV on devices whose gate
+swings the full 1.575 V (the decode inverters, the follower driver, the load
+switch and the servo's sense device at wake). The fast corners stay 8 to 13 mV
+above the rating, so the figure is listed in signoff/pending.
 
 2 Follower
 ==========

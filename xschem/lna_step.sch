@@ -29,7 +29,7 @@ the 0.39 pF of the two blocks it sets
 the low-gain R_in near 37 ohm} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=MFB w=20e-6 l=0.13e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=fbsw}
-C {lab_pin.sym} 440 0 0 0 {name=l6 lab=switch}
+C {lab_pin.sym} 440 0 0 0 {name=l6 lab=fbgate}
 C {lab_pin.sym} 480 30 0 1 {name=l7 lab=fbbase}
 C {lab_pin.sym} 480 0 0 1 {name=l8 lab=vss}
 T {about 25 ohm on. Placed next to the
@@ -104,3 +104,25 @@ T {two inverters from vdd: lowgain high
 closes both switches. MP2 is narrow and
 long, so the switches close slowly and a
 large tone does not overstress MFB at turn-on} 280 960 0 0 0.2 0.2 {}
+
+T {MFB gate driver} 460 780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 900 0 0 {name=MFD w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 870 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 460 900 0 0 {name=l42 lab=switch}
+C {lab_pin.sym} 500 930 0 1 {name=l43 lab=fbgate}
+C {lab_pin.sym} 500 900 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1020 0 0 {name=MFP w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 990 0 1 {name=l45 lab=fbgate}
+C {lab_pin.sym} 460 1020 0 0 {name=l46 lab=lowgainb}
+C {lab_pin.sym} 500 1050 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 500 1020 0 1 {name=l48 lab=vss}
+T {source follower: MFB's gate stops a
+threshold below vdd, so its channel can
+swing below ground with a large tone and
+stay within the 1.65 V gate rating} 520 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 740 960 0 0 {name=CSW w=14e-6 l=14e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 740 930 0 0 {name=l49 lab=switch}
+C {lab_pin.sym} 740 990 0 0 {name=l50 lab=vss}
+T {0.3 pF holds the switch gates against
+the collector swing coupled through
+their gate-drain capacitance} 760 1000 0 0 0.2 0.2 {}

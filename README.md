@@ -23,7 +23,7 @@ outside the core. The core (`spice/lna_core.spice`) holds the four leaf cells an
 | Cell | View | Contents |
 |---|---|---|
 | lna_gain | xschem/lna_gain.sch | Q1 (three npn13G2 Nx=10), CF 0.18 pF with RF 1.2 kohm, RL 45 ohm, Cb 2.4 pF, RB 1 kohm |
-| lna_step | xschem/lna_step.sch | feedback branch CSB, MFB, RFB 200 ohm, CSC; load branch RLS 20 ohm, CLS, MLS; bleeds; lowgain decode |
+| lna_step | xschem/lna_step.sch | feedback branch CSB, MFB, RFB 200 ohm, CSC; load branch RLS 20 ohm, CLS, MLS; bleeds; lowgain decode; follower drive of MFB's gate |
 | lna_follower | xschem/lna_follower.sch | Q2 (three npn13G2 Nx=10), 45-unit NMOS sink, Cout 5.4 pF, Rout 1 kohm |
 | lna_bias | xschem/lna_bias.sch (typed out by xschem/lna_bias_sch.py) | Qref at 200 uA, replica 30 x (RB + Rfilter), servo driving `bias`, RC filter, sink reference on `nsink`, power-down |
 | lna_core | spice/lna_core.spice | the four leaves and C1 |
@@ -84,7 +84,7 @@ Figures that are printed but not rows of the specification:
 
 | Figure | Value | Run |
 |---|---|---|
-| Largest sg13_lv gate-to-channel voltage | 1.69 to 1.75 V over the corners, above the 1.65 V rating (listed in signoff/pending) | breakdown bench, signoff run, schematic |
+| Largest sg13_lv gate-to-channel voltage | 1.641 to 1.663 V over the corners; the fast corners are above the 1.65 V rating (listed in signoff/pending) | breakdown bench, signoff run, schematic |
 | Q1 current after a 1 us supply ramp with en high | 5.96 mA at tt, 4.49 to 7.39 mA over the corners, 5.26 to 6.98 mA over 16 mismatch samples | `make startup`, schematic, outside CI |
 
 The planted fault `step_polarity` (tests/faults/step_polarity.patch, the gain-step switches driven with the wrong
