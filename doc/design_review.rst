@@ -13,7 +13,8 @@ architecture, made while building the first cut, are reviewed in section 3.
 
 Unless a row says otherwise, results are from the schematic (xschem netlists
 with estimated wire loads) in the sign-off run ``signoff run
-signoff/lna.toml`` of 2026-12-23, at the five corners of the specification.
+signoff/lna.toml`` within the CI run of 2026-12-24, at the five corners of the
+specification.
 No layout exists, so no result is from an extracted netlist.
 
 2 Findings
@@ -41,7 +42,7 @@ or run that covers it with its result.
      - Power bench Q1 current at each corner: 5.96, 4.49, 6.63, 5.11 and
        7.39 mA against 6.00, 4.66, 7.16, 4.66 and 7.16 mA (within 10%; fast_cold
        is +9.7%). Rows s21_hg, s11_hg, s11_lg met at all corners;
-       s21_hg_mismatch 15.8 to 16.5 dB over 16 samples.
+       s21_hg_mismatch 15.6 to 16.4 dB over 16 samples.
    * - DR2
      - An explicit 50 ohm source and load beside the port sources read a
        matched amplifier 6 dB low.
@@ -63,7 +64,7 @@ or run that covers it with its result.
      - serious
      - RF in series with CF. The first cut needs 1.2 kohm, above the plan's 0.5
        to 1 kohm, because Q1's own Cmu is in parallel with the RF branch.
-     - Row s21_hg: 15.4 to 16.7 dB over the corners.
+     - Row s21_hg: 15.3 to 16.7 dB over the corners.
    * - DR5
      - The plan's breakdown rows could not fail, and the avalanche risk at wake
        was not judged.
@@ -71,8 +72,8 @@ or run that covers it with its result.
      - Breakdown bench at 1.575 V with a -10 dBm tone through power-down,
        enable, high gain, low gain, mode change and power-down; rows vce_max,
        held_off and avalanche_loop.
-     - Rows met at all corners: Vce at most 1.590 V, power-down Vbe at most
-       0.20 V, avalanche loop at most 0.045. The loop figure is judged on
+     - Rows met at all corners: Vce at most 1.591 V, power-down Vbe at most
+       0.21 V, avalanche loop at most 0.047. The loop figure is judged on
        tone-period means where the device conducts and its Vbe and Vce are
        steady, because at state edges the terminal base current is charge
        moving through junction and block capacitances (lnameas/breakdown.py).
@@ -91,7 +92,7 @@ or run that covers it with its result.
      - serious
      - Base time constant budgeted at 12 ns; bleeds at most 20 kohm; base-side
        block 0.5 pF.
-     - Rows wake_hg and wake_lg: at most 50 and 44 ns (slow_cold). Harness
+     - Rows wake_hg and wake_lg: at most 49 and 44 ns (slow_cold). Harness
        base time constant 5.8 ns high gain and 7.9 ns low gain at tt.
    * - DR8
      - With an AC-coupled output mu is only 1.003 to 1.008 at 0.1 GHz.
@@ -112,7 +113,7 @@ or run that covers it with its result.
      - Wake one 250 ns run and one 30 ns settled run a mode; breakdown windows
        of 20 ns; the fault aimed at the sp bench.
      - README section 5 gives the CI wall time and each bench's time at tt;
-       the longest is the wake bench at 39 s.
+       the longest is the wake bench at 39 s, and CI took 58 s.
    * - R1
      - The only configuration is of kind models, so no row has to hold on the
        extracted core.

@@ -25,8 +25,8 @@ mostly capacitive, so the transimpedance fell as 1/f and R_in at rfb was only
 
 Fix: Q1 was cut to three npn13G2 Nx=10 (30 emitters, rb about 4 ohm), with RF
 raised to 1.2 kohm, CF 0.18 pF and Cb 2.4 pF. The bias reference now carries
-twice iref to stay at Q1's density. The sign-off run gives 15.4 to 16.7 dB at
-the band minimum and -11.4 dB or lower for S11 over the corners.
+twice iref to stay at Q1's density. The CI sign-off run gives 15.3 to 16.7 dB at
+the band minimum and -11.8 dB or lower for S11 over the corners.
 
 1.2 Low-gain base time constant over budget
 -------------------------------------------
@@ -41,7 +41,7 @@ smaller Q1 and CF it is 7.9 ns at tt and 9.2 ns at slow_cold.
 
 RFB of 330 ohm and RLS of 30 ohm gave a step of only 7.2 dB at tt, because the
 switch resistance and the series blocks add to each branch. RFB is 200 ohm and
-RLS 20 ohm, for 9.5 to 10.4 dB over the corners.
+RLS 20 ohm, for 9.6 to 10.7 dB over the corners.
 
 1.4 Gain-step switch over its gate rating
 -----------------------------------------
@@ -122,7 +122,7 @@ draws of the whole amplifier, and every bench that hit it gave no figure
 the failures between decks, and a transient operating point gave a wrong
 small-signal result (S21 0.7 dB low at tt). Removing the boost device fixed
 the DC solution at every corner and sample. The wake at slow_cold is
-50 ns.
+49 ns.
 
 3.6 Leakage mirrored into the drive node
 ----------------------------------------

@@ -12,11 +12,11 @@
 # avalanche current, and there vce_max and held_off do the judging.
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
+from .post import run
 from .wrdata import MeasureError, read_table
 
 BVCEO_MIN = 1.4
@@ -90,18 +90,13 @@ def figures(time, vectors, celsius):
     }
 
 
-def main(folder):
+def from_folder(folder):
     celsius = os.environ.get("SIGNOFF_TEMP")
     if celsius is None:
         raise MeasureError("SIGNOFF_TEMP is not set")
     time, vectors = read_table(Path(folder) / "breakdown.txt")
-    for name, value in figures(time, vectors, float(celsius)).items():
-        print(f"{name} = {value:.5f}")
+    return figures(time, vectors, float(celsius))
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    except (MeasureError, ValueError) as error:
-        print(f"breakdown: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("breakdown", from_folder)

@@ -2,12 +2,11 @@
 # stability.py: lowest mu of each gain mode, bench post script
 # ==============================================================================
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
+from .post import run
 from .sparams import mu, network_from_table
 from .wrdata import MeasureError
 
@@ -21,14 +20,9 @@ def lowest_mu(path):
     return float(np.min(values))
 
 
-def main(folder):
-    for mode in MODES:
-        print(f"mu_{mode}_min = {lowest_mu(Path(folder) / f'stability_{mode}.txt'):.5f}")
+def figures(folder):
+    return {f"mu_{mode}_min": lowest_mu(Path(folder) / f"stability_{mode}.txt") for mode in MODES}
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    except MeasureError as error:
-        print(f"stability: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("stability", figures)

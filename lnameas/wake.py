@@ -2,13 +2,12 @@
 # wake.py: wake-up time and settled gain, bench post script
 # ==============================================================================
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from .envelope import envelope, settling_time
+from .post import run
 from .wrdata import MeasureError, read_table, require
 
 TONE_HZ = 4.5e9
@@ -45,14 +44,5 @@ def figures(folder):
     return results
 
 
-def main(folder):
-    for name, value in figures(folder).items():
-        print(f"{name} = {value:.4f}")
-
-
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    except MeasureError as error:
-        print(f"wake: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("wake", figures)

@@ -44,29 +44,29 @@ The ports of `lna` are listed below.
 ## 2 Results
 
 Every figure below is from the schematic (xschem netlists with estimated wire loads, no layout), simulated by
-`signoff run signoff/lna.toml` on 2026-12-23 with the five corners of the specification: tt (1.5 V, 27 C), slow_cold
+`signoff run signoff/lna.toml` in the CI run of 2026-12-24 (`.ci/run` in a fresh clone) with the five corners of the specification: tt (1.5 V, 27 C), slow_cold
 (ss, 1.425 V, -40 C), slow_hot (ss, 1.425 V, 85 C), fast_cold (ff, 1.575 V, -40 C) and fast_hot (ff, 1.575 V, 85 C).
 Breakdown figures are at 1.575 V at every corner, and the off current at 85 C at every corner. Mismatch is 16 fixed-seed
 samples at tt. No figure comes from the model or from an extracted layout, because neither exists yet.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Mismatch (tt) |
 |---|---|---|---|---|---|---|---|
-| S21 high gain, lowest in band (dB) | at least 14 | 16.1 | 15.8 | 15.4 | 16.7 | 16.3 | 15.8 to 16.5 |
-| Gain step at 4.5 GHz (dB) | 8 to 12 | 10.1 | 10.0 | 9.5 | 10.4 | 10.1 | 9.8 to 10.2 |
-| S11 high gain, highest in band (dB) | at most -8 | -12.1 | -11.4 | -11.4 | -13.4 | -13.1 | |
-| S11 low gain, highest in band (dB) | at most -8 | -14.5 | -14.2 | -14.4 | -13.0 | -13.7 | |
-| NF high gain, highest in band (dB) | at most 4.5 | 2.34 | 1.98 | 2.80 | 1.83 | 2.63 | |
-| NF high gain at 4.5 GHz, stretch (dB) | at most 3.0 | 2.03 | | | | | |
-| Wake to 1 dB, high gain (ns) | at most 200 | 36 | 50 | 35 | 38 | 29 | |
-| Wake to 1 dB, low gain (ns) | at most 200 | 32 | 44 | 34 | 32 | 25 | |
-| Settled gain from enable at 4.5 GHz (dB) | at least 14 | 16.7 | 16.5 | 16.2 | 17.2 | 16.8 | |
+| S21 high gain, lowest in band (dB) | at least 14 | 16.0 | 15.8 | 15.3 | 16.7 | 16.2 | 15.6 to 16.4 |
+| Gain step at 4.5 GHz (dB) | 8 to 12 | 10.3 | 10.0 | 9.6 | 10.7 | 10.3 | 9.9 to 10.4 |
+| S11 high gain, highest in band (dB) | at most -8 | -13.1 | -12.4 | -12.4 | -14.2 | -14.1 | |
+| S11 low gain, highest in band (dB) | at most -8 | -13.4 | -14.1 | -14.2 | -11.8 | -12.2 | |
+| NF high gain, highest in band (dB) | at most 4.5 | 2.47 | 2.08 | 2.94 | 1.95 | 2.77 | |
+| NF high gain at 4.5 GHz, stretch (dB) | at most 3.0 | 2.06 | | | | | |
+| Wake to 1 dB, high gain (ns) | at most 200 | 36 | 49 | 34 | 37 | 28 | |
+| Wake to 1 dB, low gain (ns) | at most 200 | 32 | 44 | 33 | 32 | 25 | |
+| Settled gain from enable at 4.5 GHz (dB) | at least 14 | 16.7 | 16.6 | 16.2 | 17.2 | 16.8 | |
 | Supply power, high gain (mW) | at most 25 | 16.6 | | | | | |
 | Off current at 85 C, stretch (uA) | at most 1 | 5.4 | 1.4 | 1.4 | 18.5 | 18.5 | |
 | mu, high gain, 0.1 to 50 GHz | above 1 | 1.11 | 1.10 | 1.10 | 1.12 | 1.12 | |
 | mu, low gain, 0.1 to 50 GHz | above 1 | 1.11 | 1.10 | 1.10 | 1.12 | 1.12 | |
-| Highest HBT Vce at 1.575 V (V) | at most 1.6 | 1.589 | 1.590 | 1.590 | 1.588 | 1.588 | |
-| Avalanche loop, -Ib R_base / VT | at most 0.1 | 0.013 | 0.042 | 0.002 | 0.045 | 0.016 | |
-| Power-down Vbe of exposed HBTs (V) | at most 0.3 | 0.19 | 0.20 | 0.20 | 0.19 | 0.19 | |
+| Highest HBT Vce at 1.575 V (V) | at most 1.6 | 1.589 | 1.591 | 1.590 | 1.588 | 1.588 | |
+| Avalanche loop, -Ib R_base / VT | at most 0.1 | 0.015 | 0.047 | 0.002 | 0.046 | 0.019 | |
+| Power-down Vbe of exposed HBTs (V) | at most 0.3 | 0.20 | 0.21 | 0.21 | 0.19 | 0.19 | |
 | IIP3 low gain, model (dBm) | at least -14 | not built | | | | | |
 | Model S21 error, both modes (dB) | at most 0.5 | not built | | | | | |
 
@@ -84,7 +84,7 @@ Figures that are printed but not rows of the specification:
 
 | Figure | Value | Run |
 |---|---|---|
-| Largest sg13_lv gate-to-channel voltage | 1.641 to 1.663 V over the corners; the fast corners are above the 1.65 V rating (listed in signoff/pending) | breakdown bench, signoff run, schematic |
+| Largest sg13_lv gate-to-channel voltage | 1.645 (tt), 1.648 (slow_cold), 1.641 (slow_hot), 1.658 (fast_cold), 1.663 V (fast_hot); the fast corners are above the 1.65 V rating (listed in signoff/pending) | breakdown bench, CI sign-off run, schematic |
 | Q1 current after a 1 us supply ramp with en high | 5.96 mA at tt, 4.49 to 7.39 mA over the corners, 5.26 to 6.98 mA over 16 mismatch samples | `make startup`, schematic, outside CI |
 
 The planted fault `step_polarity` (tests/faults/step_polarity.patch, the gain-step switches driven with the wrong
@@ -114,7 +114,7 @@ is listed in signoff/pending, which CI prints, and SIGNOFF FAIL or ERROR fails C
 
 ## 5 Run times
 
-CI ran for RUNTIME_CI on 8 cores (`.ci/run` in a fresh clone with an empty HOME). One run of each bench at tt takes
+CI ran for 58 s of wall time (5 min 50 s of CPU) on 8 cores, `.ci/run` in a fresh clone with an empty HOME and the Python packages already cached; a first install from PyPI adds to that. One run of each bench at tt takes
 the ngspice time below on one thread (schematic netlists).
 
 | Bench | tt run |
