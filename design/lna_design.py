@@ -42,6 +42,7 @@ class Choices:
     base_wiring: float = 15e-15
     follower_gain: float = 0.80             # rfout over col into 50 ohm || 150 fF
 
+
 def load_resistor(choices):
     """RL from the cold headroom: the collector sits a follower Vbe and the
     sink's headroom above ground."""

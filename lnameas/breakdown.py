@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .envelope import per_period
 from .post import run
 from .wrdata import MeasureError, read_table
 
@@ -41,13 +42,7 @@ def devices(vectors, fields):
 
 def period_means(time, values):
     """Mean of each vector over each whole tone period."""
-    period = 1.0 / TONE_HZ
-    periods = int(np.floor((time[-1] - time[0]) / period + 1e-9))
-    if periods < 2:
-        raise MeasureError("record shorter than two tone periods")
-    grid = time[0] + period / SAMPLES_PER_PERIOD * (np.arange(periods * SAMPLES_PER_PERIOD) + 0.5)
-    return {name: np.interp(grid, time, vector).reshape(periods, SAMPLES_PER_PERIOD).mean(axis=1)
-            for name, vector in values.items()}
+    return {name: per_period(time, vector, TONE_HZ, SAMPLES_PER_PERIOD, 0.5).mean(axis=1) for name, vector in values.items()}
 
 
 def figures(time, vectors, celsius):

@@ -9,6 +9,17 @@ from .wrdata import MeasureError
 SAMPLES_PER_PERIOD = 32
 
 
+def per_period(time, signal, frequency, samples=SAMPLES_PER_PERIOD, offset=0.0):
+    """The signal resampled on a uniform grid of `samples` points per period,
+    shifted by `offset` of a sample, one row per whole period."""
+    period = 1.0 / frequency
+    periods = int(np.floor((time[-1] - time[0]) / period + 1e-9))
+    if periods < 2:
+        raise MeasureError("record shorter than two periods")
+    grid = time[0] + period / samples * (np.arange(periods * samples) + offset)
+    return np.interp(grid, time, signal).reshape(periods, samples)
+
+
 def envelope(time, signal, frequency):
     """Amplitude of a tone, one value per whole period.
 
@@ -22,18 +33,11 @@ def envelope(time, signal, frequency):
         raise MeasureError("envelope: time and signal must be equal 1-D arrays")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("envelope: time is not increasing")
-    period = 1.0 / frequency
-    periods = int(np.floor((time[-1] - time[0]) / period + 1e-9))
-    if periods < 2:
-        raise MeasureError("envelope: record shorter than two periods")
-
-    step = period / SAMPLES_PER_PERIOD
-    grid = time[0] + step * np.arange(periods * SAMPLES_PER_PERIOD)
-    samples = np.interp(grid, time, signal).reshape(periods, SAMPLES_PER_PERIOD)
+    samples = per_period(time, signal, frequency)
     phase = 2 * np.pi * np.arange(SAMPLES_PER_PERIOD) / SAMPLES_PER_PERIOD
     in_phase = samples @ np.cos(phase) * 2 / SAMPLES_PER_PERIOD
     quadrature = samples @ np.sin(phase) * 2 / SAMPLES_PER_PERIOD
-    middle = time[0] + period * (np.arange(periods) + 0.5)
+    middle = time[0] + (np.arange(len(samples)) + 0.5) / frequency
     return middle, np.hypot(in_phase, quadrature)
 
 

@@ -2,10 +2,14 @@
 # test_design.py: design equations against hand-worked numbers
 # ==============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from design import equations as eq
+from design.lna_design import Choices, size_ladder
 from design.modelcard import device
 
 
@@ -62,12 +66,7 @@ def test_model_card_values_at_q1_size():
 
 
 def test_schematic_ladder_is_the_designed_one():
-    # Coil values as the levels above carry them, against the sized ladder
-    import re
-
-    from conftest import ROOT
-    from design.lna_design import Choices, size_ladder
-
+    # coil values as the levels above carry them, against the sized ladder
     text = (ROOT / "spice/lna.spice").read_text()
     coils = {name: float(value) * 1e-9 for name, value in re.findall(r"^X(L\d)\s.*coil l=([\d.]+)n", text, re.MULTILINE)}
     l1, _, l2 = size_ladder(Choices())
