@@ -28,15 +28,15 @@ Xdut rfin rfout vdd 0 en lowgain iref lna
 set wr_singlescale
 set wr_vecnames
 save @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1a.qnpn13g2[ib] @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1b.qnpn13g2[ib]
-save @q.xdut.xcore.xgain.xq1c.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1c.qnpn13g2[ib] v(xdut.xcore.col) v(xdut.xcore.base)
-save @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ib] @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ib]
-save @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ib] v(vdd) v(xdut.xcore.xfollow.emitter)
-save @q.xdut.xcore.xbias.xqref.qnpn13g2[ic] @q.xdut.xcore.xbias.xqref.qnpn13g2[ib] v(xdut.xcore.xbias.refcol) v(xdut.xcore.xbias.refbase)
-save v(xdut.xcore.xstep.fbsw) v(xdut.xcore.xstep.fbgate) v(xdut.xcore.xstep.fbbase) v(xdut.xcore.xstep.loadsw)
-save v(xdut.xcore.xstep.switch) v(xdut.xcore.xstep.lowgainb) v(lowgain) v(xdut.xcore.nsink)
-save v(xdut.xcore.xbias.mirror) v(xdut.xcore.xbias.drive) v(xdut.xcore.xbias.tail) v(xdut.xcore.xbias.tailfoot)
-save v(en) v(xdut.xcore.xbias.copydrain) v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.cbias)
-save v(xdut.xcore.xbias.en_n) v(xdut.xcore.xbias.stackmid) v(xdut.xcore.bias)
+save v(xdut.xcore.col) v(xdut.xcore.base) @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ib]
+save @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ib] @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ib]
+save v(vdd) v(xdut.xcore.xfollow.emitter) @q.xdut.xcore.xbias.xqref.qnpn13g2[ic] @q.xdut.xcore.xbias.xqref.qnpn13g2[ib]
+save v(xdut.xcore.xbias.refcol) v(xdut.xcore.xbias.refbase) v(xdut.xcore.xstep.fbsw) v(xdut.xcore.xstep.fbgate)
+save v(xdut.xcore.xstep.fbbase) v(xdut.xcore.xstep.loadsw) v(xdut.xcore.xstep.switch) v(xdut.xcore.xstep.lowgainb)
+save v(lowgain) v(xdut.xcore.nsink) v(xdut.xcore.xbias.mirror) v(xdut.xcore.xbias.drive)
+save v(xdut.xcore.xbias.tail) v(xdut.xcore.xbias.tailfoot) v(en) v(xdut.xcore.xbias.copydrain)
+save v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.cbias) v(xdut.xcore.xbias.en_n) v(xdut.xcore.xbias.stackmid)
+save v(xdut.xcore.bias)
 tran 4p 140n 0 8p
 
 * judged power-down
@@ -45,19 +45,19 @@ let pdwin = (time lt 20n) + (time gt 120n)
 * probes
 let q1_vce = v(xdut.xcore.col)
 let q1_vbe = v(xdut.xcore.base)
-let q1_ic = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1c.qnpn13g2[ic]
-let q1_ib = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1c.qnpn13g2[ib]
+let q1_ic = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic]
+let q1_ib = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ib] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ib]
 let q1_rbase = 1204.8 + 0 * time
 let q2_vce = v(vdd) - v(xdut.xcore.xfollow.emitter)
 let q2_vbe = v(xdut.xcore.col) - v(xdut.xcore.xfollow.emitter)
 let q2_ic = @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] + @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] + @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic]
 let q2_ib = @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ib] + @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ib] + @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ib]
-let q2_rbase = 45.5 + 0 * time
+let q2_rbase = 54.8 + 0 * time
 let qref_vce = v(xdut.xcore.xbias.refcol)
 let qref_vbe = v(xdut.xcore.xbias.refbase)
 let qref_ic = @q.xdut.xcore.xbias.xqref.qnpn13g2[ic]
 let qref_ib = @q.xdut.xcore.xbias.xqref.qnpn13g2[ib]
-let qref_rbase = 36175.4 + 0 * time
+let qref_rbase = 24131.6 + 0 * time
 let step_mfb_vgs = v(xdut.xcore.xstep.fbgate) - v(xdut.xcore.xstep.fbbase)
 let step_mfb_vgd = v(xdut.xcore.xstep.fbgate) - v(xdut.xcore.xstep.fbsw)
 let step_mls_vgs = v(xdut.xcore.xstep.switch)
@@ -74,12 +74,16 @@ let step_mfd_vgs = v(xdut.xcore.xstep.switch) - v(xdut.xcore.xstep.fbgate)
 let step_mfd_vgd = v(xdut.xcore.xstep.switch) - v(vdd)
 let step_mfp_vgs = v(xdut.xcore.xstep.lowgainb)
 let step_mfp_vgd = v(xdut.xcore.xstep.lowgainb) - v(xdut.xcore.xstep.fbgate)
+let step_mfg_vgs = v(xdut.xcore.nsink)
+let step_mfg_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xstep.fbgate)
 let follow_msink1_vgs = v(xdut.xcore.nsink)
 let follow_msink1_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.emitter)
 let follow_msink2_vgs = v(xdut.xcore.nsink)
 let follow_msink2_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.emitter)
 let follow_msink3_vgs = v(xdut.xcore.nsink)
 let follow_msink3_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.emitter)
+let follow_msink4_vgs = v(xdut.xcore.nsink)
+let follow_msink4_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.emitter)
 let bias_m3_vgs = v(xdut.xcore.xbias.mirror) - v(vdd)
 let bias_m3_vgd = v(xdut.xcore.xbias.mirror) - v(xdut.xcore.xbias.mirror)
 let bias_m4_vgs = v(xdut.xcore.xbias.mirror) - v(vdd)
@@ -131,14 +135,15 @@ wrdata breakdown.txt pdwin
 + qref_ic qref_ib qref_rbase step_mfb_vgs step_mfb_vgd step_mls_vgs
 + step_mls_vgd step_mp1_vgs step_mp1_vgd step_mn1_vgs step_mn1_vgd step_mp2_vgs
 + step_mp2_vgd step_mn2_vgs step_mn2_vgd step_mfd_vgs step_mfd_vgd step_mfp_vgs
-+ step_mfp_vgd follow_msink1_vgs follow_msink1_vgd follow_msink2_vgs follow_msink2_vgd follow_msink3_vgs
-+ follow_msink3_vgd bias_m3_vgs bias_m3_vgd bias_m4_vgs bias_m4_vgd bias_m1_vgs
-+ bias_m1_vgd bias_m2_vgs bias_m2_vgd bias_mtail_vgs bias_mtail_vgd bias_mclamp_vgs
-+ bias_mclamp_vgd bias_mref_vgs bias_mref_vgd bias_mcopy_vgs bias_mcopy_vgd bias_mcascode_vgs
-+ bias_mcascode_vgd bias_mpdiode_vgs bias_mpdiode_vgd bias_mpcopy_vgs bias_mpcopy_vgd bias_mpstack_vgs
-+ bias_mpstack_vgd bias_mstart_vgs bias_mstart_vgd bias_mstacktop_vgs bias_mstacktop_vgd bias_mstackfoot_vgs
-+ bias_mstackfoot_vgd bias_minvp_vgs bias_minvp_vgd bias_minvn_vgs bias_minvn_vgd bias_moffbias_vgs
-+ bias_moffbias_vgd bias_moffdrive_vgs bias_moffdrive_vgd bias_moffsink_vgs bias_moffsink_vgd bias_moffref_vgs
-+ bias_moffref_vgd bias_moffpgate_vgs bias_moffpgate_vgd
++ step_mfp_vgd step_mfg_vgs step_mfg_vgd follow_msink1_vgs follow_msink1_vgd follow_msink2_vgs
++ follow_msink2_vgd follow_msink3_vgs follow_msink3_vgd follow_msink4_vgs follow_msink4_vgd bias_m3_vgs
++ bias_m3_vgd bias_m4_vgs bias_m4_vgd bias_m1_vgs bias_m1_vgd bias_m2_vgs
++ bias_m2_vgd bias_mtail_vgs bias_mtail_vgd bias_mclamp_vgs bias_mclamp_vgd bias_mref_vgs
++ bias_mref_vgd bias_mcopy_vgs bias_mcopy_vgd bias_mcascode_vgs bias_mcascode_vgd bias_mpdiode_vgs
++ bias_mpdiode_vgd bias_mpcopy_vgs bias_mpcopy_vgd bias_mpstack_vgs bias_mpstack_vgd bias_mstart_vgs
++ bias_mstart_vgd bias_mstacktop_vgs bias_mstacktop_vgd bias_mstackfoot_vgs bias_mstackfoot_vgd bias_minvp_vgs
++ bias_minvp_vgd bias_minvn_vgs bias_minvn_vgd bias_moffbias_vgs bias_moffbias_vgd bias_moffdrive_vgs
++ bias_moffdrive_vgd bias_moffsink_vgs bias_moffsink_vgd bias_moffref_vgs bias_moffref_vgd bias_moffpgate_vgs
++ bias_moffpgate_vgd
 .endc
 .end

@@ -22,9 +22,9 @@ Cmix  rfout 0 150f
 Xdut rfin rfout vdd 0 en lowgain iref lna
 
 .control
-save vdd#branch viref#branch vdd @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1c.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic]
+save vdd#branch viref#branch vdd @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic]
 tran 0.5n 2.5u 0 2n
-let q1_sum = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1c.qnpn13g2[ic]
+let q1_sum = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic]
 let q2_sum = @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] + @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] + @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic]
 meas tran supply_hg avg i(Vdd)  from=150n to=200n
 meas tran supply_lg avg i(Vdd)  from=350n to=400n

@@ -5,11 +5,11 @@
 .subckt lna_core rfin rfb rfout vdd vss en lowgain iref
 
 * ladder shunt capacitor
-XC1     rfin  vss   cap_cmim w=20.6e-6 l=20.6e-6 m=1    ; 0.65 pF from make design
+XC1     rfin  vss   cap_cmim w=17.1e-6 l=17.1e-6 m=1    ; 0.45 pF from make design
 
 * leaf cells
 Xgain   rfb   base  col   bias  vdd  vss  lna_gain
-Xstep   base  col   lowgain     vdd  vss  lna_step
+Xstep   base  col   lowgain nsink vdd  vss  lna_step
 Xfollow col   rfout nsink vdd   vss        lna_follower
 Xbias   iref  en    bias  nsink vdd  vss  lna_bias
 

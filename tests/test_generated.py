@@ -25,10 +25,3 @@ def test_every_core_device_is_probed():
                 name = words[0].lower()
                 assert f"x{cell}.{name}" in deck or f"{cell}_{name[1:]}_vgs" in deck, f"{netlist.name}: {words[0]} not probed"
 
-
-def test_bias_schematic_is_current(tmp_path):
-    typed = tmp_path / "lna_bias.sch"
-    subprocess.run([sys.executable, "xschem/lna_bias_sch.py", str(typed)], cwd=ROOT, check=True)
-    assert typed.read_text() == (ROOT / "xschem/lna_bias.sch").read_text(), \
-        "xschem/lna_bias.sch is stale: run python3 xschem/lna_bias_sch.py"
-

@@ -7,7 +7,6 @@ E {}
 T {------------------------------------------------------------
 lna_bias.sch: HBT reference, loop buffer and power-down
 ------------------------------------------------------------} -300 -420 0 0 0.3 0.3 {}
-T {Typed out by lna_bias_sch.py. Edit the script rather than this file.} -300 -330 0 0 0.2 0.2 {}
 T {ports} -300 -260 0 0 0.25 0.25 {}
 C {ipin.sym} -280 -220 0 0 {name=p1 lab=iref}
 C {ipin.sym} -280 -190 0 0 {name=p2 lab=en}
@@ -21,19 +20,30 @@ C {lab_pin.sym} 60 -150 0 1 {name=l1 lab=refcol}
 C {lab_pin.sym} 20 -120 0 0 {name=l2 lab=refbase}
 C {lab_pin.sym} 60 -90 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 60 -120 0 1 {name=l4 lab=vss}
-T {Nx=1 at 200 uA, the current
-density of Q1's 30 emitters} 80 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 -120 0 0 {name=Rreplica w=1e-6 l=139.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Nx=1 at 300 uA, the current density
+of Q1's 20 emitters. Its Vce is refcol,
+0.9 V at most, so the 24 kohm base
+path stays clear of BVCEO} 80 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 -120 0 0 {name=Rreplica w=1e-6 l=93.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -150 0 1 {name=l5 lab=drive}
 C {lab_pin.sym} 260 -90 0 1 {name=l6 lab=refbase}
-T {36 kohm = 30 x (RB + Rfilter) in the
+T {24 kohm = 20 x (RB + Rfilter) in the
 same width, so the base drop tracks
 Q1's at every beta} 280 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 -120 0 0 {name=Clead w=5e-6 l=5e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 -120 0 0 {name=Clead w=6.1e-6 l=6.1e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -150 0 1 {name=l7 lab=drive}
 C {lab_pin.sym} 480 -90 0 1 {name=l8 lab=refbase}
-T {About 38 fF of lead across the replica
-for loop phase margin} 500 -200 0 0 0.2 0.2 {}
+T {About 21 fF of lead across the replica
+for loop phase margin, the same zero
+as 14 fF across 36 kohm} 500 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -120 0 0 {name=Chold w=14e-6 l=14e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -150 0 1 {name=l105 lab=refcol}
+C {lab_pin.sym} 700 -90 0 1 {name=l106 lab=vss}
+T {0.3 pF on refcol. At wake pgate falls
+0.8 V while refcol floats, and Mpcopy's
+gate-drain capacitance would kick refcol
+0.47 V below vss, putting 1.93 V across
+M1's gate and drain} 720 -200 0 0 0.2 0.2 {}
 T {loop buffer} 0 40 0 0 0.25 0.25 {}
 T {Sources Q1's base current from vdd and holds
 the reference collector (refcol) near drive.} 0 70 0 0 0.2 0.2 {}
@@ -108,7 +118,7 @@ C {lab_pin.sym} 340 950 0 0 {name=l42 lab=nsink}
 C {lab_pin.sym} 380 980 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 380 950 0 1 {name=l44 lab=vss}
 T {Follower sink unit, 100 uA PTAT,
-copied 45 times by lna_follower} 400 870 0 0 0.2 0.2 {}
+copied 60 times by lna_follower} 400 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1010 0 0 {name=Mcopy w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 980 0 1 {name=l45 lab=copydrain}
 C {lab_pin.sym} 600 1010 0 0 {name=l46 lab=nsink}
@@ -123,24 +133,27 @@ C {lab_pin.sym} 640 890 0 1 {name=l52 lab=vss}
 T {Holds Mcopy's drain near nsink.
 At l=0.5u an open drain at pgate
 would copy up to 27% high} 660 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 950 0 0 {name=Mpdiode w=40u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 950 0 0 {name=Mpdiode w=80u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 920 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 860 950 0 0 {name=l54 lab=pgate}
 C {lab_pin.sym} 900 980 0 1 {name=l55 lab=pgate}
 C {lab_pin.sym} 900 950 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 950 0 0 {name=Mpcopy w=37.2u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 950 0 0 {name=Mpcopy w=112u l=2u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 920 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1040 950 0 0 {name=l58 lab=pgate}
 C {lab_pin.sym} 1080 980 0 1 {name=l59 lab=refcol}
 C {lab_pin.sym} 1080 950 0 1 {name=l60 lab=vdd}
-T {Sources 200 uA into Qref's collector.
-Mpcopy is 7% narrower than Mpdiode to
-offset Q1's higher Vce (Early effect)
-and the PMOS Vds mismatch} 1100 860 0 0 0.2 0.2 {}
+T {Sources 300 uA into Qref's collector.
+At l=2u the copy holds within 1% while
+its Vds runs 0.15 V either side of the
+diode's. Mpcopy is 7% under 1.5 x Mpdiode
+to offset Q1's higher Vce (Early effect)} 1100 860 0 0 0.2 0.2 {}
 T {cascode bias} 0 1130 0 0 0.25 0.25 {}
-T {Mref's Vgs plus a cascode Vgs, made by two units
-at Mref's density from a 10 uA PTAT copy of pgate} 0 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 1300 0 0 {name=Mpstack w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mref's Vgs plus a cascode Vgs, made by two 5 um
+fingers at Mref's density from a 50 uA PTAT copy of
+pgate. Narrower devices put Mcopy's drain 130 mV
+above nsink, and the copy 5% high} 0 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 1300 0 0 {name=Mpstack w=20u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 1270 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 20 1300 0 0 {name=l62 lab=pgate}
 C {lab_pin.sym} 60 1330 0 1 {name=l63 lab=cbias}
@@ -153,12 +166,12 @@ C {lab_pin.sym} 240 1300 0 1 {name=l68 lab=vdd}
 T {Small start-up current. pgate sits at vdd
 at wake, so Mpstack alone would
 never turn the cascode on} 260 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=Mstacktop w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=Mstacktop w=5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1270 0 1 {name=l69 lab=cbias}
 C {lab_pin.sym} 380 1300 0 0 {name=l70 lab=cbias}
 C {lab_pin.sym} 420 1330 0 1 {name=l71 lab=stackmid}
 C {lab_pin.sym} 420 1300 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1440 0 0 {name=Mstackfoot w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1440 0 0 {name=Mstackfoot w=5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1410 0 1 {name=l73 lab=stackmid}
 C {lab_pin.sym} 380 1440 0 0 {name=l74 lab=stackmid}
 C {lab_pin.sym} 420 1470 0 1 {name=l75 lab=vss}

@@ -27,7 +27,7 @@ C {lab_pin.sym} 340 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 300 0 0 0 {name=l10 lab=col}
 C {lab_pin.sym} 340 30 0 1 {name=l11 lab=emitter}
 C {lab_pin.sym} 340 0 0 1 {name=l12 lab=vss}
-T {Q2 is three npn13G2 Nx=10 (30 emitters, 0.15 mA each).
+T {Q2 is three npn13G2 Nx=10 (30 emitters, 0.2 mA each).
 re and 1/gm give about 8 ohm of drive, which holds the
 gain into the load near -2 dB. Input capacitance is about 75 fF.
 No base stopper is fitted. Re(Y) at col stays above -10 mS
@@ -47,8 +47,16 @@ C {lab_pin.sym} 340 210 0 1 {name=l21 lab=emitter}
 C {lab_pin.sym} 300 240 0 0 {name=l22 lab=nsink}
 C {lab_pin.sym} 340 270 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 340 240 0 1 {name=l24 lab=vss}
-T {Sink is 90 fingers of 5u x 0.5u in three devices, exactly
-45 copies of the ng=2 reference on nsink (4.5 mA at 27 C).} 0 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 240 0 0 {name=Msink4 w=150u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 210 0 1 {name=l33 lab=emitter}
+C {lab_pin.sym} 460 240 0 0 {name=l34 lab=nsink}
+C {lab_pin.sym} 500 270 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 500 240 0 1 {name=l36 lab=vss}
+T {Sink is 120 fingers of 5u x 0.5u in four devices, exactly
+60 copies of the ng=2 reference on nsink (6 mA at 27 C).
+The fourth device lowers the follower's drive resistance,
+worth 0.2 dB of S21 at 5.8 GHz. Its Vds stays above 0.28 V
+at 1.425 V and -40 C.} 0 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=Cout w=60e-6 l=60e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 0 {name=l25 lab=emitter}
 C {lab_pin.sym} 600 130 0 0 {name=l26 lab=rfout}
@@ -59,10 +67,11 @@ C {lab_pin.sym} 600 270 0 0 {name=l27 lab=rfout}
 C {lab_pin.sym} 600 330 0 0 {name=l28 lab=vss}
 T {Rout about 1 kohm gives rfout a DC path,
 so mu stays above 1 at 0.1 GHz.} 640 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 460 0 0 {name=Cwire1 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 460 0 0 {name=Cwire1 model=cparasitic C=120f spiceprefix=X}
 C {lab_pin.sym} 600 430 0 0 {name=l29 lab=emitter}
 C {lab_pin.sym} 600 490 0 0 {name=l30 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 760 460 0 0 {name=Cwire2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 760 430 0 0 {name=l31 lab=rfout}
 C {lab_pin.sym} 760 490 0 0 {name=l32 lab=vss}
-T {Estimated wire loads, 20 fF each} 640 520 0 0 0.2 0.2 {}
+T {Estimated wire loads. The emitter carries 450 um of
+sink drain and the Cout bottom plate wiring, about 120 fF} 640 520 0 0 0.2 0.2 {}

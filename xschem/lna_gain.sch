@@ -16,9 +16,10 @@ C {iopin.sym} -280 -130 0 0 {name=p4 lab=bias}
 C {iopin.sym} -280 -100 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -280 -70 0 0 {name=p6 lab=vss}
 
-T {Q1, three cells of Nx=10} 0 -120 0 0 0.25 0.25 {}
-T {30 emitters at 0.2 mA each, rb near 4 ohm. More cells
-add Cmu, which then swamps RF in the feedback at 5.8 GHz} 0 -90 0 0 0.2 0.2 {}
+T {Q1, two cells of Nx=10} 0 -120 0 0 0.25 0.25 {}
+T {20 emitters at 0.3 mA each, rb near 6 ohm. A third cell
+adds 18 fF of Cmu across the feedback and costs 0.5 dB
+of S21 at 5.8 GHz} 0 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=col}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=base}
@@ -29,19 +30,14 @@ C {lab_pin.sym} 180 -30 0 1 {name=l5 lab=col}
 C {lab_pin.sym} 140 0 0 0 {name=l6 lab=base}
 C {lab_pin.sym} 180 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 180 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 340 -30 0 1 {name=l9 lab=col}
-C {lab_pin.sym} 300 0 0 0 {name=l10 lab=base}
-C {lab_pin.sym} 340 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 340 0 0 1 {name=l12 lab=vss}
 
 T {load and feedback} 0 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RL w=20e-6 l=3.23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RL w=20e-6 l=3.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 0 330 0 0 {name=l26 lab=col}
-T {45 ohm: 0.21 V drop at 4.7 mA cold leaves
-the collector a follower Vbe plus sink
-headroom above vss. Loop gain near 8.
+T {54 ohm: 0.25 V drop at 4.7 mA cold leaves
+the collector a follower Vbe plus 0.28 V
+of sink headroom above vss. Loop gain near 10.
 20 um wide for 7.2 mA hot} 20 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 220 300 0 0 {name=CF w=11e-6 l=11e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l27 lab=col}
@@ -70,11 +66,12 @@ T {1 kohm, 1 um wide: the bias
 block replicates it 30 times} 240 640 0 0 0.2 0.2 {}
 
 T {wire loads} 440 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 440 600 0 0 {name=Cwb model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 440 600 0 0 {name=Cwb model=cparasitic C=45f spiceprefix=X}
 C {lab_pin.sym} 440 570 0 0 {name=l35 lab=base}
 C {lab_pin.sym} 440 630 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=Cwc model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=Cwc model=cparasitic C=65f spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l37 lab=col}
 C {lab_pin.sym} 600 630 0 0 {name=l38 lab=vss}
-T {15 fF each, estimated routing to
-three Q1 cells, CF, RF and lna_step} 460 640 0 0 0.2 0.2 {}
+T {Layout estimates: 45 fF on the base and 65 fF
+on the collector, which joins two Q1 cells, three
+follower cells, RL, RLS, CF and CSC} 460 640 0 0 0.2 0.2 {}

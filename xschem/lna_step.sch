@@ -12,8 +12,9 @@ T {ports} -300 -260 0 0 0.25 0.25 {}
 C {iopin.sym} -280 -220 0 0 {name=p1 lab=base}
 C {iopin.sym} -280 -190 0 0 {name=p2 lab=col}
 C {ipin.sym} -280 -160 0 0 {name=p3 lab=lowgain}
-C {iopin.sym} -280 -130 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -280 -100 0 0 {name=p5 lab=vss}
+C {ipin.sym} -280 -130 0 0 {name=p6 lab=nsink}
+C {iopin.sym} -280 -100 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -280 -70 0 0 {name=p5 lab=vss}
 
 T {feedback branch} 0 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CSB w=18.2e-6 l=18.2e-6 model=cap_cmim m=1 spiceprefix=X}
@@ -21,12 +22,12 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=base}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=fbbase}
 T {0.5 pF, the base-side limit
 for the wake time constant} 20 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=RFB w=4e-6 l=2.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=RFB w=4e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 lab=fbsw}
 C {lab_pin.sym} 220 30 0 0 {name=l4 lab=fbcol}
-T {200 ohm: with the 25 ohm switch and
+T {220 ohm: with the 25 ohm switch and
 the 0.39 pF of the two blocks it sets
-the low-gain R_in near 37 ohm} 240 40 0 0 0.2 0.2 {}
+the step near 10 dB at the higher RL} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=MFB w=20e-6 l=0.13e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=fbsw}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=fbgate}
@@ -60,17 +61,17 @@ switch source is vss, so this node only
 has to sit at 0 V before the switch closes} 460 340 0 0 0.2 0.2 {}
 
 T {load branch} 0 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RLS w=20e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RLS w=20e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l17 lab=col}
 C {lab_pin.sym} 0 630 0 0 {name=l18 lab=loadmid}
-T {20 ohm: with the 12 ohm switch and
+T {24 ohm: with the 12 ohm switch and
 the 2.4 pF block it lowers the loop
 gain for the 10 dB step with RFB} 20 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 220 600 0 0 {name=CLS w=40e-6 l=40e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l19 lab=loadmid}
 C {lab_pin.sym} 220 630 0 0 {name=l20 lab=loadsw}
 T {2.4 pF, 15 ohm at 4.5 GHz} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 600 0 0 {name=MLS w=40e-6 l=0.13e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 600 0 0 {name=MLS w=56e-6 l=0.13e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 570 0 1 {name=l21 lab=loadsw}
 C {lab_pin.sym} 420 600 0 0 {name=l22 lab=switch}
 C {lab_pin.sym} 460 630 0 1 {name=l23 lab=vss}
@@ -106,12 +107,12 @@ long, so the switches close slowly and a
 large tone does not overstress MFB at turn-on} 280 960 0 0 0.2 0.2 {}
 
 T {MFB gate driver} 460 780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 900 0 0 {name=MFD w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 900 0 0 {name=MFD w=8e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 870 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 460 900 0 0 {name=l42 lab=switch}
 C {lab_pin.sym} 500 930 0 1 {name=l43 lab=fbgate}
 C {lab_pin.sym} 500 900 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1020 0 0 {name=MFP w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1020 0 0 {name=MFP w=4e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 990 0 1 {name=l45 lab=fbgate}
 C {lab_pin.sym} 460 1020 0 0 {name=l46 lab=lowgainb}
 C {lab_pin.sym} 500 1050 0 1 {name=l47 lab=vss}
@@ -126,3 +127,19 @@ C {lab_pin.sym} 740 990 0 0 {name=l50 lab=vss}
 T {0.3 pF holds the switch gates against
 the collector swing coupled through
 their gate-drain capacitance} 760 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1160 0 0 {name=MFG w=1e-6 l=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1130 0 1 {name=l51 lab=fbgate}
+C {lab_pin.sym} 460 1160 0 0 {name=l55 lab=nsink}
+C {lab_pin.sym} 500 1190 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 500 1160 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 740 1160 0 0 {name=CFG w=14e-6 l=14e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 740 1130 0 0 {name=l53 lab=fbgate}
+C {lab_pin.sym} 740 1190 0 0 {name=l54 lab=vss}
+T {fbgate is held in both modes. In low gain
+MFG, a 5 uA copy of the sink reference, loads
+MFD, and it is off with the bias in power-down,
+so lowgain held high draws no current. CFG, seven
+times MFB's gate capacitance, keeps the
+tone pumped through that gate off the node.
+MFP is 4 um so the node stays near vss in
+high gain} 500 1200 0 0 0.2 0.2 {}
