@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists test signoff design startup lock clean
+.PHONY: all netlists test signoff design rules startup lock clean
 
 all: netlists
 
@@ -34,6 +34,10 @@ signoff: netlists
 
 design:
 	$(PYTHON) -m design.lna_design
+
+# LU.b and wide-line spacing on the drawn core, beside the kit's DRC
+rules:
+	$(PYTHON) -m lnameas.layout_rules build/layout/lna_core.gds --cell lna_core
 
 # power-on with en high; no row judges it, so sign-off does not run it
 startup: netlists

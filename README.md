@@ -102,7 +102,9 @@ The tests alone, after the netlists are built:
     make test
 
 `make design` prints the first-cut sizes from the design equations, `make signoff` runs the sign-off, and
-`make startup` runs the power-on bench at every corner. While working, one bench runs at one corner with
+`make startup` runs the power-on bench at every corner. `make rules` measures LU.b (every N+ area outside an NWell
+within 20 um of a substrate tie) and the wide-line spacing of Metal1 to Metal5 and TopMetal2 on the drawn core
+(build/layout/lna_core.gds) with the project's own script, and fails when the GDS is missing. While working, one bench runs at one corner with
 `signoff sim signoff/lna.toml BENCH --corner tt`.
 
 ## 4 Sign-off
