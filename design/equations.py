@@ -73,3 +73,36 @@ def series_rc(impedance, frequency):
 def transimpedance(feedback_impedance, load_impedance, gm):
     """Collector voltage per unit current into the base, feedback amplifier."""
     return -(gm * feedback_impedance - 1) * load_impedance / (1 + gm * load_impedance)
+
+
+# ------------------------------------------------------------------------------
+# Noise of the feedback stage
+# ------------------------------------------------------------------------------
+
+def thermal(resistance, kelvin=300.15):
+    """Open-circuit noise voltage density of a resistor, V^2/Hz."""
+    return 4 * BOLTZMANN * kelvin * resistance
+
+
+def shot(current):
+    """Shot noise current density, A^2/Hz."""
+    return 2 * CHARGE * current
+
+
+def base_referred(at_base, at_collector, y_base, y_forward):
+    """Current at the base node that moves the collector as much as currents
+    at_base into the base and at_collector into the collector together.
+
+    The stage's nodal equations are
+        y_base v_b - y_f v_c              = i_b
+        y_forward v_b + (y_f + y_load) v_c = i_c
+    with y_forward = gm' - y_f, so v_c = (y_base i_c - y_forward i_b) / det and
+    a collector current counts as -i_c y_base / y_forward at the base. y_base
+    holds every admittance at the base node, the source's included.
+    """
+    return at_base - at_collector * y_base / y_forward
+
+
+def collector_per_base_current(y_base, y_feedback, y_load, y_forward):
+    """Collector voltage per unit current into the base node."""
+    return -y_forward / (y_base * (y_feedback + y_load) + y_feedback * y_forward)

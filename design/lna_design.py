@@ -41,6 +41,9 @@ class Choices:
     load_capacitance: float = 89e-15        # follower input and collector wiring
     base_wiring: float = 15e-15
     follower_gain: float = 0.80             # rfout over col into 50 ohm || 150 fF
+    follower_current: float = 4.5e-3        # Q2 at 27 C
+    follower_instances: int = 3             # npn13G2 Nx=10 each
+    base_bleed: float = 20e3                # RBB, base side of the off feedback switch
 
 
 def load_resistor(choices):
@@ -138,26 +141,83 @@ def size_ladder(choices, points=28):
 # Noise
 # ------------------------------------------------------------------------------
 
-def noise_terms(choices, ladder, frequency=CENTRE_HZ):
-    """F - 1 contributions at one frequency, each referred to a 50 ohm source."""
+def source_side(choices, ladder, frequency):
+    """Source impedance seen from Q1's base through Cb and the lossy ladder, and
+    the open-circuit voltage at the base per volt of each ladder source."""
+    l1, c1, l2 = ladder
+    s = 2j * np.pi * frequency
+    z_l1 = coil_impedance(l1, frequency)
+    z_shunt = eq.parallel(z_l1, 1 / (s * c1))
+    source_and_c1 = eq.parallel(SOURCE + 0j, 1 / (s * c1))
+    return {
+        "z": eq.parallel(SOURCE + 0j, z_shunt) + coil_impedance(l2, frequency) + 1 / (s * choices.cb),
+        "source": z_shunt / (SOURCE + z_shunt),
+        "l1": source_and_c1 / (source_and_c1 + z_l1),
+        "l2": 1.0,
+    }
+
+
+def noise_terms(choices, ladder, frequency=CENTRE_HZ, kelvin=300.15):
+    """F - 1 contributions at one frequency, high gain.
+
+    Each term is the noise at Q1's base, open circuit, over that of the 50 ohm
+    source at 290 K. The stage's sources are first referred to one current at
+    the base node, which the source impedance z_s turns into that voltage.
+    Left out are the bias block (under 0.001), the follower's sink, MFP
+    behind the off feedback switch and the MIM losses (about 0.002 each at
+    tt), and the rest of the off low-gain branches.
+    """
     result = stage(choices, frequency)
     q1 = result["q1"]
-    omega = 2 * np.pi * frequency
-    vt = eq.thermal_voltage()
-    l1, _, l2 = ladder
-    coil_loss = coil_impedance(l2, frequency).real / SOURCE
-    coil_loss += SOURCE * coil_impedance(l1, frequency).real / (omega * l1) ** 2
+    q2 = device(choices.q1_emitters, choices.follower_instances)
+    s = 2j * np.pi * frequency
     gm = result["gm"]
-    z_feedback = abs(choices.rf + 1 / (1j * omega * choices.cf))
+
+    # source side
+    side = source_side(choices, ladder, frequency)
+    z_s = side["z"]
+    source = abs(side["source"]) ** 2 * eq.thermal(SOURCE, eq.T0)
+    coil_loss = 2 * np.pi * CENTRE_HZ / COIL_Q
+
+    # stage admittances at the base and collector
+    z_pi = eq.parallel(choices.beta / gm + 0j, 1 / (s * result["c_pi"]))
+    share = z_pi / (q1["rb"] + z_pi)
+    y_device = 1 / (q1["rb"] + z_pi)
+    y_feedback = 1 / result["z_feedback"]
+    y_load = 1 / result["z_load"]
+    y_forward = gm * share - y_feedback
+    y_base = 1 / z_s + y_device + y_feedback + s * choices.base_wiring
+    y_base += 1 / choices.rb_feed + 1 / choices.base_bleed
+
+    def at_base(at_base_node, at_collector, density):
+        current = eq.base_referred(at_base_node, at_collector, y_base, y_forward)
+        return abs(z_s * current) ** 2 * density / source
+
+    # feedback branch RF + CF carries RF's noise from collector to base
+    y_branch = 1 / (choices.rf + 1 / (s * choices.cf))
+
+    # follower noise in series with its base, over the collector's transimpedance
+    gm2 = eq.gm_effective(choices.follower_current, q2["nf"], q2["re"])
+    follower = eq.thermal(q2["rb"] + q2["re"], kelvin) + eq.shot(choices.follower_current) / gm2 ** 2
+    transimpedance = eq.collector_per_base_current(y_base, y_feedback, y_load, y_forward)
+
     return {
-        "ladder coils": coil_loss,
-        "Q1 base resistance": q1["rb"] / SOURCE,
-        "Q1 collector shot": SOURCE / (2 * gm) * (result["c_pi"] + q1["cmu"]) ** 2 * omega ** 2,
-        "Q1 base shot": SOURCE * choices.collector_current / (2 * choices.beta * vt),
-        "RB": SOURCE / choices.rb_feed,
-        "RF": SOURCE * choices.rf / z_feedback ** 2,
-        "RL": 1 / (gm ** 2 * load_resistor(choices) * SOURCE),
+        "ladder coil L1": abs(side["l1"]) ** 2 * eq.thermal(ladder[0] * coil_loss, kelvin) / source,
+        "ladder coil L2": abs(side["l2"]) ** 2 * eq.thermal(ladder[2] * coil_loss, kelvin) / source,
+        "Q1 base and emitter resistance": at_base(y_device, gm * share, eq.thermal(q1["rb"] + q1["re"], kelvin)),
+        "Q1 base shot": at_base(-share, gm * share * q1["rb"], eq.shot(choices.collector_current / choices.beta)),
+        "Q1 collector shot": at_base(0, 1, eq.shot(choices.collector_current)),
+        "RB": at_base(1, 0, eq.thermal(1 / choices.rb_feed, kelvin)),
+        "step bleed": at_base(1, 0, eq.thermal(1 / choices.base_bleed, kelvin)),
+        "RF": at_base(y_branch, -y_branch, eq.thermal(choices.rf, kelvin)),
+        "RL": at_base(0, 1, eq.thermal(1 / load_resistor(choices), kelvin)),
+        "follower": abs(z_s / transimpedance) ** 2 * follower / source,
     }
+
+
+def noise_figure(choices, ladder, frequency):
+    """Noise figure in dB, high gain."""
+    return 10 * np.log10(1 + sum(noise_terms(choices, ladder, frequency).values()))
 
 
 # ------------------------------------------------------------------------------
@@ -174,7 +234,6 @@ def report(choices=Choices(), out=sys.stdout):
     s11_lg, s21_lg = two_port(choices, ladder, band, True)
     index = np.argmin(abs(band - CENTRE_HZ))
     terms = noise_terms(choices, ladder)
-    noise_figure = 10 * np.log10(1 + sum(terms.values()))
 
     rows = [
         ("Q1 collector current", choices.collector_current * 1e3, "mA"),
@@ -196,13 +255,16 @@ def report(choices=Choices(), out=sys.stdout):
         ("S11 worst, low gain", 20 * np.log10(np.max(abs(s11_lg))), "dB"),
         ("S21 lowest, high gain", 20 * np.log10(np.min(abs(s21_hg))), "dB"),
         ("gain step at 4.5 GHz", 20 * np.log10(abs(s21_hg[index]) / abs(s21_lg[index])), "dB"),
-        ("NF at 4.5 GHz", noise_figure, "dB"),
     ]
-    width = max(len(name) for name, _, _ in rows)
+    rows += [(f"NF at {frequency / 1e9:.1f} GHz", noise_figure(choices, ladder, frequency), "dB")
+             for frequency in (BAND_HZ[0], CENTRE_HZ, BAND_HZ[1])]
+    labels = [name for name, _, _ in rows] + ["  " + name for name in terms]
+    width = max(len(label) for label in labels)
     for name, value, unit in rows:
         print(f"{name:<{width}}  {value:10.3f} {unit}", file=out)
+    print(f"F-1 at {CENTRE_HZ / 1e9:.1f} GHz", file=out)
     for name, value in terms.items():
-        print(f"{'  F-1 ' + name:<{width}}  {value:10.4f}", file=out)
+        print(f"{'  ' + name:<{width}}  {value:10.4f}", file=out)
     return dict(ladder=ladder, r_in=r_in, c_in=c_in, r_in_lg=r_in_lg, c_in_lg=c_in_lg)
 
 

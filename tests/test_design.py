@@ -9,7 +9,7 @@ import pytest
 
 from conftest import ROOT
 from design import equations as eq
-from design.lna_design import Choices, size_ladder
+from design.lna_design import CENTRE_HZ, COIL_Q, Choices, size_ladder, source_side
 from design.modelcard import device
 
 
@@ -72,3 +72,56 @@ def test_schematic_ladder_is_the_designed_one():
     l1, _, l2 = size_ladder(Choices())
     assert coils["L1"] == pytest.approx(l1, rel=0.02)
     assert coils["L2"] == pytest.approx(l2, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Noise equations
+# ------------------------------------------------------------------------------
+
+def collector_voltage(y_base, y_feedback, y_load, y_forward, at_base, at_collector):
+    matrix = np.array([[y_base, -y_feedback], [y_forward, y_feedback + y_load]], dtype=complex)
+    return np.linalg.solve(matrix, np.array([at_base, at_collector], dtype=complex))[1]
+
+
+def test_noise_densities():
+    # 4 k 290 K 50 ohm = 8.007e-19 V^2/Hz; 2 q 1 mA = 3.204e-22 A^2/Hz
+    assert eq.thermal(50.0, 290.0) == pytest.approx(8.0075e-19, rel=1e-4)
+    assert eq.shot(1e-3) == pytest.approx(3.2044e-22, rel=1e-4)
+
+
+def test_collector_shot_of_a_plain_stage_is_one_over_2_gm_rs():
+    # no feedback, 50 ohm at the base, gm = IC / VT at 290 K: F - 1 = 1 / (2 gm Rs) = 0.05
+    current = 5e-3
+    gm = current / eq.thermal_voltage(290.0)
+    referred = 50.0 * eq.base_referred(0, 1, 1 / 50.0, gm)
+    assert abs(referred) ** 2 * eq.shot(current) / eq.thermal(50.0, 290.0) == pytest.approx(1 / (2 * gm * 50.0))
+    assert 1 / (2 * gm * 50.0) == pytest.approx(0.05, rel=0.01)
+
+
+@pytest.mark.parametrize("at_base, at_collector", [(1.0, 0.0), (0.0, 1.0), (2e-3, -2e-3), (-2e-3, 2e-3), (0.3, 0.7)])
+def test_base_referred_current_matches_the_nodal_solution(at_base, at_collector):
+    # unequal admittances with feedback, so a swapped node or sign moves the answer
+    y_base, y_feedback, y_load, gm = 0.03 + 0.01j, 2e-3 + 4e-3j, 0.022 + 0.003j, 0.19
+    y_forward = gm - y_feedback
+    referred = eq.base_referred(at_base, at_collector, y_base, y_forward)
+    assert collector_voltage(y_base, y_feedback, y_load, y_forward, referred, 0) == pytest.approx(
+        collector_voltage(y_base, y_feedback, y_load, y_forward, at_base, at_collector))
+
+
+def test_transimpedance_to_the_collector():
+    # no feedback: -gm Rs RL = -0.2 x 50 x 100 = -1000 ohm
+    assert eq.collector_per_base_current(1 / 50.0, 0.0, 1 / 100.0, 0.2) == pytest.approx(-1000.0)
+    y_base, y_feedback, y_load, gm = 0.03, 1e-3 + 3e-3j, 0.022, 0.19
+    assert eq.collector_per_base_current(y_base, y_feedback, y_load, gm - y_feedback) == pytest.approx(
+        collector_voltage(y_base, y_feedback, y_load, gm - y_feedback, 1, 0))
+
+
+@pytest.mark.parametrize("frequency", [3.1e9, 4.5e9, 5.8e9])
+def test_source_side_holds_nyquist(frequency):
+    # open-circuit noise at the base from the 50 ohm source and both coil losses,
+    # all at one temperature, must be 4kT Re(z_s)
+    ladder = size_ladder(Choices())
+    side = source_side(Choices(), ladder, frequency)
+    loss = 2 * np.pi * CENTRE_HZ / COIL_Q
+    total = abs(side["source"]) ** 2 * 50.0 + abs(side["l1"]) ** 2 * ladder[0] * loss + abs(side["l2"]) ** 2 * ladder[2] * loss
+    assert total == pytest.approx(side["z"].real, rel=1e-9)
