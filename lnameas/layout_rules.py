@@ -60,19 +60,23 @@ class RuleError(Exception):
 
 
 class Result:
-    def __init__(self, rule, text, violations=0, worst=None, note=""):
+    """Violations of one rule; the worst as a distance and a spot in um."""
+
+    def __init__(self, rule, text, note=""):
         self.rule = rule
         self.text = text
-        self.violations = violations
-        self.worst = worst
         self.note = note
+        self.violations = 0
+        self.distance = None
+        self.spot = None
 
     def line(self):
         count = f"{self.violations} violation" + ("" if self.violations == 1 else "s")
         if self.note:
             count = f"{count}, {self.note}"
-        if self.worst:
-            count = f"{count}, worst {self.worst}"
+        if self.spot:
+            x, y = self.spot
+            count = f"{count}, worst {self.distance:.3f} um at ({x:.3f}, {y:.3f}) um"
         return f"{self.rule:<7} {self.text:<56} {count}"
 
 
@@ -122,7 +126,7 @@ def needed(layout, cell, entry):
 
 
 def where(layout, point):
-    return f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f}) um"
+    return (point.x * layout.dbu, point.y * layout.dbu)
 
 
 # ==============================================================================
@@ -137,11 +141,24 @@ def disc(radius):
     return db.Polygon(points)
 
 
-def distance_to_edges(point, edges):
-    best = math.inf
-    for edge in edges:
-        best = min(best, edge.euclidian_distance(point) if edge.length() else point.distance(edge.p1))
-    return best
+def reach(ties, radius):
+    return ties.minkowski_sum(disc(radius)).merged()
+
+
+def farthest(n_plus, ties, radius):
+    """Distance and spot of the N+ point farthest from every tie, found by
+    bisection on the reach, to one database unit. The spot is what is left
+    just short of that distance."""
+    low, high = radius, 2 * radius
+    while not (n_plus - reach(ties, high)).is_empty():
+        low, high = high, 2 * high
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (n_plus - reach(ties, middle)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high, (n_plus - reach(ties, low)).bbox().center()
 
 
 def check_tie_distance(layout, cell):
@@ -154,20 +171,16 @@ def check_tie_distance(layout, cell):
     n_plus = (activ - psd - nsd_block - wells).merged()
     ties = ((activ & psd) - wells).merged()
     radius = round(TIE_DISTANCE / layout.dbu)
-    reached = ties.minkowski_sum(disc(radius)).merged() + ties
-    beyond = n_plus - reached
+    beyond = n_plus - reach(ties, radius)
 
     result = Result("LU.b", f"N+ outside NWell within {TIE_DISTANCE:g} um of a substrate tie")
     result.violations = n_plus.interacting(beyond).count()
     if result.violations and ties.is_empty():
         result.note = "no substrate tie drawn"
     elif result.violations:
-        tie_edges = list(ties.edges().each())
-        corners = [point for polygon in beyond.each() for point in polygon.each_point_hull()]
-        distances = [distance_to_edges(point, tie_edges) for point in corners]
-        farthest = max(range(len(corners)), key=distances.__getitem__)
-        result.worst = (f"at {where(layout, corners[farthest])}, "
-                        f"{distances[farthest] * layout.dbu:.3f} um from a tie")
+        distance, spot = farthest(n_plus, ties, radius)
+        result.distance = distance * layout.dbu
+        result.spot = where(layout, spot)
     return result
 
 
@@ -182,7 +195,7 @@ def check_spacing(layout, cell, rule, metal, space, width, run):
         if metal in NEEDED_METALS:
             layer, datatype = METALS[metal]
             raise RuleError(f"cell {cell.name} has no {metal} ({layer}/{datatype}), needed by the rule check")
-        return Result(rule, text, note=f"{metal} not drawn")
+        return Result(rule, text, f"{metal} not drawn")
 
     # Undersize then oversize by half the width leaves only lines wider than it.
     # The check runs unshielded because a wide line shields its own edges from
@@ -196,7 +209,8 @@ def check_spacing(layout, cell, rule, metal, space, width, run):
     result.violations = pairs.polygons().merged().count()
     if result.violations:
         closest = min(pairs.each(), key=lambda pair: pair.distance())
-        result.worst = f"{closest.distance() * layout.dbu:.3f} um at {where(layout, closest.bbox().center())}"
+        result.distance = closest.distance() * layout.dbu
+        result.spot = where(layout, closest.bbox().center())
     return result
 
 

@@ -12,6 +12,7 @@ from cases import rule_layouts as cases
 from lnameas import layout_rules as rules
 
 STEP = 0.01
+GRID = 0.002
 
 
 def counts(path, cell=None):
@@ -40,13 +41,24 @@ def test_tie_within_reach(tmp_path, side):
     only(counts(path), "LU.b", 0)
 
 
-@pytest.mark.parametrize("side, far_corner_x", [("right", 0.0), ("left", 2.0), ("diagonal", 0.0)])
-def test_tie_out_of_reach(tmp_path, side, far_corner_x):
+@pytest.mark.parametrize("side, far_spot", [("right", (0.0, 1.0)), ("left", (2.0, 1.0)), ("diagonal", (0.0, 0.0))])
+def test_tie_out_of_reach(tmp_path, side, far_spot):
     path = cases.write(tmp_path / "tie.gds", cases.tie_case(21.0, side))
-    result = counts(path)["LU.b"]
-    only(counts(path), "LU.b", 1)
-    assert result.worst.startswith(f"at ({far_corner_x:.3f}, ")
-    assert result.worst.endswith(" 21.000 um from a tie")
+    results = counts(path)
+    only(results, "LU.b", 1)
+    assert results["LU.b"].distance == pytest.approx(21.0, abs=GRID)
+    assert results["LU.b"].spot == pytest.approx(far_spot, abs=GRID)
+
+
+def test_tie_ring_reaches_the_middle_last(tmp_path):
+    # N+ square in the middle of a ring tie whose inner edge is 20.5 um from the
+    # centre: the corners are 19.5 um from the ring, the centre 20.5 um
+    boxes = cases.tie_ring(20.5) + [("Activ", -1.0, -1.0, 1.0, 1.0)] + cases.background()
+    path = cases.write(tmp_path / "ring.gds", boxes)
+    results = counts(path)
+    only(results, "LU.b", 1)
+    assert results["LU.b"].distance == pytest.approx(20.5, abs=GRID)
+    assert results["LU.b"].spot == pytest.approx((0.0, 0.0), abs=GRID)
 
 
 def test_pplus_in_nwell_is_no_tie(tmp_path):
@@ -89,7 +101,8 @@ def test_spacing_violation(tmp_path, rule, metal, space, width, run, wide_left):
     path = cases.write(tmp_path / "pair.gds", boxes)
     results = counts(path)
     only(results, rule, 1)
-    assert results[rule].worst.startswith(f"{gap:.3f} um at ({middle:.3f}, ")
+    assert results[rule].distance == pytest.approx(gap, abs=GRID)
+    assert results[rule].spot[0] == pytest.approx(middle, abs=GRID)
 
 
 @pytest.mark.parametrize("wide_left", ORDER)

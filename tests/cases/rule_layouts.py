@@ -54,6 +54,13 @@ def tie(x1, y1, x2, y2):
     return [("Activ", x1, y1, x2, y2), ("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)]
 
 
+def tie_ring(inner):
+    """A 1 um wide ring tie around the origin, its inner edge `inner` from the centre."""
+    outer = inner + 1.0
+    return (tie(-outer, -outer, outer, -inner) + tie(-outer, inner, outer, outer)
+            + tie(-outer, -inner, -inner, inner) + tie(inner, -inner, outer, inner))
+
+
 def tie_case(distance, side):
     """A 2 um square N+ area at the origin and a tie whose nearest edge or
     corner is `distance` from the farthest part of the N+ area."""
