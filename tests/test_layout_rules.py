@@ -61,6 +61,18 @@ def test_tie_ring_reaches_the_middle_last(tmp_path):
     assert results["LU.b"].spot == pytest.approx((0.0, 0.0), abs=GRID)
 
 
+@pytest.mark.parametrize("first, second", [(21.0, 23.0), (23.0, 21.0)])
+def test_farthest_of_two_areas(tmp_path, first, second):
+    # two N+ areas, each with its own tie to the right, 100 um apart in y
+    boxes = [("Activ", 0.0, 0.0, 2.0, 2.0), ("Activ", 0.0, 100.0, 2.0, 102.0)]
+    boxes += cases.tie(first, 0.0, first + 1.0, 2.0) + cases.tie(second, 100.0, second + 1.0, 102.0)
+    path = cases.write(tmp_path / "tie.gds", boxes + cases.background())
+    results = counts(path)
+    only(results, "LU.b", 2)
+    assert results["LU.b"].distance == pytest.approx(23.0, abs=GRID)
+    assert results["LU.b"].spot[1] == pytest.approx(1.0 if first > second else 101.0, abs=GRID)
+
+
 def test_pplus_in_nwell_is_no_tie(tmp_path):
     boxes = cases.tie_case(21.0, "right")
     boxes += [("NWell", -6.0, -2.0, -2.0, 4.0), ("Activ", -5.0, 0.0, -3.0, 2.0),
@@ -115,6 +127,19 @@ def test_spacing_just_clear(tmp_path, rule, metal, space, width, run, case, wide
     boxes, _ = cases.spacing_case(metal, gap, wide, length, wide_left)
     path = cases.write(tmp_path / "pair.gds", boxes)
     only(counts(path), rule, 0)
+
+
+@pytest.mark.parametrize("first, second", [(0.20, 0.23), (0.23, 0.20)])
+def test_closest_of_two_pairs(tmp_path, first, second):
+    # two wide-narrow pairs on Metal4, 50 um apart
+    lower, _ = cases.spacing_case("Metal4", first, 0.5, 2.0, True)
+    upper, _ = cases.spacing_case("Metal4", second, 0.5, 2.0, True)
+    upper = [(layer, x1, y1 + 50.0, x2, y2 + 50.0) for layer, x1, y1, x2, y2 in upper if layer == "Metal4"]
+    path = cases.write(tmp_path / "pairs.gds", lower + upper)
+    results = counts(path)
+    only(results, "M4.e", 2)
+    assert results["M4.e"].distance == pytest.approx(0.20, abs=GRID)
+    assert results["M4.e"].spot[1] == pytest.approx(1.0 if first < second else 51.0, abs=GRID)
 
 
 def test_two_wide_lines_count_once(tmp_path):
