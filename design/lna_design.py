@@ -41,7 +41,7 @@ class Choices:
     load_capacitance: float = 139e-15       # follower input and collector wiring
     base_wiring: float = 45e-15
     follower_gain: float = 0.80             # rfout over col into 50 ohm || 150 fF
-    follower_current: float = 4.5e-3        # Q2 at 27 C
+    follower_current: float = 6.0e-3        # Q2 at 27 C, four sink units
     follower_instances: int = 3             # npn13G2 Nx=10 each
     base_bleed: float = 20e3                # RBB, base side of the off feedback switch
 
