@@ -33,10 +33,10 @@ save @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2b.qnpn13g2
 save v(vdd) v(xdut.xcore.xfollow.emitter) @q.xdut.xcore.xbias.xqref.qnpn13g2[ic] @q.xdut.xcore.xbias.xqref.qnpn13g2[ib]
 save v(xdut.xcore.xbias.refcol) v(xdut.xcore.xbias.refbase) v(xdut.xcore.xstep.fbsw) v(xdut.xcore.xstep.fbgate)
 save v(xdut.xcore.xstep.fbbase) v(xdut.xcore.xstep.loadsw) v(xdut.xcore.xstep.switch) v(xdut.xcore.xstep.lowgainb)
-save v(lowgain) v(xdut.xcore.nsink) v(xdut.xcore.xbias.mirror) v(xdut.xcore.xbias.drive)
-save v(xdut.xcore.xbias.tail) v(xdut.xcore.xbias.tailfoot) v(en) v(xdut.xcore.xbias.copydrain)
-save v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.cbias) v(xdut.xcore.xbias.en_n) v(xdut.xcore.xbias.stackmid)
-save v(xdut.xcore.bias)
+save v(lowgain) v(xdut.xcore.nsink) v(xdut.xcore.xfollow.sinkfoot) v(en)
+save v(xdut.xcore.xbias.mirror) v(xdut.xcore.xbias.drive) v(xdut.xcore.xbias.tail) v(xdut.xcore.xbias.tailfoot)
+save v(xdut.xcore.xbias.reffoot) v(xdut.xcore.xbias.copydrain) v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.cbias)
+save v(xdut.xcore.xbias.en_n) v(xdut.xcore.xbias.stackmid) v(xdut.xcore.bias)
 tran 4p 140n 0 8p
 
 * judged power-down
@@ -76,14 +76,16 @@ let step_mfp_vgs = v(xdut.xcore.xstep.lowgainb)
 let step_mfp_vgd = v(xdut.xcore.xstep.lowgainb) - v(xdut.xcore.xstep.fbgate)
 let step_mfg_vgs = v(xdut.xcore.nsink)
 let step_mfg_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xstep.fbgate)
-let follow_msink1_vgs = v(xdut.xcore.nsink)
+let follow_msink1_vgs = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.sinkfoot)
 let follow_msink1_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.emitter)
-let follow_msink2_vgs = v(xdut.xcore.nsink)
+let follow_msink2_vgs = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.sinkfoot)
 let follow_msink2_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.emitter)
-let follow_msink3_vgs = v(xdut.xcore.nsink)
+let follow_msink3_vgs = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.sinkfoot)
 let follow_msink3_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.emitter)
-let follow_msink4_vgs = v(xdut.xcore.nsink)
+let follow_msink4_vgs = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.sinkfoot)
 let follow_msink4_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xfollow.emitter)
+let follow_msw_vgs = v(en)
+let follow_msw_vgd = v(en) - v(xdut.xcore.xfollow.sinkfoot)
 let bias_m3_vgs = v(xdut.xcore.xbias.mirror) - v(vdd)
 let bias_m3_vgd = v(xdut.xcore.xbias.mirror) - v(xdut.xcore.xbias.mirror)
 let bias_m4_vgs = v(xdut.xcore.xbias.mirror) - v(vdd)
@@ -96,10 +98,12 @@ let bias_mtail_vgs = v(en)
 let bias_mtail_vgd = v(en) - v(xdut.xcore.xbias.tailfoot)
 let bias_mclamp_vgs = v(xdut.xcore.xbias.refcol) - v(xdut.xcore.xbias.drive)
 let bias_mclamp_vgd = v(xdut.xcore.xbias.refcol) - v(xdut.xcore.xbias.refcol)
-let bias_mref_vgs = v(xdut.xcore.nsink)
+let bias_mref_vgs = v(xdut.xcore.nsink) - v(xdut.xcore.xbias.reffoot)
 let bias_mref_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.nsink)
-let bias_mcopy_vgs = v(xdut.xcore.nsink)
+let bias_mcopy_vgs = v(xdut.xcore.nsink) - v(xdut.xcore.xbias.reffoot)
 let bias_mcopy_vgd = v(xdut.xcore.nsink) - v(xdut.xcore.xbias.copydrain)
+let bias_mrefsw_vgs = v(en)
+let bias_mrefsw_vgd = v(en) - v(xdut.xcore.xbias.reffoot)
 let bias_mcascode_vgs = v(xdut.xcore.xbias.cbias) - v(xdut.xcore.xbias.copydrain)
 let bias_mcascode_vgd = v(xdut.xcore.xbias.cbias) - v(xdut.xcore.xbias.pgate)
 let bias_mpdiode_vgs = v(xdut.xcore.xbias.pgate) - v(vdd)
@@ -136,14 +140,14 @@ wrdata breakdown.txt pdwin
 + step_mls_vgd step_mp1_vgs step_mp1_vgd step_mn1_vgs step_mn1_vgd step_mp2_vgs
 + step_mp2_vgd step_mn2_vgs step_mn2_vgd step_mfd_vgs step_mfd_vgd step_mfp_vgs
 + step_mfp_vgd step_mfg_vgs step_mfg_vgd follow_msink1_vgs follow_msink1_vgd follow_msink2_vgs
-+ follow_msink2_vgd follow_msink3_vgs follow_msink3_vgd follow_msink4_vgs follow_msink4_vgd bias_m3_vgs
-+ bias_m3_vgd bias_m4_vgs bias_m4_vgd bias_m1_vgs bias_m1_vgd bias_m2_vgs
-+ bias_m2_vgd bias_mtail_vgs bias_mtail_vgd bias_mclamp_vgs bias_mclamp_vgd bias_mref_vgs
-+ bias_mref_vgd bias_mcopy_vgs bias_mcopy_vgd bias_mcascode_vgs bias_mcascode_vgd bias_mpdiode_vgs
-+ bias_mpdiode_vgd bias_mpcopy_vgs bias_mpcopy_vgd bias_mpstack_vgs bias_mpstack_vgd bias_mstart_vgs
-+ bias_mstart_vgd bias_mstacktop_vgs bias_mstacktop_vgd bias_mstackfoot_vgs bias_mstackfoot_vgd bias_minvp_vgs
-+ bias_minvp_vgd bias_minvn_vgs bias_minvn_vgd bias_moffbias_vgs bias_moffbias_vgd bias_moffdrive_vgs
-+ bias_moffdrive_vgd bias_moffsink_vgs bias_moffsink_vgd bias_moffref_vgs bias_moffref_vgd bias_moffpgate_vgs
-+ bias_moffpgate_vgd
++ follow_msink2_vgd follow_msink3_vgs follow_msink3_vgd follow_msink4_vgs follow_msink4_vgd follow_msw_vgs
++ follow_msw_vgd bias_m3_vgs bias_m3_vgd bias_m4_vgs bias_m4_vgd bias_m1_vgs
++ bias_m1_vgd bias_m2_vgs bias_m2_vgd bias_mtail_vgs bias_mtail_vgd bias_mclamp_vgs
++ bias_mclamp_vgd bias_mref_vgs bias_mref_vgd bias_mcopy_vgs bias_mcopy_vgd bias_mrefsw_vgs
++ bias_mrefsw_vgd bias_mcascode_vgs bias_mcascode_vgd bias_mpdiode_vgs bias_mpdiode_vgd bias_mpcopy_vgs
++ bias_mpcopy_vgd bias_mpstack_vgs bias_mpstack_vgd bias_mstart_vgs bias_mstart_vgd bias_mstacktop_vgs
++ bias_mstacktop_vgd bias_mstackfoot_vgs bias_mstackfoot_vgd bias_minvp_vgs bias_minvp_vgd bias_minvn_vgs
++ bias_minvn_vgd bias_moffbias_vgs bias_moffbias_vgd bias_moffdrive_vgs bias_moffdrive_vgd bias_moffsink_vgs
++ bias_moffsink_vgd bias_moffref_vgs bias_moffref_vgd bias_moffpgate_vgs bias_moffpgate_vgd
 .endc
 .end

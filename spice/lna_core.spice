@@ -10,7 +10,7 @@ XC1     rfin  vss   cap_cmim w=17.1e-6 l=17.1e-6 m=1    ; 0.45 pF from make desi
 * leaf cells
 Xgain   rfb   base  col   bias  vdd  vss  lna_gain
 Xstep   base  col   lowgain nsink vdd  vss  lna_step
-Xfollow col   rfout nsink vdd   vss        lna_follower
+Xfollow col   rfout nsink en vdd   vss     lna_follower
 Xbias   iref  en    bias  nsink vdd  vss  lna_bias
 
 .ends lna_core

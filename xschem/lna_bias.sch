@@ -115,16 +115,24 @@ only raises the pin voltage} 80 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 950 0 0 {name=Mref w=10u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 920 0 1 {name=l41 lab=nsink}
 C {lab_pin.sym} 340 950 0 0 {name=l42 lab=nsink}
-C {lab_pin.sym} 380 980 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 380 980 0 1 {name=l43 lab=reffoot}
 C {lab_pin.sym} 380 950 0 1 {name=l44 lab=vss}
 T {Follower sink unit, 100 uA PTAT,
 copied 60 times by lna_follower} 400 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1010 0 0 {name=Mcopy w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 980 0 1 {name=l45 lab=copydrain}
 C {lab_pin.sym} 600 1010 0 0 {name=l46 lab=nsink}
-C {lab_pin.sym} 640 1040 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 640 1040 0 1 {name=l47 lab=reffoot}
 C {lab_pin.sym} 640 1010 0 1 {name=l48 lab=vss}
 T {Two units of Mref: 2 x iref} 660 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1120 0 0 {name=Mrefsw w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1090 0 1 {name=l107 lab=reffoot}
+C {lab_pin.sym} 460 1120 0 0 {name=l108 lab=en}
+C {lab_pin.sym} 500 1150 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 500 1120 0 1 {name=l110 lab=vss}
+T {Foot switch at the follower foot switch's
+current density, so Mref and Mcopy see the
+same 5 mV source drop as the sink} 520 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 890 0 0 {name=Mcascode w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 860 0 1 {name=l49 lab=pgate}
 C {lab_pin.sym} 600 890 0 0 {name=l50 lab=cbias}

@@ -10,6 +10,7 @@ lna_follower.sch: emitter follower into the mixer load
 C {ipin.sym} -360 -340 0 0 {name=p1 lab=col}
 C {opin.sym} -360 -310 0 0 {name=p2 lab=rfout}
 C {ipin.sym} -360 -280 0 0 {name=p3 lab=nsink}
+C {ipin.sym} -360 -190 0 0 {name=p6 lab=en}
 C {iopin.sym} -360 -250 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -360 -220 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=10}
@@ -35,28 +36,37 @@ up to 50 GHz, well short of the 22 mS of RL.} 0 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=Msink1 w=150u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l13 lab=emitter}
 C {lab_pin.sym} -20 240 0 0 {name=l14 lab=nsink}
-C {lab_pin.sym} 20 270 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 20 270 0 1 {name=l15 lab=sinkfoot}
 C {lab_pin.sym} 20 240 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 240 0 0 {name=Msink2 w=150u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 210 0 1 {name=l17 lab=emitter}
 C {lab_pin.sym} 140 240 0 0 {name=l18 lab=nsink}
-C {lab_pin.sym} 180 270 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 180 270 0 1 {name=l19 lab=sinkfoot}
 C {lab_pin.sym} 180 240 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 0 {name=Msink3 w=150u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 210 0 1 {name=l21 lab=emitter}
 C {lab_pin.sym} 300 240 0 0 {name=l22 lab=nsink}
-C {lab_pin.sym} 340 270 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 340 270 0 1 {name=l23 lab=sinkfoot}
 C {lab_pin.sym} 340 240 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 240 0 0 {name=Msink4 w=150u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 210 0 1 {name=l33 lab=emitter}
 C {lab_pin.sym} 460 240 0 0 {name=l34 lab=nsink}
-C {lab_pin.sym} 500 270 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 500 270 0 1 {name=l35 lab=sinkfoot}
 C {lab_pin.sym} 500 240 0 1 {name=l36 lab=vss}
 T {Sink is 120 fingers of 5u x 0.5u in four devices, exactly
 60 copies of the ng=2 reference on nsink (6 mA at 27 C).
 The fourth device lowers the follower's drive resistance,
 worth 0.2 dB of S21 at 5.8 GHz. Its Vds stays above 0.28 V
 at 1.425 V and -40 C.} 0 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 420 0 0 {name=Msw w=240u l=0.13u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 390 0 1 {name=l37 lab=sinkfoot}
+C {lab_pin.sym} 220 420 0 0 {name=l38 lab=en}
+C {lab_pin.sym} 260 450 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 260 420 0 1 {name=l40 lab=vss}
+T {Foot switch, 5 mV at 7.4 mA. In power-down the
+sink sources float up on their own leakage, which
+puts the sink below zero Vgs. The stack cuts the
+sink leakage from 24 uA to 0.5 uA at 85 C, ff} 300 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=Cout w=60e-6 l=60e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 0 {name=l25 lab=emitter}
 C {lab_pin.sym} 600 130 0 0 {name=l26 lab=rfout}
