@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists test signoff design rules startup lock clean
+.PHONY: all netlists test signoff design rules startup crossings lock clean
 
 all: netlists
 
@@ -43,6 +43,10 @@ rules:
 startup: netlists
 	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
 	    signoff sim signoff/lna.toml startup --corner $$corner --samples 0 || exit 1; done
+
+# corners the specification's ranges allow beyond the five of sign-off; not in CI
+crossings: netlists
+	signoff run crossings/lna_crossings.toml
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -121,12 +121,14 @@ T {source follower: MFB's gate stops a
 threshold below vdd, so its channel can
 swing below ground with a large tone and
 stay within the 1.65 V gate rating} 520 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 740 960 0 0 {name=CSW w=14e-6 l=14e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 960 0 0 {name=CSW w=20e-6 l=20e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 740 930 0 0 {name=l49 lab=switch}
 C {lab_pin.sym} 740 990 0 0 {name=l50 lab=vss}
-T {0.3 pF holds the switch gates against
+T {0.6 pF holds the switch gates against
 the collector swing coupled through
-their gate-drain capacitance} 760 1000 0 0 0.2 0.2 {}
+their gate-drain capacitance, and against
+the lowgainb edge coupled through MN2 and
+MP2 (0.3 pF let switch dip 80 mV below vss)} 760 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1160 0 0 {name=MFG w=1e-6 l=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1130 0 1 {name=l51 lab=fbgate}
 C {lab_pin.sym} 460 1160 0 0 {name=l55 lab=nsink}
