@@ -90,7 +90,8 @@ def unity_crossings(frequency, gain):
     level = np.log(magnitude)
     decade = np.log10(frequency)
     crossings = []
-    for index in np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]:
+    above = level > 0
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
         share = level[index] / (level[index] - level[index + 1])
         at = 10 ** (decade[index] + share * (decade[index + 1] - decade[index]))
         crossing = phase[index] + share * (phase[index + 1] - phase[index])
