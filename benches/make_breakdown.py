@@ -96,6 +96,14 @@ def difference(first, second):
     return f"{voltage(first)} - {voltage(second)}"
 
 
+# Each sequence runs twice, the second time with the weak-avalanche term of
+# every HBT's model (VBIC avc1) at zero; held keeps lowgain high from DC
+SEQUENCES = [
+    {"name": "switched", "held": 0, "stop": "110n", "power_down": "(time lt 10n) + (time gt 100n)"},
+    {"name": "held",     "held": 1, "stop": "80n",  "power_down": "(time lt 10n) + (time gt 70n)"},
+]
+
+
 def deck_text(devices):
     resistors = {device["name"]: rppd_ohms(device["parameters"]) for device in devices if device["model"] == "rppd"}
     groups = {}
@@ -104,7 +112,7 @@ def deck_text(devices):
             collector, base, emitter = device["nodes"][:3]
             groups.setdefault((collector, base, emitter), []).append(device)
 
-    saves, lets, names = [], [], []
+    saves, lets, base_lets, names, base_names, models = [], [], [], [], [], []
     for (collector, base, emitter), members in groups.items():
         label = members[0]["name"].split(".")[1][1:]
         if len(members) > 1:
@@ -116,6 +124,7 @@ def deck_text(devices):
         ib = " + ".join(f"@q.{member['path']}.qnpn13g2[ib]" for member in members)
         saves += [f"@q.{member['path']}.qnpn13g2[{kind}]" for member in members for kind in ("ic", "ib")]
         saves += [node for node in (collector, base, emitter) if node != "0"]
+        models += [f"altermod @{member['path']}:npn13g2_nx_vbic[avc1] = 0" for member in members]
         lets += [
             f"let {label}_vce = {difference(collector, emitter)}",
             f"let {label}_vbe = {difference(base, emitter)}",
@@ -123,7 +132,9 @@ def deck_text(devices):
             f"let {label}_ib = {ib}",
             f"let {label}_rbase = {base_ohms:.1f} + 0 * time",
         ]
+        base_lets += [f"let {label}_ic = {ic}", f"let {label}_ib = {ib}"]
         names += [f"{label}_{field}" for field in ("vce", "vbe", "ic", "ib", "rbase")]
+        base_names += [f"{label}_ic", f"{label}_ib"]
 
     for device in devices:
         if not device["model"].startswith("sg13_lv_"):
@@ -137,7 +148,15 @@ def deck_text(devices):
     unique = list(dict.fromkeys(voltage(save) if not save.startswith("@") else save for save in saves))
     save_lines = "\n".join(f"save {' '.join(unique[index:index + 4])}" for index in range(0, len(unique), 4))
     write_lines = "\n".join(f"+ {' '.join(names[index:index + 6])}" for index in range(0, len(names), 6))
-    return TEMPLATE.format(saves=save_lines, lets="\n".join(lets), names=write_lines)
+
+    runs = []
+    for sequence in SEQUENCES:
+        reset = "" if sequence is SEQUENCES[0] else f"alterparam held = {sequence['held']}\nreset\n"
+        runs.append(RUN.format(
+            reset=reset, saves=save_lines, lets="\n".join(lets), names=write_lines,
+            base_lets="\n".join(base_lets), base_names=" ".join(base_names), models="\n".join(models),
+            **sequence))
+    return TEMPLATE.format(runs="\n".join(runs))
 
 
 TEMPLATE = """breakdown: every HBT and sg13_lv device through every state at 1.575 V
@@ -145,17 +164,25 @@ TEMPLATE = """breakdown: every HBT and sg13_lv device through every state at 1.5
 * breakdown.sp: device voltages through every state with a tone
 * ==============================================================================
 * Typed out by benches/make_breakdown.py from the leaf netlists; edit that
-* script, not this deck. Power-down to 20 ns, en rises at 20 ns, lowgain rises
-* at 60 ns and falls at 80 ns, en falls at 100 ns; power-down is judged from
-* 120 ns on. A -10 dBm tone runs throughout.
+* script, not this deck. A -10 dBm tone runs throughout both sequences.
+*
+* switched: power-down to 10 ns, en rises at 10 ns, lowgain rises at 50 ns
+* and falls at 65 ns, en falls at 80 ns; power-down is judged from 100 ns.
+* held: lowgain high from DC, en rises at 10 ns and falls at 50 ns; power-down
+* is judged from 70 ns.
+*
+* Each sequence is run again with avc1 = 0 in every HBT, so that the post
+* script can tell avalanche current from displacement current in the base.
 
 .include $ROOT/spice/lna.spice
 .include $ROOT/benches/fixture.spice
 
+.param held = 0
+
 * control pins through 1 kohm, 50 ps edges
-Ven       ens 0       PULSE(0 {{vdd}} 20n 50p 50p 80n 1u)
+Ven       ens 0       PULSE(0 {{vdd}} 10n 50p 50p {{70n - 30n * held}} 1u)
 Ren       ens en      1k
-Vlowgain  lgs 0       PULSE(0 {{vdd}} 60n 50p 50p 20n 1u)
+Vlowgain  lgs 0       PULSE({{held * vdd}} {{vdd}} 50n 50p 50p 15n 1u)
 Rlowgain  lgs lowgain 1k
 
 * -10 dBm tone from 50 ohm
@@ -169,19 +196,29 @@ Xdut rfin rfout vdd 0 en lowgain iref lna
 .control
 set wr_singlescale
 set wr_vecnames
-{saves}
-tran 4p 140n 0 8p
-
-* judged power-down
-let pdwin = (time lt 20n) + (time gt 120n)
-
-* probes
-{lets}
-
-wrdata breakdown.txt pdwin
-{names}
+{runs}
 .endc
 .end
+"""
+
+RUN = """
+* ------------------------------------------------------------------------------
+* {name}
+* ------------------------------------------------------------------------------
+{reset}{saves}
+tran 4p {stop} 0 8p
+
+let pdwin = {power_down}
+{lets}
+
+wrdata {name}.txt pdwin
+{names}
+
+* avalanche off
+{models}
+tran 4p {stop} 0 8p
+{base_lets}
+wrdata {name}_noavl.txt {base_names}
 """
 
 

@@ -3,13 +3,20 @@
 # ==============================================================================
 # The deck names its vectors DEVICE_vce, DEVICE_vbe, DEVICE_ic, DEVICE_ib and
 # DEVICE_rbase for each HBT, DEVICE_vgs and DEVICE_vgd for each sg13_lv device,
-# and pdwin, which is 1 where power-down is judged.
+# and pdwin, which is 1 where power-down is judged. Each sequence has a second
+# table from a run with the avalanche term off, holding DEVICE_ic and
+# DEVICE_ib, which may end early once no HBT conducts.
 #
-# The avalanche figure is taken from tone-period means, and only where the
-# device conducts (mean Vbe at least 0.5 V) and its mean Vbe and Vce move by
-# less than 5 mV in a period. At the state edges the terminal base current is
-# mostly charge moving through the junction and block capacitances, not
-# avalanche current, and there vce_max and held_off do the judging.
+# The avalanche current is the tone-period mean of the base current with the
+# avalanche term off less that with it on, so that charge moving through the
+# junction and block capacitances at a state edge cancels and every period can
+# be judged. Its figure, Iavl R_base / VT, is the loop gain (M - 1) gm R_base
+# of the avalanche feedback through the base resistance, 1 at BVCER runaway.
+# It counts the avalanche current even where forward base current hides it in
+# the terminal current.
+#
+# vce_on_max_v is the highest Vce in any tone period whose mean collector
+# current exceeds 10 uA, beside vce_max_v, which takes every state.
 
 import os
 from pathlib import Path
@@ -18,17 +25,18 @@ import numpy as np
 
 from .envelope import per_period
 from .post import run
-from .wrdata import MeasureError, read_table
+from .wrdata import MeasureError, read_table, require
 
 BVCEO_MIN = 1.4
 CONDUCTING = 1e-6
+CONDUCTING_VCE = 10e-6
 CONDUCTING_VBE = 0.5
-STEADY_PER_PERIOD = 5e-3
 TONE_HZ = 4.5e9
 SAMPLES_PER_PERIOD = 16
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 HBT_FIELDS = ("vce", "vbe", "ic", "ib", "rbase")
 MOS_FIELDS = ("vgs", "vgd")
+SEQUENCES = ("switched", "held")
 
 
 def devices(vectors, fields):
@@ -45,7 +53,14 @@ def period_means(time, values):
     return {name: per_period(time, vector, TONE_HZ, SAMPLES_PER_PERIOD, 0.5).mean(axis=1) for name, vector in values.items()}
 
 
-def figures(time, vectors, celsius):
+def period_index(time):
+    """Tone period of each sample, counted from the start of the record."""
+    return np.floor((np.asarray(time) - time[0]) * TONE_HZ + 1e-9).astype(int)
+
+
+def figures(time, vectors, celsius, quiet_time, quiet):
+    """Figures of one sequence; quiet holds DEVICE_ib of the same sequence
+    run with the avalanche term off."""
     if "pdwin" not in vectors:
         raise MeasureError("missing pdwin")
     hbts = devices(vectors, HBT_FIELDS)
@@ -54,43 +69,62 @@ def figures(time, vectors, celsius):
         raise MeasureError("no HBT in the table")
     if not mos:
         raise MeasureError("no sg13_lv device in the table")
+    quiet_ib = require(quiet, [f"{name}_ib" for name in hbts], "avalanche-off table")
     thermal = BOLTZMANN_OVER_CHARGE * (celsius + 273.15)
     power_down = vectors["pdwin"] > 0.5
     if not np.any(power_down):
         raise MeasureError("no power-down window")
+    if abs(quiet_time[0] - time[0]) * TONE_HZ > 0.1 or quiet_time[-1] > time[-1] + 0.1 / TONE_HZ:
+        raise MeasureError("the avalanche-off run does not start with the sequence or runs past it")
 
     vce_max = max(np.max(vectors[f"{name}_vce"]) for name in hbts)
-    held = [0.0]
-    loop = [0.0]
-    for name in hbts:
+    held, loop, vce_on = [0.0], [0.0], [0.0]
+    period = period_index(time)
+    for name, base_quiet in zip(hbts, quiet_ib):
         vce, vbe = vectors[f"{name}_vce"], vectors[f"{name}_vbe"]
         exposed = power_down & (vce > BVCEO_MIN)
         if np.any(exposed):
             held.append(np.max(vbe[exposed]))
+
         means = period_means(time, {field: vectors[f"{name}_{field}"] for field in HBT_FIELDS})
-        steady = np.ones(len(means["vbe"]), dtype=bool)
-        for field in ("vbe", "vce"):
-            steady &= np.abs(np.diff(means[field], prepend=means[field][0])) < STEADY_PER_PERIOD
-        conducting = (means["ic"] > CONDUCTING) & (means["vbe"] >= CONDUCTING_VBE) & steady
-        reverse = -means["ib"] * means["rbase"] / thermal
-        if np.any(conducting):
-            loop.append(np.max(np.clip(reverse[conducting], 0, None)))
+        quiet_means = period_means(quiet_time, {"ib": base_quiet})["ib"]
+        covered = len(quiet_means)
+        conducting = (means["ic"] > CONDUCTING) & (means["vbe"] >= CONDUCTING_VBE)
+        if np.any(conducting[covered:]):
+            raise MeasureError(f"{name} conducts after the avalanche-off run ends")
+        avalanche = quiet_means - means["ib"][:covered]
+        judged = conducting[:covered]
+        if np.any(judged):
+            loop.append(np.max(np.clip(avalanche[judged] * means["rbase"][:covered][judged] / thermal, 0, None)))
+        on = np.isin(period, np.nonzero(means["ic"] > CONDUCTING_VCE)[0])
+        if np.any(on):
+            vce_on.append(np.max(vce[on]))
     gate = max(max(np.max(np.abs(vectors[f"{name}_vgs"])), np.max(np.abs(vectors[f"{name}_vgd"])))
                for name in mos)
     return {
         "vce_max_v": float(vce_max),
+        "vce_on_max_v": float(max(vce_on)),
         "pd_vbe_max_v": float(max(held)),
         "avalanche_loop_max": float(max(loop)),
         "lv_gate_max_v": float(gate),
     }
 
 
+def worst(results):
+    """The highest of each figure over the sequences."""
+    return {figure: max(result[figure] for result in results) for figure in results[0]}
+
+
 def from_folder(folder):
     celsius = os.environ.get("SIGNOFF_TEMP")
     if celsius is None:
         raise MeasureError("SIGNOFF_TEMP is not set")
-    time, vectors = read_table(Path(folder) / "breakdown.txt")
-    return figures(time, vectors, float(celsius))
+    results = []
+    for sequence in SEQUENCES:
+        time, vectors = read_table(Path(folder) / f"{sequence}.txt")
+        quiet_time, quiet = read_table(Path(folder) / f"{sequence}_noavl.txt")
+        results.append(figures(time, vectors, float(celsius), quiet_time, quiet))
+    return worst(results)
 
 
 if __name__ == "__main__":
