@@ -5,7 +5,7 @@
 # DEVICE_rbase for each HBT, DEVICE_vgs and DEVICE_vgd for each sg13_lv device,
 # and pdwin, which is 1 where power-down is judged. Each sequence has a second
 # table from a run with the avalanche term off, holding DEVICE_ic and
-# DEVICE_ib, which may end early once no HBT conducts.
+# DEVICE_ib, which may end early but not while an HBT still conducts.
 #
 # The avalanche current is the tone-period mean of the base current with the
 # avalanche term off less that with it on, so that charge moving through the
@@ -15,15 +15,17 @@
 # It counts the avalanche current even where forward base current hides it in
 # the terminal current.
 #
-# vce_on_max_v is the highest Vce in any tone period whose mean collector
-# current exceeds 10 uA, beside vce_max_v, which takes every state.
+# vce_on_max_v is the highest Vce where the collector current exceeds 10 uA,
+# both at that instant and as the mean of its tone period, beside vce_max_v,
+# which takes every state. The instant alone would count the tone's
+# displacement current in an off device.
 
 import os
 from pathlib import Path
 
 import numpy as np
 
-from .envelope import per_period
+from .envelope import period_means as exact_means
 from .post import run
 from .wrdata import MeasureError, read_table, require
 
@@ -32,7 +34,6 @@ CONDUCTING = 1e-6
 CONDUCTING_VCE = 10e-6
 CONDUCTING_VBE = 0.5
 TONE_HZ = 4.5e9
-SAMPLES_PER_PERIOD = 16
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 HBT_FIELDS = ("vce", "vbe", "ic", "ib", "rbase")
 MOS_FIELDS = ("vgs", "vgd")
@@ -50,7 +51,7 @@ def devices(vectors, fields):
 
 def period_means(time, values):
     """Mean of each vector over each whole tone period."""
-    return {name: per_period(time, vector, TONE_HZ, SAMPLES_PER_PERIOD, 0.5).mean(axis=1) for name, vector in values.items()}
+    return {name: exact_means(time, vector, TONE_HZ) for name, vector in values.items()}
 
 
 def period_index(time):
@@ -96,7 +97,7 @@ def figures(time, vectors, celsius, quiet_time, quiet):
         judged = conducting[:covered]
         if np.any(judged):
             loop.append(np.max(np.clip(avalanche[judged] * means["rbase"][:covered][judged] / thermal, 0, None)))
-        on = np.isin(period, np.nonzero(means["ic"] > CONDUCTING_VCE)[0])
+        on = np.isin(period, np.nonzero(means["ic"] > CONDUCTING_VCE)[0]) & (vectors[f"{name}_ic"] > CONDUCTING_VCE)
         if np.any(on):
             vce_on.append(np.max(vce[on]))
     gate = max(max(np.max(np.abs(vectors[f"{name}_vgs"])), np.max(np.abs(vectors[f"{name}_vgd"])))

@@ -20,6 +20,33 @@ def per_period(time, signal, frequency, samples=SAMPLES_PER_PERIOD, offset=0.0):
     return np.interp(grid, time, signal).reshape(periods, samples)
 
 
+def period_means(time, signal, frequency):
+    """Mean of a piecewise-linear signal over each whole period, integrated
+    exactly between the simulator's own time points.
+
+    Resampling would alias a large tone-frequency current into the mean,
+    which matters where a mean of microamperes rides on milliamperes of
+    displacement current.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise MeasureError("period_means: time and signal must be equal 1-D arrays")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("period_means: time is not increasing")
+    period = 1.0 / frequency
+    periods = int(np.floor((time[-1] - time[0]) / period + 1e-9))
+    if periods < 1:
+        raise MeasureError("record shorter than one period")
+
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)])
+    bounds = np.minimum(time[0] + period * np.arange(periods + 1), time[-1])
+    index = np.clip(np.searchsorted(time, bounds, side="right") - 1, 0, len(time) - 2)
+    value = np.interp(bounds, time, signal)
+    integral = area[index] + (bounds - time[index]) * (signal[index] + value) / 2
+    return np.diff(integral) / period
+
+
 def envelope(time, signal, frequency):
     """Amplitude of a tone, one value per whole period.
 

@@ -14,13 +14,16 @@ from lnameas.breakdown import figures, worst
 from lnameas.wrdata import MeasureError
 from tables import write_table
 
-TIME = np.arange(0, 140e-9, 5e-12)
+SAMPLE = np.arange(28000)
+TIME = SAMPLE * 5e-12
+WINDOW = SAMPLE // 4000
 THERMAL_27 = 8.617333262e-5 * 300.15
 
 
 def steps(*levels):
-    """Piecewise-constant vector over seven 20 ns windows."""
-    return np.asarray(levels, dtype=float)[np.minimum((TIME // 20e-9).astype(int), 6)]
+    """Piecewise-constant vector over seven 20 ns windows, which hold whole
+    tone periods."""
+    return np.asarray(levels, dtype=float)[WINDOW]
 
 
 def hbt(name, vce, vbe, ic, ib, rbase):
@@ -32,7 +35,7 @@ def table(first_vce=1.2, second_vce=1.5, first_avalanche=2e-6, second_avalanche=
     """Tables of one sequence, with the avalanche run and the avalanche-off
     run: q1 loses first_avalanche and q2 second_avalanche of base current to
     avalanche from 60 to 80 ns."""
-    vectors = {"pdwin": ((TIME < 20e-9) | (TIME > 120e-9)).astype(float)}
+    vectors = {"pdwin": ((WINDOW == 0) | (WINDOW == 6)).astype(float)}
     # q1: 10 uA forward base current through 1 kohm, held at 0.8 V
     vectors.update(hbt("q1", [1.55, 1.2, 1.3, first_vce, 1.2, 1.55, 1.55],
                        [0.1, 0.8, 0.8, 0.8, 0.8, 0.25, 0.05],
@@ -74,7 +77,7 @@ def test_highest_vce_found_in_either_device(first, second):
 def test_vce_while_off_is_not_vce_while_conducting():
     vectors, quiet = table()
     # q1 off in power-down at 1.59 V, q2 conducting at 1.5 V
-    vectors["q1_vce"] = np.where(TIME > 125e-9, 1.59, vectors["q1_vce"])
+    vectors["q1_vce"] = np.where(WINDOW == 6, 1.59, vectors["q1_vce"])
     results = judge(vectors, quiet)
     assert results["vce_max_v"] == pytest.approx(1.59)
     assert results["vce_on_max_v"] == pytest.approx(1.5)
@@ -107,9 +110,9 @@ def test_loop_is_zero_without_avalanche_current():
 def test_off_devices_do_not_count():
     vectors, quiet = table(first_avalanche=0.0)
     # an off device whose base current differs between the runs in power-down
-    quiet["q2_ib"] = np.where(TIME < 20e-9, 5e-6, quiet["q2_ib"])
-    vectors["q2_ic"] = np.where(TIME < 20e-9, 2e-7, vectors["q2_ic"])
-    assert judge(vectors, quiet)["avalanche_loop_max"] == 0.0
+    quiet["q2_ib"] = np.where(WINDOW == 0, 5e-6, quiet["q2_ib"])
+    vectors["q2_ic"] = np.where(WINDOW == 0, 2e-7, vectors["q2_ic"])
+    assert judge(vectors, quiet)["avalanche_loop_max"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_loop_scales_with_temperature():

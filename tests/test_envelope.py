@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from lnameas.envelope import envelope, settling_time
+from lnameas.envelope import envelope, period_means, settling_time
 from lnameas.wake import available_amplitude, figures
 from lnameas.wrdata import MeasureError
 from tables import write_table
@@ -109,3 +109,44 @@ def test_wake_script_fails_on_missing_or_garbled_input(tmp_path):
     result = subprocess.run([sys.executable, "-m", "lnameas.wake", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0 and "unreadable" in result.stderr
+
+
+def irregular_time(periods, per_period_points=40, seed=3):
+    """Irregular time points, 40 a period, that fall on every period boundary."""
+    rng = np.random.default_rng(seed)
+    points = []
+    for index in range(periods):
+        inner = np.sort(rng.uniform(0, PERIOD, per_period_points - 1))
+        points += [index * PERIOD, *(index * PERIOD + inner)]
+    return np.array(points + [periods * PERIOD])
+
+
+def test_period_means_of_a_ramp_are_exact():
+    time = irregular_time(20)
+    means = period_means(time, 3e-3 * time / PERIOD + 1e-6, TONE)
+    expected = 3e-3 * (np.arange(20) + 0.5) + 1e-6
+    assert means == pytest.approx(expected, rel=1e-9)
+
+
+def test_period_means_cancel_trapezoidal_displacement_current():
+    # current of a 1 pF capacitor swinging 0.2 V at the tone, as the
+    # trapezoidal rule makes it, beside 2 uA of steady current
+    time = irregular_time(30)
+    charge = 1e-12 * 0.2 * np.sin(2 * np.pi * TONE * time + 0.4)
+    current = np.empty(len(time))
+    current[0] = 1e-12 * 0.2 * 2 * np.pi * TONE * np.cos(0.4)
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        current[index] = 2 * (charge[index] - charge[index - 1]) / step - current[index - 1]
+    means = period_means(time, current + 2e-6, TONE)
+    assert np.abs(current).max() > 1e-3
+    assert means == pytest.approx(np.full(30, 2e-6), abs=1e-12)
+
+
+def test_period_means_reject_short_or_garbled_input():
+    with pytest.raises(MeasureError, match="shorter"):
+        period_means(np.linspace(0, 0.5 * PERIOD, 10), np.zeros(10), TONE)
+    with pytest.raises(MeasureError, match="increasing"):
+        period_means(np.array([0, 2e-10, 1e-10, 5e-10]), np.zeros(4), TONE)
+    with pytest.raises(MeasureError, match="equal"):
+        period_means(np.arange(100) * 1e-11, np.zeros(99), TONE)
