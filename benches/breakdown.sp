@@ -48,7 +48,7 @@ save v(xdut.xcore.xstep.fbbase) v(xdut.xcore.xstep.loadsw) v(xdut.xcore.xstep.sw
 save v(lowgain) v(xdut.xcore.nsink) v(xdut.xcore.xfollow.sinkfoot) v(en)
 save v(xdut.xcore.xbias.mirror) v(xdut.xcore.xbias.drive) v(xdut.xcore.xbias.tail) v(xdut.xcore.xbias.tailfoot)
 save v(xdut.xcore.xbias.reffoot) v(xdut.xcore.xbias.copydrain) v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.cbias)
-save v(xdut.xcore.xbias.en_n) v(xdut.xcore.xbias.stackmid) v(xdut.xcore.bias)
+save v(xdut.xcore.xbias.en_n) v(xdut.xcore.xbias.stackmid) v(xdut.xcore.bias) v(xdut.xcore.xbias.offhold)
 tran 4p 110n 0 8p
 
 let pdwin = (time lt 10n) + (time gt 100n)
@@ -137,8 +137,8 @@ let bias_moffdrive_vgs = v(xdut.xcore.xbias.en_n)
 let bias_moffdrive_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.xbias.drive)
 let bias_moffsink_vgs = v(xdut.xcore.xbias.en_n)
 let bias_moffsink_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.nsink)
-let bias_moffref_vgs = v(xdut.xcore.xbias.en_n)
-let bias_moffref_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.xbias.refcol)
+let bias_moffref_vgs = v(xdut.xcore.xbias.offhold)
+let bias_moffref_vgd = v(xdut.xcore.xbias.offhold) - v(xdut.xcore.xbias.refcol)
 let bias_moffpgate_vgs = v(en) - v(vdd)
 let bias_moffpgate_vgd = v(en) - v(xdut.xcore.xbias.pgate)
 
@@ -190,7 +190,7 @@ save v(xdut.xcore.xstep.fbbase) v(xdut.xcore.xstep.loadsw) v(xdut.xcore.xstep.sw
 save v(lowgain) v(xdut.xcore.nsink) v(xdut.xcore.xfollow.sinkfoot) v(en)
 save v(xdut.xcore.xbias.mirror) v(xdut.xcore.xbias.drive) v(xdut.xcore.xbias.tail) v(xdut.xcore.xbias.tailfoot)
 save v(xdut.xcore.xbias.reffoot) v(xdut.xcore.xbias.copydrain) v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.cbias)
-save v(xdut.xcore.xbias.en_n) v(xdut.xcore.xbias.stackmid) v(xdut.xcore.bias)
+save v(xdut.xcore.xbias.en_n) v(xdut.xcore.xbias.stackmid) v(xdut.xcore.bias) v(xdut.xcore.xbias.offhold)
 tran 4p 80n 0 8p
 
 let pdwin = (time lt 10n) + (time gt 70n)
@@ -279,8 +279,8 @@ let bias_moffdrive_vgs = v(xdut.xcore.xbias.en_n)
 let bias_moffdrive_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.xbias.drive)
 let bias_moffsink_vgs = v(xdut.xcore.xbias.en_n)
 let bias_moffsink_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.nsink)
-let bias_moffref_vgs = v(xdut.xcore.xbias.en_n)
-let bias_moffref_vgd = v(xdut.xcore.xbias.en_n) - v(xdut.xcore.xbias.refcol)
+let bias_moffref_vgs = v(xdut.xcore.xbias.offhold)
+let bias_moffref_vgd = v(xdut.xcore.xbias.offhold) - v(xdut.xcore.xbias.refcol)
 let bias_moffpgate_vgs = v(en) - v(vdd)
 let bias_moffpgate_vgd = v(en) - v(xdut.xcore.xbias.pgate)
 

@@ -39,7 +39,7 @@ save v(rfout) @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1b.qnp
 option trtol=1
 tran 1n 1.51u uic
 
-let q1 = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic] +
+let q1 = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic]
 meas tran q1_start avg q1 from=1.4u to=1.5u
 let startup_q1_ma = q1_start * 1e3
 echo "startup_q1_ma = $&startup_q1_ma"

@@ -36,14 +36,6 @@ C {lab_pin.sym} 480 -90 0 1 {name=l8 lab=refbase}
 T {About 21 fF of lead across the replica
 for loop phase margin, the same zero
 as 14 fF across 36 kohm} 500 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -120 0 0 {name=Chold w=14e-6 l=14e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -150 0 1 {name=l105 lab=refcol}
-C {lab_pin.sym} 700 -90 0 1 {name=l106 lab=vss}
-T {0.3 pF on refcol. At wake pgate falls
-0.8 V while refcol floats, and Mpcopy's
-gate-drain capacitance would kick refcol
-0.47 V below vss, putting 1.93 V across
-M1's gate and drain} 720 -200 0 0 0.2 0.2 {}
 T {loop buffer} 0 40 0 0 0.25 0.25 {}
 T {Sources Q1's base current from vdd and holds
 the reference collector (refcol) near drive.} 0 70 0 0 0.2 0.2 {}
@@ -141,27 +133,28 @@ C {lab_pin.sym} 640 890 0 1 {name=l52 lab=vss}
 T {Holds Mcopy's drain near nsink.
 At l=0.5u an open drain at pgate
 would copy up to 27% high} 660 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 950 0 0 {name=Mpdiode w=80u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 950 0 0 {name=Mpdiode w=40u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 920 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 860 950 0 0 {name=l54 lab=pgate}
 C {lab_pin.sym} 900 980 0 1 {name=l55 lab=pgate}
 C {lab_pin.sym} 900 950 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 950 0 0 {name=Mpcopy w=112u l=2u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 950 0 0 {name=Mpcopy w=56.6u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 920 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1040 950 0 0 {name=l58 lab=pgate}
 C {lab_pin.sym} 1080 980 0 1 {name=l59 lab=refcol}
 C {lab_pin.sym} 1080 950 0 1 {name=l60 lab=vdd}
 T {Sources 300 uA into Qref's collector.
-At l=2u the copy holds within 1% while
-its Vds runs 0.15 V either side of the
-diode's. Mpcopy is 7% under 1.5 x Mpdiode
-to offset Q1's higher Vce (Early effect)} 1100 860 0 0 0.2 0.2 {}
+Mpcopy is 6% under 1.5 x Mpdiode to offset
+Q1's higher Vce (Early effect). Kept at
+l=0.5u: at l=1u and 2u its output conductance
+fell below Qref's electrothermal one, and the
+servo loop turned positive below 1 MHz} 1100 860 0 0 0.2 0.2 {}
 T {cascode bias} 0 1130 0 0 0.25 0.25 {}
 T {Mref's Vgs plus a cascode Vgs, made by two 5 um
 fingers at Mref's density from a 50 uA PTAT copy of
 pgate. Narrower devices put Mcopy's drain 130 mV
 above nsink, and the copy 5% high} 0 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 1300 0 0 {name=Mpstack w=20u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 1300 0 0 {name=Mpstack w=10u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 1270 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 20 1300 0 0 {name=l62 lab=pgate}
 C {lab_pin.sym} 60 1330 0 1 {name=l63 lab=cbias}
@@ -220,9 +213,20 @@ T {Sinks iref, so the pin sits
 near 40 mV when off} 660 1670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1750 0 0 {name=Moffref w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1720 0 1 {name=l97 lab=refcol}
-C {lab_pin.sym} 780 1750 0 0 {name=l98 lab=en_n}
+C {lab_pin.sym} 780 1750 0 0 {name=l98 lab=offhold}
 C {lab_pin.sym} 820 1780 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 820 1750 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/rppd.sym} 640 1850 0 0 {name=Rdelay w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1820 0 0 {name=l105 lab=en_n}
+C {lab_pin.sym} 640 1880 0 0 {name=l106 lab=offhold}
+C {sg13g2_pr/cap_cmim.sym} 800 1880 0 0 {name=Cdelay w=11.5e-6 l=11.5e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1850 0 0 {name=l111 lab=offhold}
+C {lab_pin.sym} 800 1910 0 0 {name=l112 lab=vss}
+T {50 kohm and 0.2 pF hold Moffref on for about
+12 ns after enable. pgate falls 0.8 V in that
+time, and Mpcopy's gate-drain capacitance would
+otherwise kick the floating refcol 0.47 V below
+vss, 1.93 V across M1's gate and drain} 660 1930 0 0 0.2 0.2 {}
 T {Holds Qref at Vce = 0 when off} 840 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 1750 0 0 {name=Moffpgate w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 1720 0 1 {name=l101 lab=vdd}

@@ -71,7 +71,7 @@ C {sg13g2_pr/cap_cmim.sym} 220 600 0 0 {name=CLS w=40e-6 l=40e-6 model=cap_cmim 
 C {lab_pin.sym} 220 570 0 0 {name=l19 lab=loadmid}
 C {lab_pin.sym} 220 630 0 0 {name=l20 lab=loadsw}
 T {2.4 pF, 15 ohm at 4.5 GHz} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 600 0 0 {name=MLS w=56e-6 l=0.13e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 600 0 0 {name=MLS w=72e-6 l=0.13e-6 ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 570 0 1 {name=l21 lab=loadsw}
 C {lab_pin.sym} 420 600 0 0 {name=l22 lab=switch}
 C {lab_pin.sym} 460 630 0 1 {name=l23 lab=vss}
