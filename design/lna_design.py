@@ -34,8 +34,8 @@ class Choices:
     cf: float = 180e-15                     # feedback MIM, 11 um square
     rb_feed: float = 1000.0                 # base feed RB
     cb: float = 2.41e-12                    # input DC block, 40 um square
-    rfb: float = 250.0                      # low-gain feedback RFB and its switch
-    rls: float = 36.0                       # low-gain load RLS and its switch
+    rfb: float = 270.0                      # low-gain feedback RFB and its switch
+    rls: float = 33.0                       # low-gain load RLS and its switch
     step_block: float = 2.41e-12            # series MIM of the RLS path
     feedback_blocks: tuple = (0.50e-12, 1.69e-12)   # base side, collector side
     load_capacitance: float = 139e-15       # follower input and collector wiring
