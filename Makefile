@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists test signoff design rules startup crossings lock clean
+.PHONY: all netlists test signoff design rules crossings lock clean
 
 all: netlists
 
@@ -38,11 +38,6 @@ design:
 # LU.b and wide-line spacing on the drawn core, beside the kit's DRC
 rules:
 	$(PYTHON) -m lnameas.layout_rules build/layout/lna_core.gds --cell lna_core
-
-# power-on with en high; no row judges it, so sign-off does not run it
-startup: netlists
-	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
-	    signoff sim signoff/lna.toml startup --corner $$corner --samples 0 || exit 1; done
 
 # corners the specification's ranges allow beyond the five of sign-off; not in CI
 crossings: netlists

@@ -59,10 +59,66 @@ channel sat well below ground. Attempts so far:
    vdd, and 0.3 pF on the switch gate node against the coupled collector
    swing: 1.645 V at tt, 1.641 to 1.663 V over the corners.
 
-What remains is edge overshoot of about 70 to 90 mV on devices whose gate
-swings the full 1.575 V (the decode inverters, the follower driver, the load
-switch and the servo's sense device at wake). The fast corners stay 8 to 13 mV
-above the rating, so the figure is listed in signoff/pending.
+The 8 to 13 mV left at the fast corners was first put down to edge overshoot.
+A run of the breakdown bench with lowgain held high from DC (fast_cold,
+1.575 V, -10 dBm) showed the real cause: fbgate, MFB's gate, had no DC path
+down in low gain, because MFD only sources. MFB's gate capacitance pumped it
+with the tone to 1.714 V, and in high gain the tone pulled it to -83 mV
+against the 1 um MFP.
+
+4. fbgate is now held in both modes. CFG (0.3 pF, seven times MFB's gate
+   capacitance) takes the tone off the node, MFG sinks 5 uA from MFD in low
+   gain as a copy of the sink reference (so it is off in power-down), MFD is
+   8 um for a smaller Vgs at that current, and MFP is 4 um. A 20 kohm resistor
+   was tried first for the pull-down and drew 48 uA with lowgain high in
+   power-down.
+
+The held segments then showed three more cases, each mended:
+
+5. The switch node dipped 80 mV below vss when lowgainb fell, coupled through
+   MN2 and MP2 (MFD 1.655 V at the all-fast cold crossing). CSW is 0.6 pF.
+   Slower first-inverter devices were tried and made lowgainb overshoot vdd
+   (1.70 V), so they were not kept.
+6. With the wider PMOS copy (section 3.7), pgate's fall at wake kicked the
+   floating refcol 0.47 V below vss through Mpcopy's gate-drain capacitance,
+   1.93 V across M1's gate and drain. A 0.3 pF capacitor on refcol cured the
+   kick but cost the servo loop 15 to 20 degrees of phase margin, because
+   refcol is not the loop's dominant node. Moffref is now released about
+   12 ns after enable through 50 kohm and 0.2 pF, so refcol is held while
+   pgate falls.
+7. The tone across the closed load switch in low gain put MLS at 1.648 V at
+   fast_cold. MLS is 72 um wide, which halves its drop.
+
+Schematic figures after these changes, breakdown bench at 1.575 V (switched
+and held sequences): 1.618 to 1.635 V over the five corners. The figure is now
+the own row lv_gate_max in signoff/lna.toml.
+
+1.5 Gain short of margin at the crossed slow corner
+---------------------------------------------------
+
+With slow_hot crossing bcs passives against ss MOS and wcs HBTs, S21 fell to
+14.23 dB at 5.8 GHz and NF rose to 3.13 dB (signoff sim sp and noise,
+schematic), with 15 fF of estimated wiring at the base and collector. Runs at
+slow_hot with one library swapped to typical gave the shares of the loss:
+0.8 dB from the HBT corner, 0.5 dB from the resistor corner (RL and RF at a
+PTAT current) and 0.2 dB from temperature. Layout estimates of 45 fF on the
+base, 65 fF on the collector and 120 fF on the follower emitter cost another
+0.5 dB.
+
+The feedback network's sheet dependence cannot be removed while RF is needed
+for a flat response, so the gain was raised instead:
+
+1. Q1 cut to two Nx=10 cells at 0.3 mA an emitter (18 fF less Cmu across the
+   feedback): +0.5 dB at 5.8 GHz.
+2. RL from 45 to 54 ohm, which the sink's headroom allowed (emitter 0.28 V at
+   slow_cold): +0.3 to +0.5 dB.
+3. A fourth sink unit (section 2.3): +0.2 dB.
+4. RFB and RLS resized for the 10 dB step at the higher loop gain, and the
+   ladder resized from the design equations.
+
+S21 at slow_hot is 15.25 dB with the layout estimates (schematic, signoff sim
+sp, all five corners 15.25 to 18.57 dB). The figure on the extracted core is
+in the README.
 
 2 Follower
 ==========
@@ -79,6 +135,13 @@ the loss to 1.9 dB.
 --------------------------------
 
 Cout of 3.5 pF cost 0.4 dB at 3.1 GHz. It is 5.4 pF (60 um square).
+
+2.3 Fourth sink unit
+--------------------
+
+A fourth 150 um sink device lowers the follower's drive resistance and gives
+0.2 dB at 5.8 GHz. Q2 runs at 5.9 mA at tt, and supply power is 18.7 mW at tt
+(limit 25 mW).
 
 3 Bias
 ======
@@ -130,3 +193,44 @@ the DC solution at every corner and sample. The wake at slow_cold is
 The sense device's leakage was mirrored into the drive node in power-down
 (0.39 uA at fast_hot). A tail switch on en and a stronger clamp on iref
 brought the block to 95 nA.
+
+3.7 Q1 current off its PTAT target
+----------------------------------
+
+Q1 was +9.7% at fast_cold and -7.4% at the new slow_hot. Op runs of each
+mirror stage showed two causes. The NMOS copy's drain sat 55 mV below nsink at
+slow_hot and 70 mV above it at fast_cold, because the cascode bias stack ran
+at half of Mref's density in 2 um devices whose narrow-width threshold differs
+from the 5 um fingers; at l=0.5u the copy moves 0.05% a millivolt. The stack
+now has two 5 um fingers at Mref's density from a 50 uA copy, which holds the
+copy within 2%. The PMOS copy moves with its Vds as well. At l=2u it held
+within 1%, but it broke the servo loop (section 3.8), so it stays at l=0.5u.
+Q1 is now within 8% of its target at every corner (startup bench, schematic).
+
+3.8 Servo loop positive below 1 MHz
+-----------------------------------
+
+With the PMOS copy at l=1u or 2u, the loop bench read the servo as positive
+feedback below 1 MHz at tt and the fast corners (phase -180 degrees at
+1 kHz). A DC step at the probe showed negative feedback, and the sign came
+back with Qref's self-heating off or with Mpcopy at l=0.5u. Qref's
+electrothermal output conductance (0.3 mA at 0.86 V) is negative, and only the
+short-channel copy's output conductance outweighs it. The copy is l=0.5u, and
+the margin is 51 to 62 degrees over the corners.
+
+4 Power-down current
+====================
+
+4.1 Follower sink leakage
+-------------------------
+
+The stretch row off_current (1 uA at 85 C) read 1.4 to 18.5 uA, and 24.5 uA at
+the fast corners with the fourth sink unit, nearly all subthreshold leakage of
+the 600 um sink at zero Vgs. One attempt was made: an NMOS foot switch (240 um,
+gate on en) under the sink's sources, with a 12 um foot switch at the same
+current density under Mref and Mcopy so the mirror sees the same 5 mV drop. In
+power-down the sink sources float up on their own leakage and the sink sits
+below zero Vgs. The power bench reads 0.10 to 0.49 uA at 85 C over the five
+corners (schematic), so the stretch row is met, and no row lost margin (Q2
+current within 0.2% of its value without the switch).
+
