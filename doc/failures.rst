@@ -207,6 +207,14 @@ copy within 2%. The PMOS copy moves with its Vds as well. At l=2u it held
 within 1%, but it broke the servo loop (section 3.8), so it stays at l=0.5u.
 Q1 is now within 8% of its target at every corner (startup bench, schematic).
 
+Over 16 mismatch samples at tt, Q1 runs from 5.32 to 7.20 mA (-11% to +20%,
+sigma 9.5%, startup bench). Two trials left the sigma unchanged: Qref as one
+Nx=2 device at 600 uA (0.563 mA against 0.564 mA), and Mref and Mcopy at 16
+times their area (0.575 mA). The kit's npn13G2 mismatch model draws each
+instance's area with a 10% spread whatever its Nx, so Qref alone, one
+instance against Q1's two, sets most of the spread. Several reference
+instances would cut it at 0.3 mA each, which was not taken.
+
 3.8 Servo loop positive below 1 MHz
 -----------------------------------
 
