@@ -59,10 +59,3 @@ C {lab_pin.sym} 600 270 0 0 {name=l27 lab=rfout}
 C {lab_pin.sym} 600 330 0 0 {name=l28 lab=vss}
 T {Rout about 1 kohm gives rfout a DC path,
 so mu stays above 1 at 0.1 GHz.} 640 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 460 0 0 {name=Cwire1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 430 0 0 {name=l29 lab=emitter}
-C {lab_pin.sym} 600 490 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 460 0 0 {name=Cwire2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 760 430 0 0 {name=l31 lab=rfout}
-C {lab_pin.sym} 760 490 0 0 {name=l32 lab=vss}
-T {Estimated wire loads, 20 fF each} 640 520 0 0 0.2 0.2 {}

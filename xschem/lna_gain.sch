@@ -69,12 +69,3 @@ C {lab_pin.sym} 220 630 0 0 {name=l34 lab=base}
 T {1 kohm, 1 um wide: the bias
 block replicates it 30 times} 240 640 0 0 0.2 0.2 {}
 
-T {wire loads} 440 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 440 600 0 0 {name=Cwb model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 440 570 0 0 {name=l35 lab=base}
-C {lab_pin.sym} 440 630 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=Cwc model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l37 lab=col}
-C {lab_pin.sym} 600 630 0 0 {name=l38 lab=vss}
-T {15 fF each, estimated routing to
-three Q1 cells, CF, RF and lna_step} 460 640 0 0 0.2 0.2 {}
