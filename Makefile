@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists test signoff design startup lock clean
+.PHONY: all netlists layout test signoff design startup lock clean
 
 all: netlists
 
@@ -25,6 +25,21 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# core layout: Magic draws it, then the kit's EXTBlock goes over each rppd
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= $(PYTHON)
+export PYTHON_EXE
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl layout/npn_pcell.py layout/extblock.py
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/lna_core.tcl </dev/null > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@grep -q '^lna_core: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/lna_core_magic.gds $@
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

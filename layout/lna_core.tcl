@@ -1,0 +1,532 @@
+# ==============================================================================
+# lna_core.tcl: Magic drawing of the LNA core
+# ==============================================================================
+# Run from build/layout with the kit's magicrc; writes lna_core_magic.gds.
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+# One line a device: name, kind, sizes, then terminal and net pairs. MOS widths
+# are totals as in the schematic; a MOS with split = 1 is drawn finger by
+# finger so that the order list below can interleave it with its partner.
+# A MIM's first terminal is its top plate.
+
+set devices {
+    Q1a        npn   {nx 10}                     {c col      b base     e vss}
+    Q1b        npn   {nx 10}                     {c col      b base     e vss}
+    Qref       npn   {nx 1}                      {c refcol   b refbase  e vss}
+    Q1c        npn   {nx 10}                     {c col      b base     e vss}
+    Q2a        npn   {nx 10}                     {c vdd      b col      e emitter}
+    Q2b        npn   {nx 10}                     {c vdd      b col      e emitter}
+    Q2c        npn   {nx 10}                     {c vdd      b col      e emitter}
+
+    RL         rppd  {w 20   l 3.23}             {p vdd      m col}
+    RF         rppd  {w 2    l 9.07}             {p fbmid    m base}
+    RB         rppd  {w 1    l 3.62   h 1}       {p bias     m base}
+    Rreplica   rppd  {w 1    l 139.7  h 1}       {p drive    m refbase}
+    Rtail      rppd  {w 1    l 30     h 1}       {p tail     m tailfoot}
+    Rfilter    rppd  {w 1    l 0.5}              {p drive    m bias}
+    Rlink      rppd  {w 2    l 0.5}              {p iref     m nsink}
+    Rout       rppd  {w 1    l 3.6}              {p rfout    m vss}
+    RFB        rppd  {w 4    l 2.84}             {p fbsw     m fbcol}
+    RBB        rppd  {w 0.5  l 38.6   h 1}       {p fbbase   m vss}
+    RBC        rppd  {w 0.5  l 9.46}             {p fbcol    m vss}
+    RBL        rppd  {w 0.5  l 38.6   h 1}       {p loadsw   m vss}
+    RLS        rppd  {w 20   l 1.28}             {p col      m loadmid}
+
+    C1         cmim  {w 20.6 l 20.6}             {t rfin     b vss}
+    Cb         cmim  {w 40   l 40}               {t rfb      b base}
+    CF         cmim  {w 11   l 11}               {t col      b fbmid}
+    CSB        cmim  {w 18.2 l 18.2}             {t base     b fbbase}
+    CSC        cmim  {w 33.5 l 33.5}             {t col      b fbcol}
+    CLS        cmim  {w 40   l 40}               {t loadmid  b loadsw}
+    CSW        cmim  {w 14   l 14}               {t switch   b vss}
+    Cout       cmim  {w 60   l 60}               {t emitter  b rfout}
+    Clead      cmim  {w 5    l 5}                {t drive    b refbase}
+    Cfilter    cmim  {w 36   l 36}               {t bias     b vss}
+
+    Msink1     nmos  {w 150  l 0.5   ng 30}      {d emitter  g nsink    s vss}
+    Msink2     nmos  {w 150  l 0.5   ng 30}      {d emitter  g nsink    s vss}
+    Msink3     nmos  {w 150  l 0.5   ng 30}      {d emitter  g nsink    s vss}
+    Mref       nmos  {w 10   l 0.5   ng 2}       {d nsink    g nsink    s vss}
+
+    MFB        nmos  {w 20   l 0.13  ng 4}       {d fbsw     g fbgate   s fbbase}
+    MLS        nmos  {w 40   l 0.13  ng 8}       {d loadsw   g switch   s vss}
+    MN1        nmos  {w 1    l 0.13  ng 1}       {d lowgainb g lowgain  s vss}
+    MN2        nmos  {w 2    l 0.13  ng 1}       {d switch   g lowgainb s vss}
+    MFD        nmos  {w 2    l 0.13  ng 1}       {d vdd      g switch   s fbgate}
+    MFP        nmos  {w 1    l 0.13  ng 1}       {d fbgate   g lowgainb s vss}
+    MP1        pmos  {w 2    l 0.13  ng 1}       {d lowgainb g lowgain  s vdd}
+    MP2        pmos  {w 1    l 1     ng 1}       {d switch   g lowgainb s vdd}
+
+    M1         nmos  {w 1    l 0.5   ng 1}       {d mirror   g refcol   s tail}
+    M2         nmos  {w 4    l 0.5   ng 2 split 1} {d drive  g drive    s tail}
+    M3         pmos  {w 2    l 0.5   ng 1}       {d mirror   g mirror   s vdd}
+    M4         pmos  {w 8    l 0.5   ng 4 split 1} {d drive  g mirror   s vdd}
+    Mtail      nmos  {w 2    l 0.13  ng 1}       {d tailfoot g en       s vss}
+    Mclamp     nmos  {w 4    l 0.13  ng 1}       {d refcol   g refcol   s drive}
+    Mcopy      nmos  {w 20   l 0.5   ng 4}       {d copydrain g nsink   s vss}
+    Mcascode   nmos  {w 20   l 0.5   ng 4}       {d pgate    g cbias    s copydrain}
+    Mpdiode    pmos  {w 40   l 0.5   ng 8}       {d pgate    g pgate    s vdd}
+    Mpcopy     pmos  {w 37.2 l 0.5   ng 8}       {d refcol   g pgate    s vdd}
+    Mpstack    pmos  {w 2    l 0.5   ng 1}       {d cbias    g pgate    s vdd}
+    Mstart     pmos  {w 0.15 l 1     ng 1}       {d cbias    g en_n     s vdd}
+    Mstacktop  nmos  {w 2    l 0.5   ng 1}       {d cbias    g cbias    s stackmid}
+    Mstackfoot nmos  {w 2    l 0.5   ng 1}       {d stackmid g stackmid s vss}
+    Minvp      pmos  {w 1    l 0.13  ng 1}       {d en_n     g en       s vdd}
+    Minvn      nmos  {w 0.5  l 0.13  ng 1}       {d en_n     g en       s vss}
+    Moffbias   nmos  {w 2    l 0.13  ng 1}       {d bias     g en_n     s vss}
+    Moffdrive  nmos  {w 1    l 0.13  ng 1}       {d drive    g en_n     s vss}
+    Moffsink   nmos  {w 2    l 0.13  ng 1}       {d nsink    g en_n     s vss}
+    Moffref    nmos  {w 1    l 0.13  ng 1}       {d refcol   g en_n     s vss}
+    Moffpgate  pmos  {w 1    l 0.13  ng 1}       {d pgate    g en       s vdd}
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+# Row A sits below the track channel and row B above it. Each group of row A
+# is one well (p groups get an NWell and an ntap, the others a ptap). A split
+# MOS appears once per finger, as NAME.K; row B lists columns, bottom up.
+
+set groups {
+    bias_p  p {Mpdiode Mpcopy Mpstack Mstart M4.0 M4.1 M3 M4.2 M4.3 Moffpgate Minvp}
+    bias_n  n {M2.0 M1 M2.1 Mclamp Mcascode Mcopy Mstacktop Mstackfoot Mtail
+               Minvn Moffbias Moffdrive Moffsink Moffref Rfilter Rlink}
+    gain    n {RF Q1a Q1b Qref Q1c RL}
+    follow  n {Q2a Q2b Q2c Msink1 Msink2 Mref Msink3 Rout}
+    step_n  n {RLS RFB RBC MFB MLS MN1 MN2 MFD MFP}
+    step_p  p {MP1 MP2}
+}
+
+set columns {
+    {Rreplica 0 RB 6 Rtail 20}
+    {RBB 0 RBL 3}
+    {C1 0} {Cb 0} {CF 0} {CSB 0} {CSC 0} {Cout 0} {CLS 0} {CSW 0} {Clead 0} {Cfilter 0}
+}
+
+# ------------------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------------------
+# Every net runs on one Metal4 track in the channel, from its leftmost pin to
+# its rightmost; the order below sets the track heights, bottom up.
+
+set tracks {
+    vss      4.0
+    emitter  2.0
+    col      2.0
+    base     2.0
+    rfout    2.0
+    fbmid    1.0
+    fbbase   1.0
+    fbcol    1.0
+    fbsw     1.0
+    loadmid  1.0
+    loadsw   1.0
+    switch   0.4
+    fbgate   0.4
+    lowgainb 0.4
+    lowgain  0.4
+    nsink    1.0
+    bias     0.4
+    refcol   0.4
+    refbase  0.4
+    drive    0.4
+    mirror   0.4
+    tail     0.4
+    tailfoot 0.4
+    pgate    0.4
+    cbias    0.4
+    copydrain 0.4
+    stackmid 0.4
+    en_n     0.4
+    en       0.4
+    iref     0.4
+    rfb      2.0
+    rfin     2.0
+    vdd      4.0
+}
+
+set gap_device   1.6
+set gap_group    5.0
+set gap_column   4.0
+set gap_resistor 1.2
+set strip_width  1.0
+set track_space  0.6
+set drop_mos     0.2
+set drop_wide    0.4
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc bbox {inst} {
+    select cell $inst
+    return [box values]
+}
+
+# vias from metal level "from" up to level "to" on one footprint
+proc stack {x y w h from to} {
+    set names {1 via1 2 via2 3 via3 4 via4}
+    for {set level $from} {$level < $to} {incr level} {
+        rect [dict get $names $level] [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+            [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    }
+}
+
+proc label_at {inst name} {
+    if {[catch {findlabel $inst/$name}]} {
+        return {}
+    }
+    set b [box values]
+    return [list [lindex $b 0] [lindex $b 1]]
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+array set kind {}
+array set size {}
+array set nets {}
+foreach {name type params terminals} $devices {
+    set kind($name) $type
+    set size($name) $params
+    set nets($name) $terminals
+}
+
+set npn_cells {}
+proc npn_cell {emitters} {
+    global npn_cells env
+    set cell npn13G2_x$emitters
+    if {[lsearch $npn_cells $cell] < 0} {
+        exec $env(PYTHON_EXE) [file join $::script_dir npn_pcell.py] $cell $emitters $cell.gds
+        gds read $cell.gds
+        lappend npn_cells $cell
+    }
+    return $cell
+}
+
+# pins: list of {net layer x y} with layer 1 (Metal1 pad), 2 (Metal2), 5 (Metal5)
+set pins {}
+proc pin {net level x y width} {
+    global pins
+    lappend pins [list $net $level $x $y $width]
+}
+
+proc draw {inst x y} {
+    global kind size nets
+    set base [lindex [split $inst .] 0]
+    set type $kind($base)
+    set p $size($base)
+    box $x $y $x $y
+    set cell [string map {. _f} $inst]
+    switch $type {
+        nmos - pmos {
+            set ng [dict get $p ng]
+            set fingers $ng
+            if {[dict exists $p split] && [dict get $p split]} {
+                set fingers 1
+            }
+            set finger [expr {[dict get $p w] / $ng}]
+            magic::gencell sg13g2::sg13_lv_$type $cell w $finger l [dict get $p l] \
+                nf $fingers conn_gates 1 viagate 0 botc 0
+        }
+        rppd {
+            magic::gencell sg13g2::rppd $inst w [dict get $p w] l [dict get $p l] \
+                bar 0 guard 0
+            if {[dict exists $p h]} {
+                select cell $inst
+                rotate 90
+            }
+        }
+        cmim {
+            magic::gencell sg13g2::cap_cmim $inst w [dict get $p w] l [dict get $p l]
+        }
+        npn {
+            getcell [npn_cell [dict get $p nx]]
+            identify $inst
+        }
+    }
+    select cell $cell
+    move to $x $y
+    return [bbox $cell]
+}
+
+# ------------------------------------------------------------------------------
+# Pins of each kind
+# ------------------------------------------------------------------------------
+
+proc mos_pins {name b} {
+    global nets size drop_mos
+    set base [lindex [split $name .] 0]
+    set inst [string map {. _f} $name]
+    set terms $nets($base)
+    set names {D S G}
+    for {set k 0} {$k <= 2} {incr k} {
+        lappend names D$k S$k G$k
+    }
+    set columns {}
+    foreach name $names {
+        if {[regexp {^[DS]} $name]} {
+            set at [label_at $inst $name]
+            if {$at ne {}} {
+                lappend columns [lindex $at 0]
+                set y [lindex $at 1]
+            }
+        }
+        if {[regexp {^G} $name] && ![info exists gate]} {
+            set at [label_at $inst $name]
+            if {$at ne {}} {
+                set gate $at
+            }
+        }
+    }
+    set columns [lsort -real -unique $columns]
+    set p $size($base)
+    set fingers [dict get $p ng]
+    if {[dict exists $p split] && [dict get $p split]} {
+        set fingers 1
+    }
+    if {[llength $columns] >= 2} {
+        set pitch [expr {[lindex $columns 1] - [lindex $columns 0]}]
+    } else {
+        error "$inst: fewer than two source and drain labels"
+    }
+    set x0 [lindex $columns 0]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        set net [dict get $terms [expr {$k % 2 ? "s" : "d"}]]
+        # Metal2 stub below each column keeps short columns above the M2 area rule
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.62}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect metal1 [expr {$x - 0.1}] [expr {$y - 0.62}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        pin $net 2 $x $y $drop_mos
+    }
+    # gate bar carried out to the left, clear of the first column
+    set gx [lindex $gate 0]
+    set gy [lindex $gate 1]
+    set px [expr {[lindex $b 0] - 0.55}]
+    rect metal1 $px [expr {$gy - 0.105}] $gx [expr {$gy + 0.105}]
+    rect metal1 [expr {$px - 0.15}] [expr {$gy - 0.15}] [expr {$px + 0.15}] [expr {$gy + 0.15}]
+    pin [dict get $terms g] 1 $px $gy 0.3
+}
+
+proc res_pins {inst b} {
+    global nets drop_wide
+    set terms $nets($inst)
+    foreach {label term} {R1 p R2 m} {
+        set at [label_at $inst $label]
+        pin [dict get $terms $term] 2 [lindex $at 0] [lindex $at 1] $drop_wide
+    }
+}
+
+# npn13G2 PCell: emitter k at 1.85 k from the origin, which sits 3.35 um in
+# and 3.33 um up from the lower-left corner; collector bar above, base below
+proc npn_pins {inst b} {
+    global nets size drop_wide
+    set terms $nets($inst)
+    set emitters [dict get $size($inst) nx]
+    set ox [expr {[lindex $b 0] + 3.35}]
+    set oy [expr {[lindex $b 1] + 3.33}]
+    for {set k 0} {$k < $emitters} {incr k} {
+        set x [expr {$ox + 1.85 * $k}]
+        pin [dict get $terms e] 2 $x $oy $drop_wide
+        if {$k % 2 == 0 || $emitters == 1} {
+            set xc [expr {$x + ($emitters == 1 ? 0.7 : 0.925)}]
+            pin [dict get $terms c] 1 $xc [expr {$oy + 1.18}] $drop_wide
+        }
+    }
+    set px [expr {$ox - 2.2}]
+    rect metal1 $px [expr {$oy - 1.26}] [expr {$ox - 0.9}] [expr {$oy - 1.02}]
+    rect metal1 [expr {$px - 0.3}] [expr {$oy - 1.44}] [expr {$px + 0.3}] [expr {$oy - 0.84}]
+    pin [dict get $terms b] 1 $px [expr {$oy - 1.14}] $drop_wide
+}
+
+# MIM: Metal5 tab from the bottom plate and a TopMetal1 tab with a TopVia1
+# landing, both hanging below the plate towards the channel
+proc cmim_pins {inst b} {
+    global nets
+    set terms $nets($inst)
+    set x1 [lindex $b 0]
+    set y1 [lindex $b 1]
+    set x2 [lindex $b 2]
+    set width [expr {$x2 - $x1}]
+    set xb [expr {$x1 + 0.25 * $width}]
+    set xt [expr {$x1 + 0.75 * $width}]
+    if {$width < 8} {
+        set xb [expr {$x1 + 1.0}]
+        set xt [expr {$x2 - 1.0}]
+    }
+    rect metal5 [expr {$xb - 0.5}] [expr {$y1 + 0.7}] [expr {$xb + 0.5}] [expr {$y1 - 1.5}]
+    pin [dict get $terms b] 5 $xb [expr {$y1 - 1.0}] 0.4
+    rect metal6 [expr {$xt - 1.0}] [expr {$y1 + 1.6}] [expr {$xt + 1.0}] [expr {$y1 - 3.6}]
+    rect via5 [expr {$xt - 0.5}] [expr {$y1 - 2.2}] [expr {$xt + 0.5}] [expr {$y1 - 3.2}]
+    pin [dict get $terms t] 5 $xt [expr {$y1 - 2.7}] 0.4
+}
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+set script_dir [file dirname [file normalize [info script]]]
+
+drc off
+gds readonly true
+gds rescale false
+load lna_core
+
+# row A, bottoms at y = 0
+set x 0.0
+set top_a 0.0
+set wells {}
+foreach {group type members} $groups {
+    set start $x
+    foreach inst $members {
+        set b [draw $inst $x 0.0]
+        set placed($inst) $b
+        set x [expr {[lindex $b 2] + $gap_device}]
+        set top_a [expr {max($top_a, [lindex $b 3])}]
+    }
+    lappend wells [list $type [expr {$start - 2.5}] [expr {$x - $gap_device + 1.0}]]
+    set x [expr {$x - $gap_device + $gap_group}]
+}
+set width_a $x
+
+# taps: one strip above row A, an ntap over each NWell and a ptap elsewhere
+set strip_y [expr {$top_a + 1.2}]
+foreach well $wells {
+    lassign $well type x1 x2
+    if {$type eq "p"} {
+        rect nwell $x1 -1.0 $x2 [expr {$strip_y + $strip_width + 0.5}]
+        rect nsd $x1 $strip_y $x2 [expr {$strip_y + $strip_width}]
+        rect nsc [expr {$x1 + 0.3}] [expr {$strip_y + 0.3}] [expr {$x2 - 0.3}] [expr {$strip_y + $strip_width - 0.3}]
+        set tap_net vdd
+    } else {
+        rect psd [expr {$x1 + 0.5}] $strip_y [expr {$x2 - 0.5}] [expr {$strip_y + $strip_width}]
+        rect psc [expr {$x1 + 0.7}] [expr {$strip_y + 0.3}] [expr {$x2 - 0.7}] [expr {$strip_y + $strip_width - 0.3}]
+        set tap_net vss
+    }
+    rect metal1 [expr {$x1 + 0.6}] [expr {$strip_y + 0.2}] [expr {$x2 - 0.6}] [expr {$strip_y + $strip_width - 0.2}]
+    lappend tap_strips [list $tap_net $x1 $x2]
+}
+
+# pins of row A
+foreach {group type members} $groups {
+    foreach inst $members {
+        set base [lindex [split $inst .] 0]
+        switch $kind($base) {
+            nmos - pmos { mos_pins $inst $placed($inst) }
+            rppd        { res_pins $inst $placed($inst) }
+            npn         { npn_pins $inst $placed($inst) }
+        }
+    }
+}
+set pins_a $pins
+set pins {}
+
+# tap strips join their net through drops in the gaps between devices
+foreach strip $tap_strips {
+    lassign $strip net x1 x2
+    pin $net 1 [expr {$x1 + 1.0}] [expr {$strip_y + $strip_width / 2.0}] 0.4
+}
+set pins_a [concat $pins_a $pins]
+set pins {}
+
+# channel
+set chan_lo [expr {$strip_y + $strip_width + 2.0}]
+set y $chan_lo
+foreach {net width} $tracks {
+    set track($net) [list [expr {$y + $width / 2.0}] $width]
+    set y [expr {$y + $width + $track_space}]
+}
+set chan_hi [expr {$y + 1.0}]
+
+# row B: columns of MIMs and horizontal resistors, bottoms 4 um above the channel
+set base_b [expr {$chan_hi + 4.0}]
+set x 0.0
+foreach column $columns {
+    set yb $base_b
+    set right $x
+    foreach {inst offset} $column {
+        set b [draw $inst [expr {$x + $offset}] $yb]
+        set placed($inst) $b
+        set right [expr {max($right, [lindex $b 2])}]
+        set yb [expr {[lindex $b 3] + $gap_resistor}]
+        if {$kind($inst) eq "rppd"} {
+            res_pins $inst $b
+        } else {
+            cmim_pins $inst $b
+        }
+    }
+    set x [expr {$right + $gap_column}]
+}
+set pins_b $pins
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+# Row A drops rise on Metal3, row B drops fall on Metal5; both end on the
+# net's Metal4 track with a via.
+
+array set span {}
+foreach p [concat $pins_a $pins_b] {
+    lassign $p net level x y w
+    if {![info exists track($net)]} {
+        error "net $net has no track"
+    }
+    if {[info exists span($net)]} {
+        lassign $span($net) lo hi
+        set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        set span($net) [list $x $x]
+    }
+}
+
+foreach net [array names span] {
+    lassign $span($net) lo hi
+    lassign $track($net) ty tw
+    rect metal4 [expr {$lo - 0.3}] [expr {$ty - $tw / 2.0}] [expr {$hi + 0.3}] [expr {$ty + $tw / 2.0}]
+}
+
+foreach p $pins_a {
+    lassign $p net level x y w
+    set ty [lindex $track($net) 0]
+    stack $x $y $w 0.32 $level 3
+    rect metal3 [expr {$x - $w / 2.0}] $y [expr {$x + $w / 2.0}] $ty
+    stack $x $ty $w 0.32 3 4
+}
+
+foreach p $pins_b {
+    lassign $p net level x y w
+    set ty [lindex $track($net) 0]
+    if {$level < 5} {
+        stack $x $y 0.4 0.4 $level 5
+    }
+    rect metal5 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ty
+    stack $x $ty 0.4 0.4 4 5
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+set port_index 0
+foreach net {rfin rfb rfout vdd vss en lowgain iref} {
+    lassign $span($net) lo hi
+    lassign $track($net) ty tw
+    box [expr {$lo - 0.3}] [expr {$ty - 0.1}] [expr {$lo - 0.1}] [expr {$ty + 0.1}]
+    label $net c metal4
+    port make [incr port_index]
+}
+
+select top cell
+puts "lna_core: [box values]"
+save lna_core
+gds write lna_core_magic.gds
+quit -noprompt
