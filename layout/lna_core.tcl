@@ -30,7 +30,7 @@ set devices {
     Rout       rppd  {w 1    l 3.6}              {p rfout    m vss}
     RFB        rppd  {w 4    l 2.84}             {p fbsw     m fbcol}
     RBB        rppd  {w 0.5  l 38.6   h 1}       {p fbbase   m vss}
-    RBC        rppd  {w 0.5  l 9.46}             {p fbcol    m vss}
+    RBC        rppd  {w 0.5  l 9.46   h 1}             {p fbcol    m vss}
     RBL        rppd  {w 0.5  l 38.6   h 1}       {p loadsw   m vss}
     RLS        rppd  {w 20   l 1.28}             {p col      m loadmid}
 
@@ -180,11 +180,16 @@ proc stack {x y w h from to} {
     }
 }
 
+# findlabel leaves the box where it was when the label is missing
 proc label_at {inst name} {
+    box -9000 -9000 -9000 -9000
     if {[catch {findlabel $inst/$name}]} {
         return {}
     }
     set b [box values]
+    if {[lindex $b 0] == -9000} {
+        return {}
+    }
     return [list [lindex $b 0] [lindex $b 1]]
 }
 
@@ -247,7 +252,9 @@ proc draw {inst x y} {
             }
         }
         cmim {
-            magic::gencell sg13g2::cap_cmim $inst w [dict get $p w] l [dict get $p l]
+            # the generator's 30 um limit is its own; the kit's rules set none
+            magic::gencell sg13g2::cap_cmim $inst w [dict get $p w] l [dict get $p l] \
+                wmax 100 lmax 100
         }
         npn {
             getcell [npn_cell [dict get $p nx]]
@@ -318,11 +325,16 @@ proc mos_pins {name b} {
 }
 
 proc res_pins {inst b} {
-    global nets drop_wide
+    global nets size drop_mos
     set terms $nets($inst)
-    foreach {label term} {R1 p R2 m} {
+    # both ends of an upright resistor share one x, so their drops are split
+    set shift 0.0
+    if {![dict exists $size($inst) h]} {
+        set shift 0.25
+    }
+    foreach {label term sign} {R1 p 1 R2 m -1} {
         set at [label_at $inst $label]
-        pin [dict get $terms $term] 2 [lindex $at 0] [lindex $at 1] $drop_wide
+        pin [dict get $terms $term] 2 [expr {[lindex $at 0] + $sign * $shift}] [lindex $at 1] $drop_mos
     }
 }
 
@@ -527,6 +539,6 @@ foreach net {rfin rfb rfout vdd vss en lowgain iref} {
 
 select top cell
 puts "lna_core: [box values]"
-save lna_core
+writeall force
 gds write lna_core_magic.gds
 quit -noprompt
