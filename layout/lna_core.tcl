@@ -9,6 +9,8 @@
 # One line a device: name, kind, sizes, then terminal and net pairs. MOS widths
 # are totals as in the schematic; a MOS with split = 1 is drawn finger by
 # finger so that the order list below can interleave it with its partner.
+# A MOS with raised = 1 gets its gate contact lifted clear of the diffusion,
+# because the generator puts it too close to the contacts of a 0.15 um finger.
 # A MIM's first terminal is its top plate.
 
 set devices {
@@ -70,7 +72,7 @@ set devices {
     Mpdiode    pmos  {w 40   l 0.5   ng 8}       {d pgate    g pgate    s vdd}
     Mpcopy     pmos  {w 37.2 l 0.5   ng 8}       {d refcol   g pgate    s vdd}
     Mpstack    pmos  {w 2    l 0.5   ng 1}       {d cbias    g pgate    s vdd}
-    Mstart     pmos  {w 0.15 l 1     ng 1}       {d cbias    g en_n     s vdd}
+    Mstart     pmos  {w 0.15 l 1     ng 1 raised 1}     {d cbias    g en_n     s vdd}
     Mstacktop  nmos  {w 2    l 0.5   ng 1}       {d cbias    g cbias    s stackmid}
     Mstackfoot nmos  {w 2    l 0.5   ng 1}       {d stackmid g stackmid s vss}
     Minvp      pmos  {w 1    l 0.13  ng 1}       {d en_n     g en       s vdd}
@@ -240,8 +242,12 @@ proc draw {inst x y} {
                 set fingers 1
             }
             set finger [expr {[dict get $p w] / $ng}]
+            set contacts {topc 1}
+            if {[dict exists $p raised]} {
+                set contacts {topc 0}
+            }
             magic::gencell sg13g2::sg13_lv_$type $cell w $finger l [dict get $p l] \
-                nf $fingers conn_gates 1 viagate 0 botc 0
+                nf $fingers conn_gates 1 viagate 0 botc 0 {*}$contacts
         }
         rppd {
             magic::gencell sg13g2::rppd $inst w [dict get $p w] l [dict get $p l] \
@@ -315,6 +321,16 @@ proc mos_pins {name b} {
         rect metal1 [expr {$x - 0.1}] [expr {$y - 0.62}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         pin $net 2 $x $y $drop_mos
     }
+    if {[dict exists $p raised]} {
+        set gx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+        set half [expr {[dict get $p l] / 2.0}]
+        set gy [expr {$y + [dict get $p w] / 2.0 + 0.5}]
+        rect poly [expr {$gx - $half}] $y [expr {$gx + $half}] [expr {$gy + 0.25}]
+        rect pc [expr {$gx - 0.18}] [expr {$gy - 0.18}] [expr {$gx + 0.18}] [expr {$gy + 0.18}]
+        rect metal1 [expr {$gx - 0.25}] [expr {$gy - 0.25}] [expr {$gx + 0.25}] [expr {$gy + 0.25}]
+        pin [dict get $terms g] 1 $gx $gy 0.3
+        return
+    }
     # gate bar carried out to the left, clear of the first column
     set gx [lindex $gate 0]
     set gy [lindex $gate 1]
@@ -334,6 +350,9 @@ proc res_pins {inst b} {
     }
     foreach {label term sign} {R1 p 1 R2 m -1} {
         set at [label_at $inst $label]
+        lassign $at x y
+        # the end pads of a 0.5 um resistor are under the Metal2 area rule
+        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         pin [dict get $terms $term] 2 [expr {[lindex $at 0] + $sign * $shift}] [lindex $at 1] $drop_mos
     }
 }
@@ -373,7 +392,7 @@ proc cmim_pins {inst b} {
     set xt [expr {$x1 + 0.75 * $width}]
     if {$width < 8} {
         set xb [expr {$x1 + 1.0}]
-        set xt [expr {$x2 - 1.0}]
+        set xt [expr {$x2 - 1.8}]
     }
     rect metal5 [expr {$xb - 0.5}] [expr {$y1 + 0.7}] [expr {$xb + 0.5}] [expr {$y1 - 1.5}]
     pin [dict get $terms b] 5 $xb [expr {$y1 - 1.0}] 0.4
@@ -416,8 +435,8 @@ foreach well $wells {
     lassign $well type x1 x2
     if {$type eq "p"} {
         rect nwell $x1 -1.0 $x2 [expr {$strip_y + $strip_width + 0.5}]
-        rect nsd $x1 $strip_y $x2 [expr {$strip_y + $strip_width}]
-        rect nsc [expr {$x1 + 0.3}] [expr {$strip_y + 0.3}] [expr {$x2 - 0.3}] [expr {$strip_y + $strip_width - 0.3}]
+        rect nsd [expr {$x1 + 0.5}] $strip_y [expr {$x2 - 0.5}] [expr {$strip_y + $strip_width}]
+        rect nsc [expr {$x1 + 0.7}] [expr {$strip_y + 0.3}] [expr {$x2 - 0.7}] [expr {$strip_y + $strip_width - 0.3}]
         set tap_net vdd
     } else {
         rect psd [expr {$x1 + 0.5}] $strip_y [expr {$x2 - 0.5}] [expr {$strip_y + $strip_width}]
@@ -510,6 +529,9 @@ foreach p $pins_a {
     lassign $p net level x y w
     set ty [lindex $track($net) 0]
     stack $x $y $w 0.32 $level 3
+    if {$level == 1} {
+        rect metal2 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
+    }
     rect metal3 [expr {$x - $w / 2.0}] $y [expr {$x + $w / 2.0}] $ty
     stack $x $ty $w 0.32 3 4
 }
