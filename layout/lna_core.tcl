@@ -87,24 +87,42 @@ set devices {
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# Row A sits below the track channel and row B above it. Each group of row A
-# is one well (p groups get an NWell and an ntap, the others a ptap). A split
-# MOS appears once per finger, as NAME.K; row B lists columns, bottom up.
+# Row A sits below the track channel, left to right. Each group of row A is
+# one well (p groups get an NWell and an ntap, the others a ptap), and its
+# vdd or vss pins end on that tap strip. A split MOS appears once per finger,
+# as NAME.K. Above the channel, the horizontal resistors lie in a strip of two
+# levels (name, x, level) and the MIMs stand on it (name, x), each over the
+# group it serves.
 
 set groups {
     bias_p  p {Mpdiode Mpcopy Mpstack Mstart M4.0 M4.1 M3 M4.2 M4.3 Moffpgate Minvp}
     bias_n  n {M2.0 M1 M2.1 Mclamp Mcascode Mcopy Mstacktop Mstackfoot Mtail
                Minvn Moffbias Moffdrive Moffsink Moffref Rfilter Rlink}
+    step_p  p {MP1 MP2}
+    step_n  n {MN1 MN2 MFD MFP MLS RLS RBC RFB MFB}
     gain    n {RF Q1a Q1b Qref Q1c RL}
     follow  n {Q2a Q2b Q2c Msink1 Msink2 Mref Msink3 Rout}
-    step_n  n {RLS RFB RBC MFB MLS MN1 MN2 MFD MFP}
-    step_p  p {MP1 MP2}
 }
 
-set columns {
-    {Rreplica 0 RB 6 Rtail 20}
-    {RBB 0 RBL 3}
-    {C1 0} {Cb 0} {CF 0} {CSB 0} {CSC 0} {Cout 0} {CLS 0} {CSW 0} {Clead 0} {Cfilter 0}
+set strip {
+    Rreplica  0    0
+    Rtail     16   1
+    RBL       60   1
+    RBB       150  0
+    RB        196  0
+}
+
+set caps {
+    Cfilter   0
+    Clead     41
+    CSW       51
+    CLS       70
+    CSC       115
+    CSB       154
+    Cb        177
+    CF        222
+    C1        238
+    Cout      300
 }
 
 # ------------------------------------------------------------------------------
@@ -113,40 +131,33 @@ set columns {
 # Every net runs on one Metal4 track in the channel, from its leftmost pin to
 # its rightmost; the order below sets the track heights, bottom up.
 
+# Nets that share a line must not overlap; the RF nets lie nearest row A.
 set tracks {
-    vss      4.0
-    emitter  2.0
-    col      2.0
-    base     2.0
-    rfout    2.0
-    fbmid    1.0
-    fbbase   1.0
-    fbcol    1.0
-    fbsw     1.0
-    loadmid  1.0
-    loadsw   1.0
-    switch   0.4
-    fbgate   0.4
-    lowgainb 0.4
-    lowgain  0.4
-    nsink    1.0
-    bias     0.4
-    refcol   0.4
-    refbase  0.4
-    drive    0.4
-    mirror   0.4
-    tail     0.4
-    tailfoot 0.4
-    pgate    0.4
-    cbias    0.4
-    copydrain 0.4
-    stackmid 0.4
-    en_n     0.4
-    en       0.4
-    iref     0.4
-    rfb      2.0
-    rfin     2.0
-    vdd      4.0
+    col                 0.8
+    base                0.8
+    {fbbase en_n}       0.6
+    {fbcol stackmid}    0.6
+    {fbmid tail}        0.6
+    loadsw              0.6
+    emitter             0.8
+    {rfout tailfoot}    0.8
+    loadmid             0.4
+    {fbsw pgate}        0.4
+    switch              0.4
+    drive               0.4
+    {fbgate mirror}     0.4
+    {lowgainb cbias}    0.4
+    {lowgain copydrain} 0.4
+    nsink               0.6
+    bias                0.4
+    refcol              0.4
+    refbase             0.4
+    en                  0.4
+    iref                0.4
+    rfb                 0.8
+    rfin                0.8
+    vdd                 3.0
+    vss                 3.0
 }
 
 set gap_device   1.6
@@ -154,7 +165,7 @@ set gap_group    5.0
 set gap_column   4.0
 set gap_resistor 1.2
 set strip_width  1.0
-set track_space  0.6
+set track_space  0.5
 set drop_mos     0.2
 set drop_wide    0.4
 
@@ -425,6 +436,7 @@ foreach {group type members} $groups {
         set top_a [expr {max($top_a, [lindex $b 3])}]
     }
     lappend wells [list $type [expr {$start - 2.5}] [expr {$x - $gap_device + 1.0}]]
+    puts "group $group: $start [expr {$x - $gap_device}]"
     set x [expr {$x - $gap_device + $gap_group}]
 }
 set width_a $x
@@ -449,6 +461,7 @@ foreach well $wells {
 
 # pins of row A
 foreach {group type members} $groups {
+    set pins {}
     foreach inst $members {
         set base [lindex [split $inst .] 0]
         switch $kind($base) {
@@ -457,45 +470,39 @@ foreach {group type members} $groups {
             npn         { npn_pins $inst $placed($inst) }
         }
     }
+    foreach p $pins {
+        lappend pins_a [linsert $p end [expr {$type eq "p" ? "vdd" : "vss"}]]
+    }
 }
-set pins_a $pins
 set pins {}
 
 # tap strips join their net through drops in the gaps between devices
-foreach strip $tap_strips {
-    lassign $strip net x1 x2
-    pin $net 1 [expr {$x1 + 1.0}] [expr {$strip_y + $strip_width / 2.0}] 0.4
+foreach tap $tap_strips {
+    lassign $tap net x1 x2
+    lappend pins_a [list $net 1 [expr {$x1 + 1.0}] [expr {$strip_y + $strip_width / 2.0}] 0.4 none]
 }
-set pins_a [concat $pins_a $pins]
-set pins {}
 
 # channel
 set chan_lo [expr {$strip_y + $strip_width + 2.0}]
 set y $chan_lo
-foreach {net width} $tracks {
-    set track($net) [list [expr {$y + $width / 2.0}] $width]
+foreach {names width} $tracks {
+    foreach net $names {
+        set track($net) [list [expr {$y + $width / 2.0}] $width]
+    }
     set y [expr {$y + $width + $track_space}]
 }
 set chan_hi [expr {$y + 1.0}]
 
-# row B: columns of MIMs and horizontal resistors, bottoms 4 um above the channel
+# row B: the resistor strip 4 um above the channel, the MIMs on top of it
 set base_b [expr {$chan_hi + 4.0}]
-set x 0.0
-foreach column $columns {
-    set yb $base_b
-    set right $x
-    foreach {inst offset} $column {
-        set b [draw $inst [expr {$x + $offset}] $yb]
-        set placed($inst) $b
-        set right [expr {max($right, [lindex $b 2])}]
-        set yb [expr {[lindex $b 3] + $gap_resistor}]
-        if {$kind($inst) eq "rppd"} {
-            res_pins $inst $b
-        } else {
-            cmim_pins $inst $b
-        }
-    }
-    set x [expr {$right + $gap_column}]
+set level_pitch 2.5
+foreach {inst x level} $strip {
+    set b [draw $inst $x [expr {$base_b + $level * $level_pitch}]]
+    res_pins $inst $b
+}
+set base_caps [expr {$base_b + 2 * $level_pitch + 4.5}]
+foreach {inst x} $caps {
+    cmim_pins $inst [draw $inst $x $base_caps]
 }
 set pins_b $pins
 
@@ -507,7 +514,10 @@ set pins_b $pins
 
 array set span {}
 foreach p [concat $pins_a $pins_b] {
-    lassign $p net level x y w
+    lassign $p net level x y w local
+    if {$net eq $local} {
+        continue
+    }
     if {![info exists track($net)]} {
         error "net $net has no track"
     }
@@ -519,6 +529,56 @@ foreach p [concat $pins_a $pins_b] {
     }
 }
 
+# drops of different nets must keep the metal space apart where they overlap
+proc check_drops {pins layer space} {
+    global track strip_y strip_width
+    set drops {}
+    foreach p $pins {
+        lassign $p net level x y w local
+        if {$layer eq "metal5"} {
+            set w 0.4
+        }
+        if {$net eq $local} {
+            set ty [expr {$strip_y + $strip_width / 2.0}]
+        } else {
+            set ty [lindex $track($net) 0]
+        }
+        lappend drops [list $net $x $w [expr {min($y, $ty) - 0.2}] [expr {max($y, $ty) + 0.2}]]
+    }
+    set drops [lsort -real -index 1 $drops]
+    set count [llength $drops]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $drops $i] net x w lo hi
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $drops $j] other xo wo loo hio
+            if {$xo - $x >= ($w + $wo) / 2.0 + $space} {
+                break
+            }
+            if {$net ne $other && $lo < $hio && $loo < $hi} {
+                error "$layer drops of $net and $other collide at x = $x and $xo"
+            }
+        }
+    }
+}
+check_drops $pins_a metal3 0.21
+check_drops $pins_b metal5 0.21
+
+foreach {names width} $tracks {
+    foreach net $names {
+        if {![info exists span($net)]} {
+            error "net $net has a track but no pin"
+        }
+    }
+    foreach a $names {
+        foreach b $names {
+            if {$a ne $b && [lindex $span($a) 0] <= [lindex $span($b) 1] + 1.0
+                && [lindex $span($b) 0] <= [lindex $span($a) 1] + 1.0} {
+                error "nets $a and $b overlap on their shared track"
+            }
+        }
+    }
+}
+
 foreach net [array names span] {
     lassign $span($net) lo hi
     lassign $track($net) ty tw
@@ -526,7 +586,19 @@ foreach net [array names span] {
 }
 
 foreach p $pins_a {
-    lassign $p net level x y w
+    lassign $p net level x y w local
+    if {$net eq $local} {
+        # a supply pin ends on its own group's tap strip
+        set ty [expr {$strip_y + $strip_width / 2.0}]
+        stack $x $y $w 0.32 $level 3
+        if {$level == 1} {
+            rect metal2 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
+        }
+        rect metal3 [expr {$x - $w / 2.0}] $y [expr {$x + $w / 2.0}] $ty
+        stack $x $ty $w 0.32 1 3
+        rect metal2 [expr {$x - 0.3}] [expr {$ty - 0.16}] [expr {$x + 0.3}] [expr {$ty + 0.16}]
+        continue
+    }
     set ty [lindex $track($net) 0]
     stack $x $y $w 0.32 $level 3
     if {$level == 1} {
