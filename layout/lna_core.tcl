@@ -23,7 +23,7 @@ set devices {
     Q2c        npn   {nx 10}                     {c vdd      b col      e emitter}
 
     RL         rppd  {w 20   l 3.23}             {p vdd      m col}
-    RF         rppd  {w 2    l 9.07}             {p fbmid    m base}
+    RF         rppd  {w 2    l 9.07   h 1}       {p fbmid    m base}
     RB         rppd  {w 1    l 3.62   h 1}       {p bias     m base}
     Rreplica   rppd  {w 1    l 139.7  h 1}       {p drive    m refbase}
     Rtail      rppd  {w 1    l 30     h 1}       {p tail     m tailfoot}
@@ -133,8 +133,8 @@ set caps {
 
 # Nets that share a line must not overlap; the RF nets lie nearest row A.
 set tracks {
-    col                 0.8
-    base                0.8
+    col                 0.5
+    base                0.5
     {fbbase en_n}       0.6
     {fbcol stackmid}    0.6
     {fbmid tail}        0.6
@@ -376,10 +376,14 @@ proc npn_pins {inst b} {
     set emitters [dict get $size($inst) nx]
     set ox [expr {[lindex $b 0] + 3.35}]
     set oy [expr {[lindex $b 1] + 3.33}]
+    # every other emitter and every fourth collector gap get a drop: enough
+    # for the current, and fewer parallel drops add less collector capacitance
     for {set k 0} {$k < $emitters} {incr k} {
         set x [expr {$ox + 1.85 * $k}]
-        pin [dict get $terms e] 2 $x $oy $drop_wide
-        if {$k % 2 == 0 || $emitters == 1} {
+        if {$k % 2 == 0} {
+            pin [dict get $terms e] 2 $x $oy $drop_wide
+        }
+        if {$k % 4 == 1 || $emitters == 1} {
             set xc [expr {$x + ($emitters == 1 ? 0.7 : 0.925)}]
             pin [dict get $terms c] 1 $xc [expr {$oy + 1.18}] $drop_wide
         }
