@@ -11,6 +11,8 @@
 # finger so that the order list below can interleave it with its partner.
 # A MOS with raised = 1 gets its gate contact lifted clear of the diffusion,
 # because the generator puts it too close to the contacts of a 0.15 um finger.
+# A MOS with bare = 1 keeps its source and drain on Metal1 alone, which takes
+# the drain to source coupling of the off gain-step switch down.
 # A MIM's first terminal is its top plate.
 
 set devices {
@@ -52,7 +54,7 @@ set devices {
     Msink3     nmos  {w 150  l 0.5   ng 30}      {d emitter  g nsink    s vss}
     Mref       nmos  {w 10   l 0.5   ng 2}       {d nsink    g nsink    s vss}
 
-    MFB        nmos  {w 20   l 0.13  ng 4}       {d fbsw     g fbgate   s fbbase}
+    MFB        nmos  {w 20   l 0.13  ng 4 bare 1} {d fbsw     g fbgate   s fbbase}
     MLS        nmos  {w 40   l 0.13  ng 8}       {d loadsw   g switch   s vss}
     MN1        nmos  {w 1    l 0.13  ng 1}       {d lowgainb g lowgain  s vss}
     MN2        nmos  {w 2    l 0.13  ng 1}       {d switch   g lowgainb s vss}
@@ -131,25 +133,26 @@ set caps {
 # Every net runs on one Metal4 track in the channel, from its leftmost pin to
 # its rightmost; the order below sets the track heights, bottom up.
 
-# Nets that share a line must not overlap; the RF nets lie nearest row A.
+# Nets that share a line must not overlap. The base-side nets lie nearest
+# row A, with quiet bias lines between them and the collector.
 set tracks {
-    col                 0.5
     base                0.5
     {fbbase en_n}       0.6
+    {fbsw pgate}        0.4
+    nsink               0.6
+    bias                0.4
+    col                 0.5
+    emitter             0.8
     {fbcol stackmid}    0.6
     {fbmid tail}        0.6
     loadsw              0.6
-    emitter             0.8
     {rfout tailfoot}    0.8
     loadmid             0.4
-    {fbsw pgate}        0.4
     switch              0.4
     drive               0.4
     {fbgate mirror}     0.4
     {lowgainb cbias}    0.4
     {lowgain copydrain} 0.4
-    nsink               0.6
-    bias                0.4
     refcol              0.4
     refbase             0.4
     en                  0.4
@@ -257,6 +260,9 @@ proc draw {inst x y} {
             if {[dict exists $p raised]} {
                 set contacts {topc 0}
             }
+            if {[dict exists $p bare]} {
+                lappend contacts viasrc 0 viadrn 0
+            }
             magic::gencell sg13g2::sg13_lv_$type $cell w $finger l [dict get $p l] \
                 nf $fingers conn_gates 1 viagate 0 botc 0 {*}$contacts
         }
@@ -328,9 +334,13 @@ proc mos_pins {name b} {
         set x [expr {$x0 + $k * $pitch}]
         set net [dict get $terms [expr {$k % 2 ? "s" : "d"}]]
         # Metal2 stub below each column keeps short columns above the M2 area rule
-        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.62}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        if {![dict exists $p bare]} {
+            rect metal2 [expr {$x - 0.1}] [expr {$y - 0.62}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        } else {
+            rect metal2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+        }
         rect metal1 [expr {$x - 0.1}] [expr {$y - 0.62}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        pin $net 2 $x $y $drop_mos
+        pin $net [expr {[dict exists $p bare] ? 1 : 2}] $x $y $drop_mos
     }
     if {[dict exists $p raised]} {
         set gx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
@@ -595,7 +605,7 @@ foreach p $pins_a {
         # a supply pin ends on its own group's tap strip
         set ty [expr {$strip_y + $strip_width / 2.0}]
         stack $x $y $w 0.32 $level 3
-        if {$level == 1} {
+        if {$level == 1 && $w >= 0.3} {
             rect metal2 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
         }
         rect metal3 [expr {$x - $w / 2.0}] $y [expr {$x + $w / 2.0}] $ty
@@ -605,7 +615,7 @@ foreach p $pins_a {
     }
     set ty [lindex $track($net) 0]
     stack $x $y $w 0.32 $level 3
-    if {$level == 1} {
+    if {$level == 1 && $w >= 0.3} {
         rect metal2 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
     }
     rect metal3 [expr {$x - $w / 2.0}] $y [expr {$x + $w / 2.0}] $ty
