@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout test signoff design startup lock clean
+.PHONY: all netlists layout layout-png test signoff design startup lock clean
 
 all: netlists
 
@@ -40,6 +40,10 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/npn_pcell.py layout/extblo
 	    || { tail -20 magic.log; exit 1; }
 	@grep -q '^lna_core: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/lna_core_magic.gds $@
+
+# doc/lna_core_layout.png is generated; commit it after a layout change
+layout-png: build/layout/lna_core.gds
+	$(PYTHON_EXE) doc/plot_layout.py $< doc/lna_core_layout.png
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
