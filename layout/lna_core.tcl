@@ -12,7 +12,9 @@
 # A MOS with raised = 1 gets its gate contact lifted clear of the diffusion,
 # because the generator puts it too close to the contacts of a 0.15 um finger.
 # A MOS with bare = 1 keeps its source and drain on Metal1 alone, which takes
-# the drain to source coupling of the off gain-step switch down.
+# the drain to source coupling of the off gain-step switch down; under = 1
+# joins its drains below the device, so that no drain drop runs beside a
+# source drop.
 # A MIM's first terminal is its top plate.
 
 set devices {
@@ -54,7 +56,7 @@ set devices {
     Msink3     nmos  {w 150  l 0.5   ng 30}      {d emitter  g nsink    s vss}
     Mref       nmos  {w 10   l 0.5   ng 2}       {d nsink    g nsink    s vss}
 
-    MFB        nmos  {w 20   l 0.13  ng 4 bare 1} {d fbsw     g fbgate   s fbbase}
+    MFB        nmos  {w 20   l 0.13  ng 4 bare 1 under 1} {d fbsw     g fbgate   s fbbase}
     MLS        nmos  {w 40   l 0.13  ng 8}       {d loadsw   g switch   s vss}
     MN1        nmos  {w 1    l 0.13  ng 1}       {d lowgainb g lowgain  s vss}
     MN2        nmos  {w 2    l 0.13  ng 1}       {d switch   g lowgainb s vss}
@@ -136,16 +138,16 @@ set caps {
 # Nets that share a line must not overlap. The base-side nets lie nearest
 # row A, with quiet bias lines between them and the collector.
 set tracks {
-    base                0.5
-    {fbbase en_n}       0.6
+    base                0.4
+    {fbbase en_n}       0.4
     {fbsw pgate}        0.4
     nsink               0.6
     bias                0.4
-    col                 0.5
+    col                 0.4
     emitter             0.8
-    {fbcol stackmid}    0.6
-    {fbmid tail}        0.6
-    loadsw              0.6
+    {fbcol stackmid}    0.4
+    {fbmid tail}        0.4
+    loadsw              0.4
     {rfout tailfoot}    0.8
     loadmid             0.4
     switch              0.4
@@ -330,6 +332,8 @@ proc mos_pins {name b} {
         error "$inst: fewer than two source and drain labels"
     }
     set x0 [lindex $columns 0]
+    set finger [expr {[dict get $p w] / [dict get $p ng]}]
+    set strap [expr {[lindex $b 1] - 0.5}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {$x0 + $k * $pitch}]
         set net [dict get $terms [expr {$k % 2 ? "s" : "d"}]]
@@ -340,7 +344,19 @@ proc mos_pins {name b} {
             rect metal2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
         }
         rect metal1 [expr {$x - 0.1}] [expr {$y - 0.62}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        if {[dict exists $p under] && $k % 2 == 0} {
+            set low [expr {$y - $finger / 2.0 + 0.35}]
+            rect via1 [expr {$x - 0.1}] [expr {$low - 0.16}] [expr {$x + 0.1}] [expr {$low + 0.16}]
+            rect metal2 [expr {$x - 0.1}] [expr {$low + 0.16}] [expr {$x + 0.1}] $strap
+            lappend under $x
+            continue
+        }
         pin $net [expr {[dict exists $p bare] ? 1 : 2}] $x $y $drop_mos
+    }
+    if {[info exists under]} {
+        set exit [expr {[lindex $b 2] + 0.6}]
+        rect metal2 [expr {[lindex $under 0] - 0.1}] [expr {$strap - 0.15}] [expr {$exit + 0.2}] [expr {$strap + 0.15}]
+        pin [dict get $terms d] 2 $exit $strap 0.3
     }
     if {[dict exists $p raised]} {
         set gx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
