@@ -18,74 +18,74 @@
 # A MIM's first terminal is its top plate.
 
 set devices {
-    Q1a        npn   {nx 10}                     {c col      b base     e vss}
-    Q1b        npn   {nx 10}                     {c col      b base     e vss}
-    Qref       npn   {nx 1}                      {c refcol   b refbase  e vss}
-    Q1c        npn   {nx 10}                     {c col      b base     e vss}
-    Q2a        npn   {nx 10}                     {c vdd      b col      e emitter}
-    Q2b        npn   {nx 10}                     {c vdd      b col      e emitter}
-    Q2c        npn   {nx 10}                     {c vdd      b col      e emitter}
+    Q1a        npn   {nx 10}                               {c col      b base     e vss}
+    Q1b        npn   {nx 10}                               {c col      b base     e vss}
+    Qref       npn   {nx 1}                                {c refcol   b refbase  e vss}
+    Q1c        npn   {nx 10}                               {c col      b base     e vss}
+    Q2a        npn   {nx 10}                               {c vdd      b col      e emitter}
+    Q2b        npn   {nx 10}                               {c vdd      b col      e emitter}
+    Q2c        npn   {nx 10}                               {c vdd      b col      e emitter}
 
-    RL         rppd  {w 20   l 3.23}             {p vdd      m col}
-    RF         rppd  {w 2    l 9.07   h 1}       {p fbmid    m base}
-    RB         rppd  {w 1    l 3.62   h 1}       {p bias     m base}
-    Rreplica   rppd  {w 1    l 139.7  h 1}       {p drive    m refbase}
-    Rtail      rppd  {w 1    l 30     h 1}       {p tail     m tailfoot}
-    Rfilter    rppd  {w 1    l 0.5}              {p drive    m bias}
-    Rlink      rppd  {w 2    l 0.5}              {p iref     m nsink}
-    Rout       rppd  {w 1    l 3.6}              {p rfout    m vss}
-    RFB        rppd  {w 4    l 2.84}             {p fbsw     m fbcol}
-    RBB        rppd  {w 0.5  l 38.6   h 1}       {p fbbase   m vss}
-    RBC        rppd  {w 0.5  l 9.46   h 1}             {p fbcol    m vss}
-    RBL        rppd  {w 0.5  l 38.6   h 1}       {p loadsw   m vss}
-    RLS        rppd  {w 20   l 1.28}             {p col      m loadmid}
+    RL         rppd  {w 20   l 3.23}                       {p vdd      m col}
+    RF         rppd  {w 2    l 9.07   h 1}                 {p fbmid    m base}
+    RB         rppd  {w 1    l 3.62   h 1}                 {p bias     m base}
+    Rreplica   rppd  {w 1    l 139.7  h 1}                 {p drive    m refbase}
+    Rtail      rppd  {w 1    l 30     h 1}                 {p tail     m tailfoot}
+    Rfilter    rppd  {w 1    l 0.5}                        {p drive    m bias}
+    Rlink      rppd  {w 2    l 0.5}                        {p iref     m nsink}
+    Rout       rppd  {w 1    l 3.6}                        {p rfout    m vss}
+    RFB        rppd  {w 4    l 2.84}                       {p fbsw     m fbcol}
+    RBB        rppd  {w 0.5  l 38.6   h 1}                 {p fbbase   m vss}
+    RBC        rppd  {w 0.5  l 9.46   h 1}                 {p fbcol    m vss}
+    RBL        rppd  {w 0.5  l 38.6   h 1}                 {p loadsw   m vss}
+    RLS        rppd  {w 20   l 1.28}                       {p col      m loadmid}
 
-    C1         cmim  {w 20.6 l 20.6}             {t rfin     b vss}
-    Cb         cmim  {w 40   l 40}               {t rfb      b base}
-    CF         cmim  {w 11   l 11}               {t col      b fbmid}
-    CSB        cmim  {w 18.2 l 18.2}             {t base     b fbbase}
-    CSC        cmim  {w 33.5 l 33.5}             {t col      b fbcol}
-    CLS        cmim  {w 40   l 40}               {t loadmid  b loadsw}
-    CSW        cmim  {w 14   l 14}               {t switch   b vss}
-    Cout       cmim  {w 60   l 60}               {t emitter  b rfout}
-    Clead      cmim  {w 5    l 5}                {t drive    b refbase}
-    Cfilter    cmim  {w 36   l 36}               {t bias     b vss}
+    C1         cmim  {w 20.6 l 20.6}                       {t rfin     b vss}
+    Cb         cmim  {w 40   l 40}                         {t rfb      b base}
+    CF         cmim  {w 11   l 11}                         {t col      b fbmid}
+    CSB        cmim  {w 18.2 l 18.2}                       {t base     b fbbase}
+    CSC        cmim  {w 33.5 l 33.5}                       {t col      b fbcol}
+    CLS        cmim  {w 40   l 40}                         {t loadmid  b loadsw}
+    CSW        cmim  {w 14   l 14}                         {t switch   b vss}
+    Cout       cmim  {w 60   l 60}                         {t emitter  b rfout}
+    Clead      cmim  {w 5    l 5}                          {t drive    b refbase}
+    Cfilter    cmim  {w 36   l 36}                         {t bias     b vss}
 
-    Msink1     nmos  {w 150  l 0.5   ng 30}      {d emitter  g nsink    s vss}
-    Msink2     nmos  {w 150  l 0.5   ng 30}      {d emitter  g nsink    s vss}
-    Msink3     nmos  {w 150  l 0.5   ng 30}      {d emitter  g nsink    s vss}
-    Mref       nmos  {w 10   l 0.5   ng 2}       {d nsink    g nsink    s vss}
+    Msink1     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s vss}
+    Msink2     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s vss}
+    Msink3     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s vss}
+    Mref       nmos  {w 10   l 0.5   ng 2}                 {d nsink    g nsink    s vss}
 
-    MFB        nmos  {w 20   l 0.13  ng 4 bare 1 under 1} {d fbsw     g fbgate   s fbbase}
-    MLS        nmos  {w 40   l 0.13  ng 8}       {d loadsw   g switch   s vss}
-    MN1        nmos  {w 1    l 0.13  ng 1}       {d lowgainb g lowgain  s vss}
-    MN2        nmos  {w 2    l 0.13  ng 1}       {d switch   g lowgainb s vss}
-    MFD        nmos  {w 2    l 0.13  ng 1}       {d vdd      g switch   s fbgate}
-    MFP        nmos  {w 1    l 0.13  ng 1}       {d fbgate   g lowgainb s vss}
-    MP1        pmos  {w 2    l 0.13  ng 1}       {d lowgainb g lowgain  s vdd}
-    MP2        pmos  {w 1    l 1     ng 1}       {d switch   g lowgainb s vdd}
+    MFB        nmos  {w 20   l 0.13  ng 4 bare 1 under 1}  {d fbsw     g fbgate   s fbbase}
+    MLS        nmos  {w 40   l 0.13  ng 8 bare 1 under 1}  {d loadsw   g switch   s vss}
+    MN1        nmos  {w 1    l 0.13  ng 1}                 {d lowgainb g lowgain  s vss}
+    MN2        nmos  {w 2    l 0.13  ng 1}                 {d switch   g lowgainb s vss}
+    MFD        nmos  {w 2    l 0.13  ng 1}                 {d vdd      g switch   s fbgate}
+    MFP        nmos  {w 1    l 0.13  ng 1}                 {d fbgate   g lowgainb s vss}
+    MP1        pmos  {w 2    l 0.13  ng 1}                 {d lowgainb g lowgain  s vdd}
+    MP2        pmos  {w 1    l 1     ng 1}                 {d switch   g lowgainb s vdd}
 
-    M1         nmos  {w 1    l 0.5   ng 1}       {d mirror   g refcol   s tail}
-    M2         nmos  {w 4    l 0.5   ng 2 split 1} {d drive  g drive    s tail}
-    M3         pmos  {w 2    l 0.5   ng 1}       {d mirror   g mirror   s vdd}
-    M4         pmos  {w 8    l 0.5   ng 4 split 1} {d drive  g mirror   s vdd}
-    Mtail      nmos  {w 2    l 0.13  ng 1}       {d tailfoot g en       s vss}
-    Mclamp     nmos  {w 4    l 0.13  ng 1}       {d refcol   g refcol   s drive}
-    Mcopy      nmos  {w 20   l 0.5   ng 4}       {d copydrain g nsink   s vss}
-    Mcascode   nmos  {w 20   l 0.5   ng 4}       {d pgate    g cbias    s copydrain}
-    Mpdiode    pmos  {w 40   l 0.5   ng 8}       {d pgate    g pgate    s vdd}
-    Mpcopy     pmos  {w 37.2 l 0.5   ng 8}       {d refcol   g pgate    s vdd}
-    Mpstack    pmos  {w 2    l 0.5   ng 1}       {d cbias    g pgate    s vdd}
-    Mstart     pmos  {w 0.15 l 1     ng 1 raised 1}     {d cbias    g en_n     s vdd}
-    Mstacktop  nmos  {w 2    l 0.5   ng 1}       {d cbias    g cbias    s stackmid}
-    Mstackfoot nmos  {w 2    l 0.5   ng 1}       {d stackmid g stackmid s vss}
-    Minvp      pmos  {w 1    l 0.13  ng 1}       {d en_n     g en       s vdd}
-    Minvn      nmos  {w 0.5  l 0.13  ng 1}       {d en_n     g en       s vss}
-    Moffbias   nmos  {w 2    l 0.13  ng 1}       {d bias     g en_n     s vss}
-    Moffdrive  nmos  {w 1    l 0.13  ng 1}       {d drive    g en_n     s vss}
-    Moffsink   nmos  {w 2    l 0.13  ng 1}       {d nsink    g en_n     s vss}
-    Moffref    nmos  {w 1    l 0.13  ng 1}       {d refcol   g en_n     s vss}
-    Moffpgate  pmos  {w 1    l 0.13  ng 1}       {d pgate    g en       s vdd}
+    M1         nmos  {w 1    l 0.5   ng 1}                 {d mirror   g refcol   s tail}
+    M2         nmos  {w 4    l 0.5   ng 2 split 1}         {d drive    g drive    s tail}
+    M3         pmos  {w 2    l 0.5   ng 1}                 {d mirror   g mirror   s vdd}
+    M4         pmos  {w 8    l 0.5   ng 4 split 1}         {d drive    g mirror   s vdd}
+    Mtail      nmos  {w 2    l 0.13  ng 1}                 {d tailfoot g en       s vss}
+    Mclamp     nmos  {w 4    l 0.13  ng 1}                 {d refcol   g refcol   s drive}
+    Mcopy      nmos  {w 20   l 0.5   ng 4}                 {d copydrain g nsink   s vss}
+    Mcascode   nmos  {w 20   l 0.5   ng 4}                 {d pgate    g cbias    s copydrain}
+    Mpdiode    pmos  {w 40   l 0.5   ng 8}                 {d pgate    g pgate    s vdd}
+    Mpcopy     pmos  {w 37.2 l 0.5   ng 8}                 {d refcol   g pgate    s vdd}
+    Mpstack    pmos  {w 2    l 0.5   ng 1}                 {d cbias    g pgate    s vdd}
+    Mstart     pmos  {w 0.15 l 1     ng 1 raised 1}        {d cbias    g en_n     s vdd}
+    Mstacktop  nmos  {w 2    l 0.5   ng 1}                 {d cbias    g cbias    s stackmid}
+    Mstackfoot nmos  {w 2    l 0.5   ng 1}                 {d stackmid g stackmid s vss}
+    Minvp      pmos  {w 1    l 0.13  ng 1}                 {d en_n     g en       s vdd}
+    Minvn      nmos  {w 0.5  l 0.13  ng 1}                 {d en_n     g en       s vss}
+    Moffbias   nmos  {w 2    l 0.13  ng 1}                 {d bias     g en_n     s vss}
+    Moffdrive  nmos  {w 1    l 0.13  ng 1}                 {d drive    g en_n     s vss}
+    Moffsink   nmos  {w 2    l 0.13  ng 1}                 {d nsink    g en_n     s vss}
+    Moffref    nmos  {w 1    l 0.13  ng 1}                 {d refcol   g en_n     s vss}
+    Moffpgate  pmos  {w 1    l 0.13  ng 1}                 {d pgate    g en       s vdd}
 }
 
 # ------------------------------------------------------------------------------
@@ -103,7 +103,7 @@ set groups {
     bias_n  n {M2.0 M1 M2.1 Mclamp Mcascode Mcopy Mstacktop Mstackfoot Mtail
                Minvn Moffbias Moffdrive Moffsink Moffref Rfilter Rlink}
     step_p  p {MP1 MP2}
-    step_n  n {MN1 MN2 MFD MFP MLS RLS RBC RFB MFB}
+    step_n  n {MN1 MN2 MFD MFP MLS RBC RFB MFB RLS}
     gain    n {RF Q1a Q1b Qref Q1c RL}
     follow  n {Q2a Q2b Q2c Msink1 Msink2 Mref Msink3 Rout}
 }
