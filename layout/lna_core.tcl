@@ -108,12 +108,14 @@ set groups {
     follow  n {Q2a Q2b Q2c Msink1 Msink2 Mref Msink3 Rout}
 }
 
+# RB lies on Rreplica with the same width and direction, so the replica
+# tracks the base feed it copies.
 set strip {
-    Rreplica  0    0
+    Rreplica  48   0
     Rtail     16   1
     RBL       60   1
-    RBB       150  0
-    RB        196  0
+    RBB       134  1
+    RB        178  1
 }
 
 set caps {
