@@ -169,8 +169,6 @@ set tracks {
 
 set gap_device   1.6
 set gap_group    5.0
-set gap_column   4.0
-set gap_resistor 1.2
 set strip_width  1.0
 set track_space  0.5
 set drop_mos     0.2
