@@ -54,9 +54,11 @@ at the band top) with R_in near 30 ohm} 460 340 0 0 0.2 0.2 {}
 
 T {input and base feed} 0 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cb w=40e-6 l=40e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l31 lab=rfb}
-C {lab_pin.sym} 0 630 0 0 {name=l32 lab=base}
-T {2.4 pF: series part of the ladder.
+C {lab_pin.sym} 0 570 0 0 {name=l31 lab=base}
+C {lab_pin.sym} 0 630 0 0 {name=l32 lab=rfb}
+T {2.4 pF: series part of the ladder. Top
+plate on base, so the bottom plate's 17 fF
+sits on rfb, where L2 absorbs it.
 Larger values add to the base time
 constant for about 0.1 dB of S21} 20 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 220 600 0 0 {name=RB w=1e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
