@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout layout-png test signoff design rules crossings lock clean
+.PHONY: all netlists layout layout-png test signoff design rules currents crossings lock clean
 
 all: netlists
 
@@ -57,6 +57,10 @@ design:
 # LU.b and wide-line spacing on the drawn core, beside the kit's DRC
 rules:
 	$(PYTHON) -m lnameas.layout_rules build/layout/lna_core.gds --cell lna_core
+
+# Q1 and Q2 collector currents at the five corners and 16 samples, schematic
+currents: netlists
+	signoff sim signoff/lna.toml currents --schematic
 
 # corners the specification's ranges allow beyond the five of sign-off; not in CI
 crossings: netlists

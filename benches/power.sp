@@ -22,27 +22,21 @@ Cmix  rfout 0 150f
 Xdut rfin rfout vdd 0 en lowgain iref lna
 
 .control
-save vdd#branch viref#branch vdd @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic]
+save vdd#branch viref#branch vdd xdut.xcore.col
 tran 0.5n 2.5u 0 2n
-let q1_sum = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic]
-let q2_sum = @q.xdut.xcore.xfollow.xq2a.qnpn13g2[ic] + @q.xdut.xcore.xfollow.xq2b.qnpn13g2[ic] + @q.xdut.xcore.xfollow.xq2c.qnpn13g2[ic]
+let load = v(vdd) - v(xdut.xcore.col)
 meas tran supply_hg avg i(Vdd)  from=150n to=200n
 meas tran supply_lg avg i(Vdd)  from=350n to=400n
 meas tran supply_off avg i(Vdd) from=2.45u to=2.5u
 meas tran reference avg i(Viref) from=150n to=200n
 meas tran vdd_value avg v(vdd) from=150n to=200n
-meas tran q1_current avg q1_sum from=150n to=200n
-meas tran q2_current avg q2_sum from=150n to=200n
+meas tran q1_load_v avg load from=150n to=200n
 
 let hg_mw = vdd_value * (-supply_hg + reference) * 1e3
 let lg_mw = vdd_value * (-supply_lg + reference) * 1e3
 let off_ua = -supply_off * 1e6
-let q1_ma = q1_current * 1e3
-let q2_ma = q2_current * 1e3
 echo "hg_mw = $&hg_mw"
 echo "lg_mw = $&lg_mw"
 echo "off_ua = $&off_ua"
-echo "q1_ma = $&q1_ma"
-echo "q2_ma = $&q2_ma"
 .endc
 .end

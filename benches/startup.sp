@@ -35,14 +35,13 @@ Xdut rfin rfout vdd 0 en lowgain iref lna
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout) @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic]
+save v(rfout) v(vdd) v(xdut.xcore.col)
 option trtol=1
 tran 1n 1.51u uic
 
-let q1 = @q.xdut.xcore.xgain.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1b.qnpn13g2[ic]
-meas tran q1_start avg q1 from=1.4u to=1.5u
-let startup_q1_ma = q1_start * 1e3
-echo "startup_q1_ma = $&startup_q1_ma"
+* Q1 bias as its load drop: the extracted core keeps no names for Q1's cells
+let load = v(vdd) - v(xdut.xcore.col)
+meas tran q1_load_v avg load from=1.4u to=1.5u
 
 wrdata startup.txt v(rfout)
 .endc
