@@ -21,47 +21,52 @@ set devices {
     Q1a        npn   {nx 10}                               {c col      b base     e vss}
     Q1b        npn   {nx 10}                               {c col      b base     e vss}
     Qref       npn   {nx 1}                                {c refcol   b refbase  e vss}
-    Q1c        npn   {nx 10}                               {c col      b base     e vss}
     Q2a        npn   {nx 10}                               {c vdd      b col      e emitter}
     Q2b        npn   {nx 10}                               {c vdd      b col      e emitter}
     Q2c        npn   {nx 10}                               {c vdd      b col      e emitter}
 
-    RL         rppd  {w 20   l 3.23}                       {p vdd      m col}
+    RL         rppd  {w 20   l 3.95}                       {p vdd      m col}
     RF         rppd  {w 2    l 9.07   h 1}                 {p fbmid    m base}
     RB         rppd  {w 1    l 3.62   h 1}                 {p bias     m base}
-    Rreplica   rppd  {w 1    l 139.7  h 1}                 {p drive    m refbase}
+    Rreplica   rppd  {w 1    l 93.1   h 1}                 {p drive    m refbase}
     Rtail      rppd  {w 1    l 30     h 1}                 {p tail     m tailfoot}
     Rfilter    rppd  {w 1    l 0.5}                        {p drive    m bias}
     Rlink      rppd  {w 2    l 0.5}                        {p iref     m nsink}
     Rout       rppd  {w 1    l 3.6}                        {p rfout    m vss}
-    RFB        rppd  {w 4    l 2.84}                       {p fbsw     m fbcol}
+    RFB        rppd  {w 4    l 3.2}                        {p fbsw     m fbcol}
     RBB        rppd  {w 0.5  l 38.6   h 1}                 {p fbbase   m vss}
     RBC        rppd  {w 0.5  l 9.46   h 1}                 {p fbcol    m vss}
     RBL        rppd  {w 0.5  l 38.6   h 1}                 {p loadsw   m vss}
-    RLS        rppd  {w 20   l 1.28}                       {p col      m loadmid}
+    RLS        rppd  {w 20   l 1.6}                        {p col      m loadmid}
+    Rdelay     rppd  {w 0.5  l 96     h 1}                 {p en_n     m offhold}
 
-    C1         cmim  {w 20.6 l 20.6}                       {t rfin     b vss}
-    Cb         cmim  {w 40   l 40}                         {t rfb      b base}
+    C1         cmim  {w 17.5 l 17.5}                       {t rfin     b vss}
+    Cb         cmim  {w 40   l 40}                         {t base     b rfb}
     CF         cmim  {w 11   l 11}                         {t col      b fbmid}
     CSB        cmim  {w 18.2 l 18.2}                       {t base     b fbbase}
     CSC        cmim  {w 33.5 l 33.5}                       {t col      b fbcol}
     CLS        cmim  {w 40   l 40}                         {t loadmid  b loadsw}
-    CSW        cmim  {w 14   l 14}                         {t switch   b vss}
+    CSW        cmim  {w 20   l 20}                         {t switch   b vss}
     Cout       cmim  {w 60   l 60}                         {t emitter  b rfout}
-    Clead      cmim  {w 5    l 5}                          {t drive    b refbase}
+    Clead      cmim  {w 6.1  l 6.1}                        {t drive    b refbase}
     Cfilter    cmim  {w 36   l 36}                         {t bias     b vss}
+    CFG        cmim  {w 14   l 14}                         {t fbgate   b vss}
+    Cdelay     cmim  {w 11.5 l 11.5}                       {t offhold  b vss}
 
-    Msink1     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s vss}
-    Msink2     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s vss}
-    Msink3     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s vss}
-    Mref       nmos  {w 10   l 0.5   ng 2}                 {d nsink    g nsink    s vss}
+    Msink1     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s sinkfoot}
+    Msink2     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s sinkfoot}
+    Msink3     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s sinkfoot}
+    Msink4     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s sinkfoot}
+    Msw        nmos  {w 240  l 0.13  ng 48}                {d sinkfoot g en       s vss}
+    Mref       nmos  {w 10   l 0.5   ng 2}                 {d nsink    g nsink    s reffoot}
 
     MFB        nmos  {w 20   l 0.13  ng 4 bare 1 under 1}  {d fbsw     g fbgate   s fbbase}
-    MLS        nmos  {w 40   l 0.13  ng 8 bare 1 under 1}  {d loadsw   g switch   s vss}
+    MLS        nmos  {w 72   l 0.13  ng 12 bare 1 under 1}  {d loadsw   g switch   s vss}
     MN1        nmos  {w 1    l 0.13  ng 1}                 {d lowgainb g lowgain  s vss}
     MN2        nmos  {w 2    l 0.13  ng 1}                 {d switch   g lowgainb s vss}
-    MFD        nmos  {w 2    l 0.13  ng 1}                 {d vdd      g switch   s fbgate}
-    MFP        nmos  {w 1    l 0.13  ng 1}                 {d fbgate   g lowgainb s vss}
+    MFD        nmos  {w 8    l 0.13  ng 2}                 {d vdd      g switch   s fbgate}
+    MFP        nmos  {w 4    l 0.13  ng 1}                 {d fbgate   g lowgainb s vss}
+    MFG        nmos  {w 1    l 1     ng 1}                 {d fbgate   g nsink    s vss}
     MP1        pmos  {w 2    l 0.13  ng 1}                 {d lowgainb g lowgain  s vdd}
     MP2        pmos  {w 1    l 1     ng 1}                 {d switch   g lowgainb s vdd}
 
@@ -71,20 +76,21 @@ set devices {
     M4         pmos  {w 8    l 0.5   ng 4 split 1}         {d drive    g mirror   s vdd}
     Mtail      nmos  {w 2    l 0.13  ng 1}                 {d tailfoot g en       s vss}
     Mclamp     nmos  {w 4    l 0.13  ng 1}                 {d refcol   g refcol   s drive}
-    Mcopy      nmos  {w 20   l 0.5   ng 4}                 {d copydrain g nsink   s vss}
+    Mcopy      nmos  {w 20   l 0.5   ng 4}                 {d copydrain g nsink   s reffoot}
+    Mrefsw     nmos  {w 12   l 0.13  ng 2}                 {d reffoot  g en       s vss}
     Mcascode   nmos  {w 20   l 0.5   ng 4}                 {d pgate    g cbias    s copydrain}
     Mpdiode    pmos  {w 40   l 0.5   ng 8}                 {d pgate    g pgate    s vdd}
-    Mpcopy     pmos  {w 37.2 l 0.5   ng 8}                 {d refcol   g pgate    s vdd}
-    Mpstack    pmos  {w 2    l 0.5   ng 1}                 {d cbias    g pgate    s vdd}
+    Mpcopy     pmos  {w 56.6 l 0.5   ng 8}                 {d refcol   g pgate    s vdd}
+    Mpstack    pmos  {w 10   l 0.5   ng 2}                 {d cbias    g pgate    s vdd}
     Mstart     pmos  {w 0.15 l 1     ng 1 raised 1}        {d cbias    g en_n     s vdd}
-    Mstacktop  nmos  {w 2    l 0.5   ng 1}                 {d cbias    g cbias    s stackmid}
-    Mstackfoot nmos  {w 2    l 0.5   ng 1}                 {d stackmid g stackmid s vss}
+    Mstacktop  nmos  {w 5    l 0.5   ng 1}                 {d cbias    g cbias    s stackmid}
+    Mstackfoot nmos  {w 5    l 0.5   ng 1}                 {d stackmid g stackmid s vss}
     Minvp      pmos  {w 1    l 0.13  ng 1}                 {d en_n     g en       s vdd}
     Minvn      nmos  {w 0.5  l 0.13  ng 1}                 {d en_n     g en       s vss}
     Moffbias   nmos  {w 2    l 0.13  ng 1}                 {d bias     g en_n     s vss}
     Moffdrive  nmos  {w 1    l 0.13  ng 1}                 {d drive    g en_n     s vss}
     Moffsink   nmos  {w 2    l 0.13  ng 1}                 {d nsink    g en_n     s vss}
-    Moffref    nmos  {w 1    l 0.13  ng 1}                 {d refcol   g en_n     s vss}
+    Moffref    nmos  {w 1    l 0.13  ng 1}                 {d refcol   g offhold  s vss}
     Moffpgate  pmos  {w 1    l 0.13  ng 1}                 {d pgate    g en       s vdd}
 }
 
@@ -100,18 +106,19 @@ set devices {
 
 set groups {
     bias_p  p {Mpdiode Mpcopy Mpstack Mstart M4.0 M4.1 M3 M4.2 M4.3 Moffpgate Minvp}
-    bias_n  n {M2.0 M1 M2.1 Mclamp Mcascode Mcopy Mstacktop Mstackfoot Mtail
+    bias_n  n {M2.0 M1 M2.1 Mclamp Mcascode Mcopy Mrefsw Mstacktop Mstackfoot Mtail
                Minvn Moffbias Moffdrive Moffsink Moffref Rfilter Rlink}
     step_p  p {MP1 MP2}
-    step_n  n {MN1 MN2 MFD MFP MLS RBC RFB MFB RLS}
-    gain    n {RF Q1a Q1b Qref Q1c RL}
-    follow  n {Q2a Q2b Q2c Msink1 Msink2 Mref Msink3 Rout}
+    step_n  n {MN1 MN2 MFD MFP MFG MLS RBC RFB MFB RLS}
+    gain    n {RF Q1a Qref Q1b RL}
+    follow  n {Q2a Q2b Q2c Msink1 Msink2 Mref Msink3 Msink4 Msw Rout}
 }
 
 # RB lies on Rreplica with the same width and direction, so the replica
 # tracks the base feed it copies.
 set strip {
-    Rreplica  48   0
+    Rdelay    0    0
+    Rreplica  100  0
     Rtail     16   1
     RBL       60   1
     RBB       134  1
@@ -120,15 +127,17 @@ set strip {
 
 set caps {
     Cfilter   0
-    Clead     41
-    CSW       51
-    CLS       70
-    CSC       115
-    CSB       154
-    Cb        177
-    CF        222
-    C1        238
-    Cout      300
+    Clead     42.5
+    Cdelay    52
+    CSW       68
+    CFG       94.5
+    CLS       112
+    CSC       157
+    CSB       195
+    Cb        218
+    CF        263
+    C1        279
+    Cout      320
 }
 
 # ------------------------------------------------------------------------------
@@ -148,6 +157,9 @@ set tracks {
     col                 0.4
     emitter             0.8
     {fbcol stackmid}    0.4
+    sinkfoot            0.4
+    reffoot             0.4
+    offhold             0.4
     {fbmid tail}        0.4
     loadsw              0.4
     {rfout tailfoot}    0.8
