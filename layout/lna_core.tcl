@@ -12,9 +12,10 @@
 # A MOS with raised = 1 gets its gate contact lifted clear of the diffusion,
 # because the generator puts it too close to the contacts of a 0.15 um finger.
 # A MOS with bare = 1 keeps its source and drain on Metal1 alone, which takes
-# the drain to source coupling of the off gain-step switch down; under = 1
-# joins its drains below the device, so that no drain drop runs beside a
-# source drop.
+# the drain to source coupling of the off gain-step switch down; under = d
+# (or s) joins those columns below the device, so that no drain drop runs
+# beside a source drop. A net listed in feet joins its under straps along
+# row A and gets no track.
 # A MIM's first terminal is its top plate.
 
 set devices {
@@ -53,15 +54,15 @@ set devices {
     CFG        cmim  {w 14   l 14}                         {t fbgate   b vss}
     Cdelay     cmim  {w 11.5 l 11.5}                       {t offhold  b vss}
 
-    Msink1     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s sinkfoot}
-    Msink2     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s sinkfoot}
-    Msink3     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s sinkfoot}
-    Msink4     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s sinkfoot}
-    Msw        nmos  {w 240  l 0.13  ng 48}                {d sinkfoot g en       s vss}
+    Msink1     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
+    Msink2     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
+    Msink3     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
+    Msink4     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
+    Msw        nmos  {w 240  l 0.13  ng 48 bare 1 under d} {d sinkfoot g en       s vss}
     Mref       nmos  {w 10   l 0.5   ng 2}                 {d nsink    g nsink    s reffoot}
 
-    MFB        nmos  {w 20   l 0.13  ng 4 bare 1 under 1}  {d fbsw     g fbgate   s fbbase}
-    MLS        nmos  {w 72   l 0.13  ng 12 bare 1 under 1}  {d loadsw   g switch   s vss}
+    MFB        nmos  {w 20   l 0.13  ng 4 bare 1 under d}  {d fbsw     g fbgate   s fbbase}
+    MLS        nmos  {w 72   l 0.13  ng 12 bare 1 under d} {d loadsw   g switch   s vss}
     MN1        nmos  {w 1    l 0.13  ng 1}                 {d lowgainb g lowgain  s vss}
     MN2        nmos  {w 2    l 0.13  ng 1}                 {d switch   g lowgainb s vss}
     MFD        nmos  {w 8    l 0.13  ng 2}                 {d vdd      g switch   s fbgate}
@@ -157,7 +158,6 @@ set tracks {
     col                 0.4
     emitter             0.8
     {fbcol stackmid}    0.4
-    sinkfoot            0.4
     reffoot             0.4
     offhold             0.4
     {fbmid tail}        0.4
@@ -178,6 +178,9 @@ set tracks {
     vdd                 3.0
     vss                 3.0
 }
+
+# the sink sources and the foot switch drain meet below row A
+set feet {sinkfoot}
 
 set gap_device   1.6
 set gap_group    5.0
@@ -230,6 +233,7 @@ proc label_at {inst name} {
 array set kind {}
 array set size {}
 array set nets {}
+array set foot {}
 foreach {name type params terminals} $devices {
     set kind($name) $type
     set size($name) $params
@@ -308,7 +312,7 @@ proc draw {inst x y} {
 # ------------------------------------------------------------------------------
 
 proc mos_pins {name b} {
-    global nets size drop_mos
+    global nets size drop_mos feet foot
     set base [lindex [split $name .] 0]
     set inst [string map {. _f} $name]
     set terms $nets($base)
@@ -356,7 +360,7 @@ proc mos_pins {name b} {
             rect metal2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
         }
         rect metal1 [expr {$x - 0.1}] [expr {$y - 0.62}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        if {[dict exists $p under] && $k % 2 == 0} {
+        if {[dict exists $p under] && $net eq [dict get $terms [dict get $p under]]} {
             set low [expr {$y - $finger / 2.0 + 0.35}]
             rect via1 [expr {$x - 0.1}] [expr {$low - 0.16}] [expr {$x + 0.1}] [expr {$low + 0.16}]
             rect metal2 [expr {$x - 0.1}] [expr {$low + 0.16}] [expr {$x + 0.1}] $strap
@@ -366,9 +370,16 @@ proc mos_pins {name b} {
         pin $net [expr {[dict exists $p bare] ? 1 : 2}] $x $y $drop_mos
     }
     if {[info exists under]} {
-        set exit [expr {[lindex $b 2] + 0.6}]
-        rect metal2 [expr {[lindex $under 0] - 0.1}] [expr {$strap - 0.15}] [expr {$exit + 0.2}] [expr {$strap + 0.15}]
-        pin [dict get $terms d] 2 $exit $strap 0.3
+        set net [dict get $terms [dict get $p under]]
+        set first [expr {[lindex $under 0] - 0.1}]
+        set last [expr {[lindex $under end] + 0.1}]
+        if {$net in $feet} {
+            lappend foot($net) $first $last $strap
+        } else {
+            set exit [expr {[lindex $b 2] + 0.6}]
+            rect metal2 $first [expr {$strap - 0.15}] [expr {$exit + 0.2}] [expr {$strap + 0.15}]
+            pin $net 2 $exit $strap 0.3
+        }
     }
     if {[dict exists $p raised]} {
         set gx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
@@ -517,6 +528,21 @@ foreach {group type members} $groups {
     }
 }
 set pins {}
+
+# feet: one Metal2 strap under all of a net's devices
+foreach net [array names foot] {
+    set first [lindex $foot($net) 0]
+    set last [lindex $foot($net) 1]
+    set strap [lindex $foot($net) 2]
+    foreach {lo hi y} $foot($net) {
+        set first [expr {min($first, $lo)}]
+        set last [expr {max($last, $hi)}]
+        if {$y != $strap} {
+            error "foot $net: straps at different heights"
+        }
+    }
+    rect metal2 $first [expr {$strap - 0.15}] $last [expr {$strap + 0.15}]
+}
 
 # tap strips join their net through drops in the gaps between devices
 foreach tap $tap_strips {
