@@ -121,9 +121,9 @@ set strip {
     Rdelay    0    0
     Rreplica  100  0
     Rtail     16   1
-    RBL       60   1
-    RBB       134  1
-    RB        178  1
+    RBL       85.5 1
+    RBB       128  1
+    RB        170  1
 }
 
 set caps {
@@ -150,17 +150,18 @@ set caps {
 # Nets that share a line must not overlap. The base-side nets lie nearest
 # row A, with quiet bias lines between them and the collector.
 set tracks {
+    {emitter fbsw}      0.8
     base                0.4
     {fbbase en_n}       0.4
-    {fbsw pgate}        0.4
-    nsink               0.6
-    bias                0.4
-    col                 0.4
-    emitter             0.8
-    {fbcol stackmid}    0.4
-    reffoot             0.4
     offhold             0.4
-    {fbmid tail}        0.4
+    nsink               0.6
+    tail                0.4
+    col                 0.4
+    stackmid            0.4
+    bias                0.4
+    fbcol               0.4
+    reffoot             0.4
+    fbmid               0.4
     loadsw              0.4
     {rfout tailfoot}    0.8
     loadmid             0.4
@@ -173,7 +174,7 @@ set tracks {
     refbase             0.4
     en                  0.4
     iref                0.4
-    rfb                 0.8
+    {rfb pgate}         0.8
     rfin                0.8
     vdd                 3.0
     vss                 3.0
