@@ -151,7 +151,6 @@ set caps {
 # row A, with quiet bias lines between them and the collector.
 set tracks {
     {emitter fbsw}      0.8
-    base                0.4
     {fbbase en_n}       0.4
     offhold             0.4
     nsink               0.6
@@ -174,6 +173,7 @@ set tracks {
     refbase             0.4
     en                  0.4
     iref                0.4
+    base                0.4
     {rfb pgate}         0.8
     rfin                0.8
     vdd                 3.0
