@@ -147,8 +147,10 @@ set caps {
 # Every net runs on one Metal4 track in the channel, from its leftmost pin to
 # its rightmost; the order below sets the track heights, bottom up.
 
-# Nets that share a line must not overlap. The base-side nets lie nearest
-# row A, with quiet bias lines between them and the collector.
+# Nets that share a line must not overlap. The emitter and fbsw lines lie
+# nearest row A, where their many drops are shortest, and base lies at the
+# top beside its caps. col sits between lines that end before the gain
+# stage, so no other line runs beside it there.
 set tracks {
     {emitter fbsw}      0.8
     {fbbase en_n}       0.4
