@@ -12,56 +12,62 @@
 # A MOS with raised = 1 gets its gate contact lifted clear of the diffusion,
 # because the generator puts it too close to the contacts of a 0.15 um finger.
 # A MOS with bare = 1 keeps its source and drain on Metal1 alone, which takes
-# the drain to source coupling of the off gain-step switch down; under = 1
-# joins its drains below the device, so that no drain drop runs beside a
-# source drop.
+# the drain to source coupling of the off gain-step switch down; under = d
+# (or s) joins those columns below the device, so that no drain drop runs
+# beside a source drop. A net listed in feet joins its under straps along
+# row A and gets no track.
 # A MIM's first terminal is its top plate.
 
 set devices {
     Q1a        npn   {nx 10}                               {c col      b base     e vss}
     Q1b        npn   {nx 10}                               {c col      b base     e vss}
     Qref       npn   {nx 1}                                {c refcol   b refbase  e vss}
-    Q1c        npn   {nx 10}                               {c col      b base     e vss}
     Q2a        npn   {nx 10}                               {c vdd      b col      e emitter}
     Q2b        npn   {nx 10}                               {c vdd      b col      e emitter}
     Q2c        npn   {nx 10}                               {c vdd      b col      e emitter}
 
-    RL         rppd  {w 20   l 3.23}                       {p vdd      m col}
+    RL         rppd  {w 20   l 3.95}                       {p vdd      m col}
     RF         rppd  {w 2    l 9.07   h 1}                 {p fbmid    m base}
     RB         rppd  {w 1    l 3.62   h 1}                 {p bias     m base}
-    Rreplica   rppd  {w 1    l 139.7  h 1}                 {p drive    m refbase}
+    Rreplica   rppd  {w 1    l 93.1   h 1}                 {p drive    m refbase}
     Rtail      rppd  {w 1    l 30     h 1}                 {p tail     m tailfoot}
     Rfilter    rppd  {w 1    l 0.5}                        {p drive    m bias}
     Rlink      rppd  {w 2    l 0.5}                        {p iref     m nsink}
     Rout       rppd  {w 1    l 3.6}                        {p rfout    m vss}
-    RFB        rppd  {w 4    l 2.84}                       {p fbsw     m fbcol}
+    RFB        rppd  {w 4    l 3.2}                        {p fbsw     m fbcol}
     RBB        rppd  {w 0.5  l 38.6   h 1}                 {p fbbase   m vss}
     RBC        rppd  {w 0.5  l 9.46   h 1}                 {p fbcol    m vss}
     RBL        rppd  {w 0.5  l 38.6   h 1}                 {p loadsw   m vss}
-    RLS        rppd  {w 20   l 1.28}                       {p col      m loadmid}
+    RLS        rppd  {w 20   l 1.6}                        {p col      m loadmid}
+    Rdelay     rppd  {w 0.5  l 96     h 1}                 {p en_n     m offhold}
 
-    C1         cmim  {w 20.6 l 20.6}                       {t rfin     b vss}
-    Cb         cmim  {w 40   l 40}                         {t rfb      b base}
+    C1         cmim  {w 17.5 l 17.5}                       {t rfin     b vss}
+    Cb         cmim  {w 40   l 40}                         {t base     b rfb}
     CF         cmim  {w 11   l 11}                         {t col      b fbmid}
     CSB        cmim  {w 18.2 l 18.2}                       {t base     b fbbase}
     CSC        cmim  {w 33.5 l 33.5}                       {t col      b fbcol}
     CLS        cmim  {w 40   l 40}                         {t loadmid  b loadsw}
-    CSW        cmim  {w 14   l 14}                         {t switch   b vss}
+    CSW        cmim  {w 20   l 20}                         {t switch   b vss}
     Cout       cmim  {w 60   l 60}                         {t emitter  b rfout}
-    Clead      cmim  {w 5    l 5}                          {t drive    b refbase}
+    Clead      cmim  {w 6.1  l 6.1}                        {t drive    b refbase}
     Cfilter    cmim  {w 36   l 36}                         {t bias     b vss}
+    CFG        cmim  {w 14   l 14}                         {t fbgate   b vss}
+    Cdelay     cmim  {w 11.5 l 11.5}                       {t offhold  b vss}
 
-    Msink1     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s vss}
-    Msink2     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s vss}
-    Msink3     nmos  {w 150  l 0.5   ng 30}                {d emitter  g nsink    s vss}
-    Mref       nmos  {w 10   l 0.5   ng 2}                 {d nsink    g nsink    s vss}
+    Msink1     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
+    Msink2     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
+    Msink3     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
+    Msink4     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
+    Msw        nmos  {w 240  l 0.13  ng 48 bare 1 under d} {d sinkfoot g en       s vss}
+    Mref       nmos  {w 10   l 0.5   ng 2}                 {d nsink    g nsink    s reffoot}
 
-    MFB        nmos  {w 20   l 0.13  ng 4 bare 1 under 1}  {d fbsw     g fbgate   s fbbase}
-    MLS        nmos  {w 40   l 0.13  ng 8 bare 1 under 1}  {d loadsw   g switch   s vss}
+    MFB        nmos  {w 20   l 0.13  ng 4 bare 1 under d}  {d fbsw     g fbgate   s fbbase}
+    MLS        nmos  {w 72   l 0.13  ng 12 bare 1 under d} {d loadsw   g switch   s vss}
     MN1        nmos  {w 1    l 0.13  ng 1}                 {d lowgainb g lowgain  s vss}
     MN2        nmos  {w 2    l 0.13  ng 1}                 {d switch   g lowgainb s vss}
-    MFD        nmos  {w 2    l 0.13  ng 1}                 {d vdd      g switch   s fbgate}
-    MFP        nmos  {w 1    l 0.13  ng 1}                 {d fbgate   g lowgainb s vss}
+    MFD        nmos  {w 8    l 0.13  ng 2}                 {d vdd      g switch   s fbgate}
+    MFP        nmos  {w 4    l 0.13  ng 1}                 {d fbgate   g lowgainb s vss}
+    MFG        nmos  {w 1    l 1     ng 1}                 {d fbgate   g nsink    s vss}
     MP1        pmos  {w 2    l 0.13  ng 1}                 {d lowgainb g lowgain  s vdd}
     MP2        pmos  {w 1    l 1     ng 1}                 {d switch   g lowgainb s vdd}
 
@@ -71,20 +77,21 @@ set devices {
     M4         pmos  {w 8    l 0.5   ng 4 split 1}         {d drive    g mirror   s vdd}
     Mtail      nmos  {w 2    l 0.13  ng 1}                 {d tailfoot g en       s vss}
     Mclamp     nmos  {w 4    l 0.13  ng 1}                 {d refcol   g refcol   s drive}
-    Mcopy      nmos  {w 20   l 0.5   ng 4}                 {d copydrain g nsink   s vss}
+    Mcopy      nmos  {w 20   l 0.5   ng 4}                 {d copydrain g nsink   s reffoot}
+    Mrefsw     nmos  {w 12   l 0.13  ng 2}                 {d reffoot  g en       s vss}
     Mcascode   nmos  {w 20   l 0.5   ng 4}                 {d pgate    g cbias    s copydrain}
     Mpdiode    pmos  {w 40   l 0.5   ng 8}                 {d pgate    g pgate    s vdd}
-    Mpcopy     pmos  {w 37.2 l 0.5   ng 8}                 {d refcol   g pgate    s vdd}
-    Mpstack    pmos  {w 2    l 0.5   ng 1}                 {d cbias    g pgate    s vdd}
+    Mpcopy     pmos  {w 56.6 l 0.5   ng 8}                 {d refcol   g pgate    s vdd}
+    Mpstack    pmos  {w 10   l 0.5   ng 2}                 {d cbias    g pgate    s vdd}
     Mstart     pmos  {w 0.15 l 1     ng 1 raised 1}        {d cbias    g en_n     s vdd}
-    Mstacktop  nmos  {w 2    l 0.5   ng 1}                 {d cbias    g cbias    s stackmid}
-    Mstackfoot nmos  {w 2    l 0.5   ng 1}                 {d stackmid g stackmid s vss}
+    Mstacktop  nmos  {w 5    l 0.5   ng 1}                 {d cbias    g cbias    s stackmid}
+    Mstackfoot nmos  {w 5    l 0.5   ng 1}                 {d stackmid g stackmid s vss}
     Minvp      pmos  {w 1    l 0.13  ng 1}                 {d en_n     g en       s vdd}
     Minvn      nmos  {w 0.5  l 0.13  ng 1}                 {d en_n     g en       s vss}
     Moffbias   nmos  {w 2    l 0.13  ng 1}                 {d bias     g en_n     s vss}
     Moffdrive  nmos  {w 1    l 0.13  ng 1}                 {d drive    g en_n     s vss}
     Moffsink   nmos  {w 2    l 0.13  ng 1}                 {d nsink    g en_n     s vss}
-    Moffref    nmos  {w 1    l 0.13  ng 1}                 {d refcol   g en_n     s vss}
+    Moffref    nmos  {w 1    l 0.13  ng 1}                 {d refcol   g offhold  s vss}
     Moffpgate  pmos  {w 1    l 0.13  ng 1}                 {d pgate    g en       s vdd}
 }
 
@@ -100,35 +107,38 @@ set devices {
 
 set groups {
     bias_p  p {Mpdiode Mpcopy Mpstack Mstart M4.0 M4.1 M3 M4.2 M4.3 Moffpgate Minvp}
-    bias_n  n {M2.0 M1 M2.1 Mclamp Mcascode Mcopy Mstacktop Mstackfoot Mtail
+    bias_n  n {M2.0 M1 M2.1 Mclamp Mcascode Mcopy Mrefsw Mstacktop Mstackfoot Mtail
                Minvn Moffbias Moffdrive Moffsink Moffref Rfilter Rlink}
     step_p  p {MP1 MP2}
-    step_n  n {MN1 MN2 MFD MFP MLS RBC RFB MFB RLS}
-    gain    n {RF Q1a Q1b Qref Q1c RL}
-    follow  n {Q2a Q2b Q2c Msink1 Msink2 Mref Msink3 Rout}
+    step_n  n {MN1 MN2 MFD MFP MFG MLS RBC RFB MFB RLS}
+    gain    n {RF Q1a Qref Q1b RL}
+    follow  n {Q2a Q2b Q2c Msink1 Msink2 Mref Msink3 Msink4 Msw Rout}
 }
 
 # RB lies on Rreplica with the same width and direction, so the replica
 # tracks the base feed it copies.
 set strip {
-    Rreplica  48   0
+    Rdelay    0    0
+    Rreplica  100  0
     Rtail     16   1
-    RBL       60   1
-    RBB       134  1
-    RB        178  1
+    RBL       85.5 1
+    RBB       128  1
+    RB        170  1
 }
 
 set caps {
     Cfilter   0
-    Clead     41
-    CSW       51
-    CLS       70
-    CSC       115
-    CSB       154
-    Cb        177
-    CF        222
-    C1        238
-    Cout      300
+    Clead     42.5
+    Cdelay    52
+    CSW       68
+    CFG       94.5
+    CLS       112
+    CSC       157
+    CSB       195
+    Cb        218
+    CF        263
+    C1        279
+    Cout      320
 }
 
 # ------------------------------------------------------------------------------
@@ -137,18 +147,22 @@ set caps {
 # Every net runs on one Metal4 track in the channel, from its leftmost pin to
 # its rightmost; the order below sets the track heights, bottom up.
 
-# Nets that share a line must not overlap. The base-side nets lie nearest
-# row A, with quiet bias lines between them and the collector.
+# Nets that share a line must not overlap. The emitter and fbsw lines lie
+# nearest row A, where their many drops are shortest, and base lies at the
+# top beside its caps. col sits between lines that end before the gain
+# stage, so no other line runs beside it there.
 set tracks {
-    base                0.4
+    {emitter fbsw}      0.8
     {fbbase en_n}       0.4
-    {fbsw pgate}        0.4
+    offhold             0.4
     nsink               0.6
-    bias                0.4
+    tail                0.4
     col                 0.4
-    emitter             0.8
-    {fbcol stackmid}    0.4
-    {fbmid tail}        0.4
+    stackmid            0.4
+    bias                0.4
+    fbcol               0.4
+    reffoot             0.4
+    fbmid               0.4
     loadsw              0.4
     {rfout tailfoot}    0.8
     loadmid             0.4
@@ -161,11 +175,15 @@ set tracks {
     refbase             0.4
     en                  0.4
     iref                0.4
-    rfb                 0.8
+    base                0.4
+    {rfb pgate}         0.8
     rfin                0.8
     vdd                 3.0
     vss                 3.0
 }
+
+# the sink sources and the foot switch drain meet below row A
+set feet {sinkfoot}
 
 set gap_device   1.6
 set gap_group    5.0
@@ -218,6 +236,7 @@ proc label_at {inst name} {
 array set kind {}
 array set size {}
 array set nets {}
+array set foot {}
 foreach {name type params terminals} $devices {
     set kind($name) $type
     set size($name) $params
@@ -296,7 +315,7 @@ proc draw {inst x y} {
 # ------------------------------------------------------------------------------
 
 proc mos_pins {name b} {
-    global nets size drop_mos
+    global nets size drop_mos feet foot
     set base [lindex [split $name .] 0]
     set inst [string map {. _f} $name]
     set terms $nets($base)
@@ -344,7 +363,7 @@ proc mos_pins {name b} {
             rect metal2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
         }
         rect metal1 [expr {$x - 0.1}] [expr {$y - 0.62}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        if {[dict exists $p under] && $k % 2 == 0} {
+        if {[dict exists $p under] && $net eq [dict get $terms [dict get $p under]]} {
             set low [expr {$y - $finger / 2.0 + 0.35}]
             rect via1 [expr {$x - 0.1}] [expr {$low - 0.16}] [expr {$x + 0.1}] [expr {$low + 0.16}]
             rect metal2 [expr {$x - 0.1}] [expr {$low + 0.16}] [expr {$x + 0.1}] $strap
@@ -354,9 +373,16 @@ proc mos_pins {name b} {
         pin $net [expr {[dict exists $p bare] ? 1 : 2}] $x $y $drop_mos
     }
     if {[info exists under]} {
-        set exit [expr {[lindex $b 2] + 0.6}]
-        rect metal2 [expr {[lindex $under 0] - 0.1}] [expr {$strap - 0.15}] [expr {$exit + 0.2}] [expr {$strap + 0.15}]
-        pin [dict get $terms d] 2 $exit $strap 0.3
+        set net [dict get $terms [dict get $p under]]
+        set first [expr {[lindex $under 0] - 0.1}]
+        set last [expr {[lindex $under end] + 0.1}]
+        if {$net in $feet} {
+            lappend foot($net) $first $last $strap
+        } else {
+            set exit [expr {[lindex $b 2] + 0.6}]
+            rect metal2 $first [expr {$strap - 0.15}] [expr {$exit + 0.2}] [expr {$strap + 0.15}]
+            pin $net 2 $exit $strap 0.3
+        }
     }
     if {[dict exists $p raised]} {
         set gx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
@@ -505,6 +531,21 @@ foreach {group type members} $groups {
     }
 }
 set pins {}
+
+# feet: one Metal2 strap under all of a net's devices
+foreach net [array names foot] {
+    set first [lindex $foot($net) 0]
+    set last [lindex $foot($net) 1]
+    set strap [lindex $foot($net) 2]
+    foreach {lo hi y} $foot($net) {
+        set first [expr {min($first, $lo)}]
+        set last [expr {max($last, $hi)}]
+        if {$y != $strap} {
+            error "foot $net: straps at different heights"
+        }
+    }
+    rect metal2 $first [expr {$strap - 0.15}] $last [expr {$strap + 0.15}]
+}
 
 # tap strips join their net through drops in the gaps between devices
 foreach tap $tap_strips {
