@@ -26,15 +26,15 @@ LADDER_ITERATIONS = 400
 class Choices:
     collector_current: float = 6.0e-3       # Q1 at 27 C, PTAT
     cold_current: float = 4.7e-3            # Q1 at -40 C
-    cold_load_drop: float = 0.254           # RL drop at 1.425 V, -40 C
+    cold_load_drop: float = 0.268           # RL drop at 1.425 V, -40 C
     q1_instances: int = 2                   # npn13G2 Nx=10 each, rb near 6 ohm
     q1_emitters: int = 10
     beta: float = 700.0                     # tt, at 0.3 mA per emitter
-    rf: float = 1200.0                      # series feedback resistor
+    rf: float = 1600.0                      # series feedback resistor
     cf: float = 180e-15                     # feedback MIM, 11 um square
     rb_feed: float = 1000.0                 # base feed RB
     cb: float = 2.41e-12                    # input DC block, 40 um square
-    rfb: float = 270.0                      # low-gain feedback RFB and its switch
+    rfb: float = 245.0                      # low-gain feedback RFB and its switch
     rls: float = 33.0                       # low-gain load RLS and its switch
     step_block: float = 2.41e-12            # series MIM of the RLS path
     feedback_blocks: tuple = (0.50e-12, 1.69e-12)   # base side, collector side

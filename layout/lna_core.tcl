@@ -26,22 +26,22 @@ set devices {
     Q2b        npn   {nx 10}                               {c vdd      b col      e emitter}
     Q2c        npn   {nx 10}                               {c vdd      b col      e emitter}
 
-    RL         rppd  {w 20   l 3.95}                       {p vdd      m col}
-    RF         rppd  {w 2    l 9.07   h 1}                 {p fbmid    m base}
+    RL         rppd  {w 20   l 4.2}                        {p vdd      m col}
+    RF         rppd  {w 2    l 12.2   h 1}                 {p fbmid    m base}
     RB         rppd  {w 1    l 3.62   h 1}                 {p bias     m base}
     Rreplica   rppd  {w 1    l 93.1   h 1}                 {p drive    m refbase}
     Rtail      rppd  {w 1    l 30     h 1}                 {p tail     m tailfoot}
     Rfilter    rppd  {w 1    l 0.5}                        {p drive    m bias}
     Rlink      rppd  {w 2    l 0.5}                        {p iref     m nsink}
     Rout       rppd  {w 1    l 3.6}                        {p rfout    m vss}
-    RFB        rppd  {w 4    l 3.2}                        {p fbsw     m fbcol}
+    RFB        rppd  {w 4    l 2.9}                        {p fbsw     m fbcol}
     RBB        rppd  {w 0.5  l 38.6   h 1}                 {p fbbase   m vss}
     RBC        rppd  {w 0.5  l 9.46   h 1}                 {p fbcol    m vss}
     RBL        rppd  {w 0.5  l 38.6   h 1}                 {p loadsw   m vss}
     RLS        rppd  {w 20   l 1.6}                        {p col      m loadmid}
     Rdelay     rppd  {w 0.5  l 96     h 1}                 {p en_n     m offhold}
 
-    C1         cmim  {w 17.5 l 17.5}                       {t rfin     b vss}
+    C1         cmim  {w 18.4 l 18.4}                       {t rfin     b vss}
     Cb         cmim  {w 40   l 40}                         {t base     b rfb}
     CF         cmim  {w 11   l 11}                         {t col      b fbmid}
     CSB        cmim  {w 18.2 l 18.2}                       {t base     b fbbase}

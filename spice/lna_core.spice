@@ -5,7 +5,7 @@
 .subckt lna_core rfin rfb rfout vdd vss en lowgain iref
 
 * ladder shunt capacitor
-XC1     rfin  vss   cap_cmim w=17.5e-6 l=17.5e-6 m=1    ; 0.47 pF from make design
+XC1     rfin  vss   cap_cmim w=18.4e-6 l=18.4e-6 m=1    ; 0.52 pF from make design
 
 * leaf cells
 Xgain   rfb   base  col   bias  vdd  vss  lna_gain

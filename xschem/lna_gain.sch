@@ -32,11 +32,11 @@ C {lab_pin.sym} 180 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 180 0 0 1 {name=l8 lab=vss}
 
 T {load and feedback} 0 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RL w=20e-6 l=3.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RL w=20e-6 l=4.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 0 330 0 0 {name=l26 lab=col}
-T {54 ohm: 0.25 V drop at 4.7 mA cold leaves
-the collector a follower Vbe plus 0.28 V
+T {57 ohm: 0.27 V drop at 4.7 mA cold leaves
+the collector a follower Vbe plus 0.27 V
 of sink headroom above vss. Loop gain near 10.
 20 um wide for 7.2 mA hot} 20 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 220 300 0 0 {name=CF w=11e-6 l=11e-6 model=cap_cmim m=1 spiceprefix=X}
@@ -45,12 +45,13 @@ C {lab_pin.sym} 220 330 0 0 {name=l28 lab=fbmid}
 T {0.18 pF: 190 ohm at 4.5 GHz. Larger
 values add Miller charge at the base
 and buy almost no gain} 240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 300 0 0 {name=RF w=2e-6 l=9.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 300 0 0 {name=RF w=2e-6 l=12.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 270 0 0 {name=l29 lab=fbmid}
 C {lab_pin.sym} 440 330 0 0 {name=l30 lab=base}
-T {1.2 kohm: flattens the transimpedance
-to 5.8 GHz (S21 0.4 dB above 1 kohm
-at the band top) with R_in near 30 ohm} 460 340 0 0 0.2 0.2 {}
+T {1.6 kohm: flattens the transimpedance
+to 5.8 GHz. On the extracted core it buys
+0.5 dB at the band top over 1.2 kohm, for
+3 dB of S11 margin} 460 340 0 0 0.2 0.2 {}
 
 T {input and base feed} 0 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cb w=40e-6 l=40e-6 model=cap_cmim m=1 spiceprefix=X}

@@ -22,10 +22,10 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=base}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=fbbase}
 T {0.5 pF, the base-side limit
 for the wake time constant} 20 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=RFB w=4e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=RFB w=4e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 lab=fbsw}
 C {lab_pin.sym} 220 30 0 0 {name=l4 lab=fbcol}
-T {220 ohm: with the 25 ohm switch and
+T {200 ohm: with the 40 ohm switch and
 the 0.39 pF of the two blocks it sets
 the step near 10 dB at the higher RL} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=MFB w=20e-6 l=0.13e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
