@@ -10,13 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import ROOT, cells_text, instance_paths, logical_lines, nodes_and_model, parse, same_net
 from .wrdata import MeasureError, read_table, require
 
-ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/loop.sp"
-CORE = ROOT / "spice/lna_core.spice"
-TOP = ROOT / "spice/lna.spice"
-COIL = ROOT / "spice/coil.spice"
 
 # servo input: the gate of the sg13_lv NMOS whose gate is on refcol and whose
 # source is on tail (Mclamp also has its gate on refcol)
@@ -108,63 +105,6 @@ def phase_margin(frequency, gain):
 # Netlist and probe
 # ------------------------------------------------------------------------------
 
-def logical_lines(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def nodes_and_model(words):
-    """Nodes and model (or subcircuit) of an X or M device line."""
-    fields = [word for word in words[1:] if "=" not in word]
-    return fields[:-1], fields[-1] if fields else ""
-
-
-def same_net(net, name):
-    """Whether a netlist net is the schematic net `name`, also after the
-    flattening of an extraction (xbias/refcol written as xbias_refcol)."""
-    net, name = net.lower(), name.lower()
-    return net == name or any(net.endswith(separator + name) for separator in "_./:")
-
-
-def parse(lines):
-    """Subcircuits by name: ports and device lines."""
-    cells, current = {}, None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1].lower()
-            cells[current] = {"ports": [word for word in words[2:] if "=" not in word], "devices": []}
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword[0] in "xm":
-            cells[current]["devices"].append(words)
-    return cells
-
-
-def instance_paths(cells, cell, top, prefix):
-    """Every instance path of `cell` below `top`, whose own path is prefix."""
-    if top == cell:
-        return [prefix]
-    paths = []
-    for words in cells.get(top, {"devices": []})["devices"]:
-        if words[0][0].lower() != "x":
-            continue
-        _, child = nodes_and_model(words)
-        if child.lower() in cells:
-            paths += instance_paths(cells, cell, child.lower(), f"{prefix}.{words[0].lower()}")
-    return paths
-
-
 def insert_probe(text, top="lna", prefix="xdut", model=BREAK_MODEL, nets=BREAK_NETS, terminal=BREAK_TERMINAL):
     """The netlist with Tian's probe at one device terminal, found by the
     device's model and the nets on its terminals, and the instance path of the
@@ -174,23 +114,14 @@ def insert_probe(text, top="lna", prefix="xdut", model=BREAK_MODEL, nets=BREAK_N
     if top not in cells:
         raise MeasureError(f"no subcircuit {top} in the netlist")
 
-    placements = {}
-    found, current = [], None
-    for number, line in enumerate(lines):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1].lower()
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword[0] in "xm":
+    found = []
+    for current, cell in cells.items():
+        for number, words in zip(cell["numbers"], cell["devices"]):
             nodes, device_model = nodes_and_model(words)
             if device_model.lower() != model.lower() or len(nodes) <= max(nets):
                 continue
             if all(same_net(nodes[index], name) for index, name in nets.items()):
-                if current not in placements:
-                    placements[current] = instance_paths(cells, current, top, prefix)
-                found += [(number, current, nodes, path) for path in placements[current]]
+                found += [(number, current, nodes, path) for path in instance_paths(cells, current, top, prefix)]
     wanted = ", ".join(f"terminal {index} on {name}" for index, name in nets.items())
     if len(found) != 1:
         raise MeasureError(f"{len(found)} placed {model} devices with {wanted} below {top}, expected exactly one")
@@ -206,17 +137,6 @@ def insert_probe(text, top="lna", prefix="xdut", model=BREAK_MODEL, nets=BREAK_N
         f"{PROBE_CURRENT} 0 {driving} dc 0 ac {{loop_current}}",
     ]
     return "\n".join(lines) + "\n", path
-
-
-def cells_text(netlist):
-    """The cells that signoff serves, with the levels above that it does not."""
-    parts = [netlist]
-    if not re.search(r"^\s*\.subckt\s+lna_core\b", netlist, re.MULTILINE | re.IGNORECASE):
-        parts.append(CORE.read_text())
-    parts.append(COIL.read_text())
-    parts.append("\n".join(line for line in TOP.read_text().splitlines()
-                           if not line.lower().startswith(".include")))
-    return "\n".join(parts)
 
 
 def deck_text(header, cells_file, path):

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
+from served import built_cells, flat_core, served_schematic
 from lnameas.loop import cells_text, insert_probe, loop_gain, phase_margin, read_sweeps, unity_crossings
 from lnameas.wrdata import MeasureError
 
@@ -176,41 +176,6 @@ wrdata loop_current.txt v(xring.loopbreak) i(v.xring.vloopbreak)
 # Probe placement
 # ------------------------------------------------------------------------------
 
-def built_cells():
-    netlists = sorted((ROOT / "build/xschem").glob("lna_*.spice"))
-    if len(netlists) != 4:
-        pytest.fail("build/xschem holds no leaf netlists: run make netlists")
-    return "\n".join(path.read_text() for path in netlists)
-
-
-def flat_core(leaves):
-    """lna_core flattened as an extraction writes it: leaf nets as INSTANCE_NET,
-    devices renumbered, leaf subcircuits gone."""
-    cells = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", leaves, re.MULTILINE | re.DOTALL):
-        name, ports, body = match.groups()
-        cells[name] = ([port for port in ports.split() if "=" not in port],
-                       [line.split() for line in body.splitlines() if line.strip() and line[0] not in "*."])
-    core = (ROOT / "spice/lna_core.spice").read_text()
-    header, *lines = [line.split(";")[0].split() for line in core.splitlines()
-                      if line.strip() and line[0] not in "*" and not line.startswith(".ends")]
-    devices = []
-    for words in lines:
-        fields = [word for word in words if "=" not in word]
-        cell = fields[-1]
-        if cell not in cells:
-            devices.append(words[1:])
-            continue
-        ports, body = cells[cell]
-        mapping = dict(zip(ports, fields[1:-1]))
-        for device in body:
-            nodes = [word for word in device[1:] if "=" not in word]
-            renamed = [mapping.get(node, f"{words[0].lower()}_{node}") for node in nodes[:-1]]
-            devices.append(renamed + [nodes[-1]] + [word for word in device if "=" in word])
-    body = "\n".join(f"X{index} {' '.join(words)}" for index, words in enumerate(devices))
-    return f"{' '.join(header)}\n{body}\n.ends lna_core\n"
-
-
 def test_probe_is_placed_once_in_the_schematic():
     cells, path = insert_probe(cells_text(built_cells()))
     assert path == "xdut.xcore.xbias"
@@ -219,6 +184,13 @@ def test_probe_is_placed_once_in_the_schematic():
     gate = next(line for line in probed if line.lower().startswith("xm1 "))
     assert gate.split()[1:5] == ["mirror", "loopbreak", "tail", "vss"]
     assert any(line.startswith("vloopbreak loopbreak refcol ") for line in probed)
+
+
+def test_probe_is_placed_once_as_signoff_serves_the_schematic():
+    # the core's netlist carries its leaves, which follow once more on their own
+    cells, path = insert_probe(cells_text(served_schematic()))
+    assert path == "xdut.xcore.xbias"
+    assert len([line for line in cells.splitlines() if "loopbreak" in line]) == 3
 
 
 def test_probe_is_placed_once_in_a_flat_core():
