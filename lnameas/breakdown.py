@@ -284,6 +284,10 @@ def held_to_schematic(devices, schematic):
         if key not in drawn and not (gate == channel[0] == channel[1]):
             errors.append(f"{found[0]['name']}: {mos_words(key)} is not in the schematic")
 
+    for device in devices:
+        if re.match(r"npn|pnp|sg13_", device["model"]) and device["model"] not in (HBT_MODEL, *MOS_MODELS):
+            errors.append(f"{device['name']}: no probes for a {device['model']}")
+
     if errors:
         raise MeasureError("; ".join(errors))
     return labels

@@ -304,6 +304,15 @@ def test_missing_mos_finger_or_group_fails():
         runs_text(flat, schematic)
 
 
+def test_device_of_another_kind_fails():
+    schematic = case_devices("breakdown_cells.spice")
+    text = (CASES / "breakdown_flat_core.spice").read_text()
+    for model in ("sg13_hv_nmos", "npn13g2l"):
+        extra = text.replace("C0 col vss", f"X30 col base vss vss {model} w=1u l=0.45u\nC0 col vss")
+        with pytest.raises(MeasureError, match=f"x30: no probes for a {model}"):
+            runs_text(core_devices(extra), schematic)
+
+
 def test_netlist_without_cells_fails():
     # the core comes from spice/lna_core.spice when the netlist lacks it, but
     # its leaves must be served

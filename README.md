@@ -126,7 +126,7 @@ the ngspice time below on one thread (schematic netlists).
 | noise | 0.3 s |
 | wake | 38.7 s (four runs) |
 | power | 0.9 s |
-| breakdown | 15.8 s (and the breakdown script) |
+| breakdown | 48 s (four runs, with the command's netlist search and script) |
 
 ## 6 Documents
 
