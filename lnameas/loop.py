@@ -105,6 +105,14 @@ def phase_margin(frequency, gain):
 # Netlist and probe
 # ------------------------------------------------------------------------------
 
+def matches(nodes, nets):
+    """Whether a MOS's nodes carry the wanted nets. Drain and source (terminals
+    0 and 2) may be exchanged, because an extraction names them by geometry."""
+    swapped = {({0: 2, 2: 0}.get(index, index)): name for index, name in nets.items()}
+    return any(max(wanted) < len(nodes) and all(same_net(nodes[index], name) for index, name in wanted.items())
+               for wanted in (nets, swapped))
+
+
 def insert_probe(text, top="lna", prefix="xdut", model=BREAK_MODEL, nets=BREAK_NETS, terminal=BREAK_TERMINAL):
     """The netlist with Tian's probe at one device terminal, found by the
     device's model and the nets on its terminals, and the instance path of the
@@ -120,7 +128,7 @@ def insert_probe(text, top="lna", prefix="xdut", model=BREAK_MODEL, nets=BREAK_N
             nodes, device_model = nodes_and_model(words)
             if device_model.lower() != model.lower() or len(nodes) <= max(nets):
                 continue
-            if all(same_net(nodes[index], name) for index, name in nets.items()):
+            if matches(nodes, nets):
                 found += [(number, current, nodes, path) for path in instance_paths(cells, current, top, prefix)]
     wanted = ", ".join(f"terminal {index} on {name}" for index, name in nets.items())
     if len(found) != 1:

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -201,6 +202,16 @@ def test_probe_is_placed_once_in_a_flat_core():
     assert path == "xdut.xcore"
     assert "vloopbreak loopbreak xbias_refcol " in cells
     assert (ROOT / "spice/lna_core.spice").read_text().splitlines()[-1] not in cells.split(".ends lna_core")[1]
+
+
+def test_probe_finds_a_device_extracted_with_drain_and_source_exchanged():
+    leaves = built_cells()
+    flat = flat_core(leaves)
+    exchanged = re.sub(r"^(\S+) xbias_mirror xbias_refcol xbias_tail ", r"\1 xbias_tail xbias_refcol xbias_mirror ",
+                       flat, count=1, flags=re.MULTILINE)
+    assert exchanged != flat
+    cells, _ = insert_probe(cells_text(leaves + exchanged))
+    assert "vloopbreak loopbreak xbias_refcol " in cells
 
 
 def test_missing_or_repeated_break_fails():
