@@ -166,3 +166,204 @@ Each change is listed with its failing case and the run that covers the fix.
        1 us supply ramp with en high at the five corners, and 5.26 to 6.98 mA
        over 16 samples at tt. The transient start from all-zero nodes was not
        repeated after the change.
+
+4 Review of the first cut
+=========================
+
+The first cut was reviewed as a whole (leaf netlists, levels above, every
+bench and post script, and the sign-off data), and nine findings were raised
+(FC1 to FC9). Each is restated below with its fix and the run or test that
+covers it. Figures are from the extracted core in the CI run of this change
+(``.ci/run`` in a fresh clone, ``signoff run signoff/lna.toml`` and
+``signoff run signoff/lna_core.toml``) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - FC1
+     - With lowgain held high through enable and power-down, MFB's gate
+       (fbgate) had no DC path down and was pumped by the tone to 1.714 V at
+       fast_cold, 139 mV above vdd; in high gain the tone pulled it to -83 mV.
+     - serious
+     - fbgate held in both modes: CFG (0.3 pF), a 5 uA sink MFG copied from
+       the bias (off in power-down), MFD 8 um, MFP 4 um. The breakdown bench
+       gained a held sequence (lowgain high from DC through enable and
+       power-down). Three edge cases found by it were mended: CSW 0.6 pF, an
+       RC-delayed release of Moffref at wake, MLS 72 um (doc/failures.rst
+       1.4).
+     - Own row lv_gate_max in signoff/lna.toml: @LVGATE@ over the five
+       corners, limit 1.65 V.
+   * - FC2
+     - The avalanche figure dropped the non-steady tone periods, so it could
+       not fail at the state edges it exists to judge.
+     - minor
+     - Each sequence runs again with the model's avalanche term (avc1) off;
+       the avalanche current is the difference of the two base currents,
+       judged in every conducting period, edges included.
+     - Row avalanche_loop: @AVL@. tests/test_breakdown.py holds the
+       measurement on a synthetic base current with a known avalanche part
+       under a displacement pulse, both orders, and missing inputs. Passes.
+   * - FC3
+     - S21 margin too thin for extraction: 15.29 dB at the all-slow hot corner
+       with 15 fF estimates, 14.82 dB with layout estimates.
+     - serious
+     - Q1 cut to two cells, RL 57 ohm, RF 1.6 kohm, a fourth sink unit, the
+       ladder and step re-centred, and the wiring of the drawn core reduced
+       (doc/failures.rst 1.5 and 1.6).
+     - Rows s21_hg and core_s21_hg on the extracted core: @S21@. The worst
+       corner holds 0.8 dB of margin, short of the 1 dB aimed for.
+   * - FC4
+     - vce_max was set by Q1 while off, with the tone coupled to the
+       collector, 9 to 12 mV from its limit.
+     - minor
+     - vce_on_max_v is printed beside vce_max_v. The row stands as locked.
+     - Row vce_max: @VCE@; vce_on_max_v @VCEON@.
+   * - FC5
+     - Q1 current +9.7% at fast_cold, -12 to +16% over 16 samples at tt;
+       Qref's base path of 36 kohm over the 10 kohm cap.
+     - minor
+     - Matched cascode bias for the NMOS copy, Qref at 300 uA for the
+       two-cell Q1, Qref placed between Q1's cells. Qref keeps a 24 kohm base
+       path, because its Vce is refcol, at most 0.91 V in any state, well
+       below BVCEO (1.4 V), and it is held at Vce = 0 in power-down.
+     - ``make currents`` (schematic): Q1 5.94, 4.45, 6.65, 4.99 and 7.38 mA
+       against 6.00, 4.66, 7.16, 4.66 and 7.16 mA (-7.1% to +7.1%). Over 16
+       samples at tt (start-up bench, schematic) Q1 runs from 5.32 to
+       7.20 mA, sigma 9.5%, set by the kit's per-instance HBT area spread
+       (doc/failures.rst 3.7).
+   * - FC6
+     - The design equations printed NF 1.30 dB at 4.5 GHz against 2.06 dB
+       from .noise: the collector shot term was an order of magnitude low.
+     - minor
+     - Noise equations rewritten as the two-port noise of the stage, every
+       source referred to Q1's base through the feedback and the lossy ladder.
+     - tests/test_design_sim.py holds the equations within 0.1 dB of .noise
+       at tt at every point from 3.1 to 5.8 GHz (schematic). Passes.
+   * - FC7
+     - Neither the bias servo's stability nor start-up from a supply ramp was
+       judged.
+     - serious
+     - Start-up bench prints the settled 4.5 GHz gain after a ramp from all-zero
+       nodes with en high; command bench loop breaks the servo at M1's gate
+       with Tian's probe, found by its nets in the served netlist.
+     - Rows startup @STARTUP@, startup_mismatch @STARTUPMM@, bias_loop
+       @LOOP@. tests/test_loop.py holds the margin on a synthetic loop of
+       known margin. An earlier loop bench run showed the servo positive
+       below 1 MHz with a long-channel PMOS copy (doc/failures.rst 3.8).
+   * - FC8
+     - lna_bias.sch was typed out by a script though the cell is not regular.
+     - minor
+     - The schematic is edited like the other cells, with its reasons beside
+       the devices; the generator is gone.
+     - Reading of xschem/lna_bias.sch.
+   * - FC9
+     - At slow_hot with bcs passives S21 was 14.23 dB and NF 3.13 dB.
+     - serious
+     - The locked corners cross passives against transistors; the gain was
+       raised as for FC3.
+     - Every row at the five locked corners on the extracted core, section 6
+       and the README.
+
+The changes made for these findings alter the architecture (two-cell Q1,
+foot switches under the follower sink and its reference, an RC-delayed
+power-down switch, the held MFB gate drive). They were checked by the runs
+above but have not been reviewed by a reviewer outside the change.
+
+5 Crossings
+===========
+
+Each block's benches ran once at the crossings that the specification's ranges
+allow and the five corners leave out, with ``make crossings``
+(crossings/lna_crossings.toml, schematic netlists without wire loads). S21, NF
+and mu were also run on the extracted core with a copy of that configuration
+given lna_core's layout key (``signoff sim`` of the sp, noise and stability
+benches). Every row was met, so no case was added to the project's own rows.
+The table below lists the main figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - ff, 1.425 V, 85 C
+     - all slow, 85 C
+     - all fast, -40 C
+     - ss, bcs passives, -40 C
+     - ff, wcs passives, 85 C
+     - Limit
+   * - S21 lowest, extracted (dB)
+     - 16.52
+     - 15.31
+     - 17.22
+     - 15.20
+     - 17.57
+     - at least 14
+   * - S11 high gain highest, extracted (dB)
+     - -13.8
+     - -14.9
+     - -14.4
+     - -12.9
+     - -15.5
+     - at most -8
+   * - Gain step, extracted (dB)
+     - 10.32
+     - 9.42
+     - 10.75
+     - 9.85
+     - 10.27
+     - 8 to 12
+   * - NF highest, extracted (dB)
+     - 2.70
+     - 2.96
+     - 1.89
+     - 2.25
+     - 2.53
+     - at most 4.5
+   * - mu lowest, extracted
+     - 1.117
+     - 1.099
+     - 1.120
+     - 1.114
+     - 1.100
+     - above 1
+   * - Wake, high gain, schematic (ns)
+     - 32
+     - 36
+     - 40
+     - 40
+     - 44
+     - at most 200
+   * - Start-up gain, schematic (dB)
+     - 18.68
+     - 18.09
+     - 19.33
+     - 17.42
+     - 20.25
+     - at least 14
+   * - Servo phase margin, schematic (deg)
+     - 51.4
+     - 62.9
+     - 55.4
+     - 56.4
+     - 56.6
+     - at least 45
+   * - sg13_lv gate to channel at 1.575 V, schematic (V)
+     - 1.634
+     - 1.625
+     - 1.626
+     - 1.624
+     - 1.635
+     - at most 1.65
+   * - Avalanche loop at 1.575 V, schematic
+     - 0.031
+     - 0.041
+     - 0.029
+     - 0.031
+     - 0.030
+     - at most 0.1

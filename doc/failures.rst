@@ -120,6 +120,33 @@ S21 at slow_hot is 15.25 dB with the layout estimates (schematic, signoff sim
 sp, all five corners 15.25 to 18.57 dB). The figure on the extracted core is
 in the README.
 
+1.6 Extracted wiring costs 1.4 dB at the band top
+-------------------------------------------------
+
+The first extraction of the drawn core gave 14.19 dB of S21 at slow_hot
+(core_s21_hg, signoff run signoff/lna_core.toml), against 15.69 dB for the
+schematic without wire loads, so the layout estimates of section 1.5 were a
+third of the real cost. Runs of the sp bench with the wiring capacitance of
+one net at a time left out of the extracted netlist gave the shares at
+slow_hot: the off feedback-switch branch (fbbase, fbsw and fbcol) 0.49 dB,
+col 0.42 dB, loadsw 0.22 dB, base 0.16 dB, and the follower emitter, rfout and
+rfb 0.04 to 0.07 dB each. Three attempts were made:
+
+1. Wiring: short drops for the switch-branch nets, the sink foot joined below
+   the devices with no track, col between bias-only tracks and the base track
+   beside its capacitors. This removed 265 fF of wiring (the emitter from
+   293 to 126 fF) and moved S21 from 14.19 to 14.26 dB.
+2. Ladder: L1 from 2.6 to 3.6 nH and L2 from 1.5 to 2.1 nH on the extracted
+   core changed the lowest S21 by less than 0.1 dB, so the roll-off is in the
+   stage and not in the match. Not kept.
+3. RF from 1.2 to 1.6 kohm and RL from 54 to 57 ohm (emitter 0.275 V at
+   slow_cold), with RFB and the ladder re-centred: 14.80 dB at slow_hot on the
+   extracted core, with S11 at -13.6 dB or lower.
+
+The extracted core holds 0.8 dB of margin at its worst corner, short of the
+1 dB aimed for. What is left is mostly MIM bottom plates and the npn cells' own
+metal.
+
 2 Follower
 ==========
 
@@ -241,4 +268,37 @@ power-down the sink sources float up on their own leakage and the sink sits
 below zero Vgs. The power bench reads 0.10 to 0.49 uA at 85 C over the five
 corners (schematic), so the stretch row is met, and no row lost margin (Q2
 current within 0.2% of its value without the switch).
+
+5 Benches on the extracted core
+===============================
+
+5.1 Parallel cells lose their names
+-----------------------------------
+
+The extraction merges the parallel cells of Q1 and of Q2, and they come out as
+X178 and so on, while a unique device such as Qref keeps a flattened name. The
+power, start-up and breakdown benches probed Q1 and Q2 by their schematic
+instance paths and gave no figure on the extracted core. The power and
+start-up benches now judge Q1's bias by its load drop (q1_load_v), the
+collector currents come from the schematic-only bench currents (`make
+currents`), and the breakdown bench became a command that finds every HBT and
+sg13_lv device in the served netlist by model and nets and refuses a netlist
+whose device groups differ from the schematic's.
+
+5.2 Loop probe not found after extraction
+-----------------------------------------
+
+Magic named M1's drain and source by geometry, so the extracted M1 had its
+source on mirror and its drain on tail, and the loop command found no device
+with its gate on refcol and its source on tail. The search now accepts either
+channel order.
+
+5.3 Breakdown run time
+----------------------
+
+On the extracted core the breakdown bench runs its four transients in about
+12 minutes at most corners and over 30 minutes at fast_hot, where the run with
+the avalanche term off is slow, against 48 s on the schematic. The cost is the
+extracted netlist's MOS fingers and 750 wiring capacitors. It is left as it
+is, and the CI wall time in the README follows from it.
 

@@ -68,6 +68,7 @@ set devices {
     MFD        nmos  {w 8    l 0.13  ng 2}                 {d vdd      g switch   s fbgate}
     MFP        nmos  {w 4    l 0.13  ng 1}                 {d fbgate   g lowgainb s vss}
     MFG        nmos  {w 1    l 1     ng 1}                 {d fbgate   g nsink    s vss}
+    MCLB       nmos  {w 8    l 1.5   ng 2}                 {d vss      g lowgainb s vss}
     MP1        pmos  {w 2    l 0.13  ng 1}                 {d lowgainb g lowgain  s vdd}
     MP2        pmos  {w 1    l 1     ng 1}                 {d switch   g lowgainb s vdd}
 
@@ -110,7 +111,7 @@ set groups {
     bias_n  n {M2.0 M1 M2.1 Mclamp Mcascode Mcopy Mrefsw Mstacktop Mstackfoot Mtail
                Minvn Moffbias Moffdrive Moffsink Moffref Rfilter Rlink}
     step_p  p {MP1 MP2}
-    step_n  n {MN1 MN2 MFD MFP MFG MLS RBC RFB MFB RLS}
+    step_n  n {MN1 MN2 MCLB MFD MFP MFG MLS RBC RFB MFB RLS}
     gain    n {RF Q1a Qref Q1b RL}
     follow  n {Q2a Q2b Q2c Msink1 Msink2 Mref Msink3 Msink4 Msw Rout}
 }

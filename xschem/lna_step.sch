@@ -117,6 +117,15 @@ C {lab_pin.sym} 500 990 0 1 {name=l45 lab=fbgate}
 C {lab_pin.sym} 460 1020 0 0 {name=l46 lab=lowgainb}
 C {lab_pin.sym} 500 1050 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 500 1020 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1160 0 0 {name=MCLB w=8e-6 l=1.5e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1130 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 200 1160 0 0 {name=l58 lab=lowgainb}
+C {lab_pin.sym} 240 1190 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 240 1160 0 1 {name=l60 lab=vss}
+T {MOS capacitor, about 0.1 pF on lowgainb. The
+lowgain edge couples through MP1 and MN1 into
+lowgainb before the inverter answers, and on the
+extracted core it reached 1.676 V at slow_cold} 100 1210 0 0 0.2 0.2 {}
 T {source follower: MFB's gate stops a
 threshold below vdd, so its channel can
 swing below ground with a large tone and
