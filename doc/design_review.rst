@@ -11,11 +11,10 @@ parasitics. Ten faults were found and fixed in the plan (DR1 to DR10). A
 second reading raised two more cases (R1 and R2). Two later changes to the
 architecture, made while building the first cut, are reviewed in section 3.
 
-Unless a row says otherwise, results are from the schematic (xschem netlists
-with estimated wire loads) in the sign-off run ``signoff run
-signoff/lna.toml`` within the CI run of 2026-12-24, at the five corners of the
-specification.
-No layout exists, so no result is from an extracted netlist.
+Unless a row says otherwise, results are from the extracted core (Magic
+extraction of the drawn lna_core, capacitance only, with the lumped coils) in
+@CIRUN@, at the five corners of the specification. The review of the first
+cut is in section 4, and the crossings in section 5.
 
 2 Findings
 ==========
@@ -39,10 +38,9 @@ or run that covers it with its result.
      - Replica of the base feed, 30 x (RB + Rfilter) in rppd of RB's width, in
        the reference's base path; a servo supplies Q1's base current so that
        none is taken from iref.
-     - Power bench Q1 current at each corner: 5.96, 4.49, 6.63, 5.11 and
-       7.39 mA against 6.00, 4.66, 7.16, 4.66 and 7.16 mA (within 10%; fast_cold
-       is +9.7%). Rows s21_hg, s11_hg, s11_lg met at all corners;
-       s21_hg_mismatch 15.6 to 16.4 dB over 16 samples.
+     - ``make currents`` (schematic): Q1 within 7.1% of its PTAT target at
+       every corner (FC5). Rows s21_hg, s11_hg and s11_lg met at all corners;
+       s21_hg_mismatch @S21MM@ dB over 16 samples.
    * - DR2
      - An explicit 50 ohm source and load beside the port sources read a
        matched amplifier 6 dB low.
@@ -62,9 +60,10 @@ or run that covers it with its result.
      - With CF alone the transimpedance falls as 1/f and S21 at 5.8 GHz is at
        most 13.8 dB.
      - serious
-     - RF in series with CF. The first cut needs 1.2 kohm, above the plan's 0.5
-       to 1 kohm, because Q1's own Cmu is in parallel with the RF branch.
-     - Row s21_hg: 15.3 to 16.7 dB over the corners.
+     - RF in series with CF. The core needs 1.6 kohm, above the plan's 0.5
+       to 1 kohm, because Q1's own Cmu and the extracted wiring are in
+       parallel with the RF branch.
+     - Row s21_hg: @S21RANGE@ dB over the corners.
    * - DR5
      - The plan's breakdown rows could not fail, and the avalanche risk at wake
        was not judged.
@@ -72,11 +71,11 @@ or run that covers it with its result.
      - Breakdown bench at 1.575 V with a -10 dBm tone through power-down,
        enable, high gain, low gain, mode change and power-down; rows vce_max,
        held_off and avalanche_loop.
-     - Rows met at all corners: Vce at most 1.591 V, power-down Vbe at most
-       0.21 V, avalanche loop at most 0.047. The loop figure is judged on
-       tone-period means where the device conducts and its Vbe and Vce are
-       steady, because at state edges the terminal base current is charge
-       moving through junction and block capacitances (lnameas/breakdown.py).
+     - Rows met at all corners: Vce at most @VCEMAX@ V, power-down Vbe at
+       most @HELD@ V, avalanche loop at most @AVLMAX@. The avalanche figure
+       is now the avalanche part of the base current (a second run with the
+       model's avalanche term off, subtracted), judged in every tone period
+       (FC2).
    * - DR6
      - The RFB switch channel is kicked below ground at power-down entry and
        the gate-to-channel voltage exceeds 1.65 V.
@@ -84,44 +83,46 @@ or run that covers it with its result.
      - Blocks in the ratio of the enable swings (3.4 to 1), bleeds of at most
        20 kohm, the switch next to the base block, slow switch turn-on, and
        MFB's gate driven a threshold below vdd by a source follower.
-     - Breakdown bench prints lv_gate_max_v: 1.641 to 1.663 V, so the fast
-       corners are still 8 to 13 mV above 1.65 V from edge overshoot. Listed
-       in signoff/pending (lv_gate_rating); row gain_step met at all corners.
+     - Own row lv_gate_max: @LVGATE@ over the five corners, with the
+       switched and held sequences (FC1); row gain_step met at all corners.
    * - DR7
      - Miller capacitance and bleed tails make the wake about 130 ns cold.
      - serious
      - Base time constant budgeted at 12 ns; bleeds at most 20 kohm; base-side
        block 0.5 pF.
-     - Rows wake_hg and wake_lg: at most 49 and 44 ns (slow_cold). Harness
-       base time constant 5.8 ns high gain and 7.9 ns low gain at tt.
+     - Rows wake_hg and wake_lg: at most @WAKEHG@ and @WAKELG@ ns.
    * - DR8
      - With an AC-coupled output mu is only 1.003 to 1.008 at 0.1 GHz.
      - minor
      - Rout of 1 kohm rppd from rfout to vss.
-     - Rows mu_hg and mu_lg: 1.10 to 1.12 over the corners, set at 0.1 GHz.
+     - Rows mu_hg and mu_lg: @MU@ over the corners.
    * - DR9
      - The sink leaks 1 to 13 uA at 85 C, and an early reading sees Cout
        recharging.
      - minor
-     - off_ua is read 2 us after en falls.
-     - Stretch row off_current: 1.4 uA (slow), 5.4 uA (tt), 18.5 uA (fast).
-       Unmet and printed; it gates nothing. Listed in signoff/pending.
+     - off_ua is read 2 us after en falls. Foot switches under the sink and
+       its reference put the sink below zero Vgs in power-down
+       (doc/failures.rst 4.1).
+     - Stretch row off_current: @OFF@ uA at 85 C, met.
    * - DR10
      - Long wake and breakdown runs and faults at every corner take 105 to 170
        CPU minutes.
      - serious
      - Wake one 250 ns run and one 30 ns settled run a mode; breakdown windows
        of 20 ns; the fault aimed at the sp bench.
-     - README section 5 gives the CI wall time and each bench's time at tt;
-       the longest is the wake bench at 39 s, and CI took 58 s.
+     - README section 5 gives the CI wall time. The breakdown bench on the
+       extracted core is now the longest, far over the plan's 2 CPU minutes
+       a corner (doc/failures.rst 5.3); CI took @CIWALL@.
    * - R1
      - The only configuration is of kind models, so no row has to hold on the
        extracted core.
      - serious
-     - The core is not drawn yet. Its configuration of kind analog, holding
-       every transistor row on the extracted core at five corners with the
-       coils in its benches, comes with the layout.
-     - Not built yet: signoff/pending (drawn_core).
+     - The core is drawn by layout/lna_core.tcl. lna_core carries its layout
+       key in signoff/lna.toml, so every row there runs on the extracted core,
+       and signoff/lna_core.toml (kind analog) holds DRC, LVS, PEX and
+       core_s21_hg.
+     - signoff run signoff/lna_core.toml: SIGNOFF PASS, core_s21_hg
+       @CORES21@ dB.
    * - R2
      - A wake run of 250 ns alone cannot show slow settling: an amplitude
        rising as 1 - exp(-t/150 ns) reads settled at 193 ns.
@@ -152,7 +153,8 @@ Each change is listed with its failing case and the run that covers the fix.
        branch: S21 12.5 dB at the band minimum and S11 -8.8 dB at tt.
      - serious
      - Q1 is three npn13G2 Nx=10 (rb about 4 ohm); the reference carries twice
-       iref to stay at Q1's density.
+       iref to stay at Q1's density. Later cut to two cells at three times
+       iref (FC3).
      - Rows s21_hg and s11_hg met at all corners (see DR1 and DR4).
    * - A2
      - With a wake-boost device in the bias servo, DC operating points from
@@ -162,10 +164,8 @@ Each change is listed with its failing case and the run that covers the fix.
      - serious
      - The boost device was removed; the clamp remains.
      - Every bench converges at all corners and samples in the sign-off run.
-       ``make startup`` (schematic, outside CI): Q1 at 4.49 to 7.39 mA after a
-       1 us supply ramp with en high at the five corners, and 5.26 to 6.98 mA
-       over 16 samples at tt. The transient start from all-zero nodes was not
-       repeated after the change.
+       The start-up from all-zero nodes is now judged by rows startup and
+       startup_mismatch (FC7).
 
 4 Review of the first cut
 =========================
@@ -194,9 +194,10 @@ covers it. Figures are from the extracted core in the CI run of this change
      - fbgate held in both modes: CFG (0.3 pF), a 5 uA sink MFG copied from
        the bias (off in power-down), MFD 8 um, MFP 4 um. The breakdown bench
        gained a held sequence (lowgain high from DC through enable and
-       power-down). Three edge cases found by it were mended: CSW 0.6 pF, an
-       RC-delayed release of Moffref at wake, MLS 72 um (doc/failures.rst
-       1.4).
+       power-down). Four edge cases found by it were mended: CSW 0.6 pF, an
+       RC-delayed release of Moffref at wake, MLS 72 um, and a 0.1 pF MOS
+       capacitor on lowgainb, whose kick from the lowgain edge reached
+       1.676 V on the extracted core (doc/failures.rst 1.4).
      - Own row lv_gate_max in signoff/lna.toml: @LVGATE@ over the five
        corners, limit 1.65 V.
    * - FC2
@@ -234,9 +235,8 @@ covers it. Figures are from the extracted core in the CI run of this change
        below BVCEO (1.4 V), and it is held at Vce = 0 in power-down.
      - ``make currents`` (schematic): Q1 5.94, 4.45, 6.65, 4.99 and 7.38 mA
        against 6.00, 4.66, 7.16, 4.66 and 7.16 mA (-7.1% to +7.1%). Over 16
-       samples at tt (start-up bench, schematic) Q1 runs from 5.32 to
-       7.20 mA, sigma 9.5%, set by the kit's per-instance HBT area spread
-       (doc/failures.rst 3.7).
+       samples at tt (same bench) Q1 runs from 4.88 to 6.97 mA, sigma 9.0%,
+       set by the kit's per-instance HBT area spread (doc/failures.rst 3.7).
    * - FC6
      - The design equations printed NF 1.30 dB at 4.5 GHz against 2.06 dB
        from .noise: the collector shot term was an order of magnitude low.

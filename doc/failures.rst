@@ -89,7 +89,14 @@ The held segments then showed three more cases, each mended:
 7. The tone across the closed load switch in low gain put MLS at 1.648 V at
    fast_cold. MLS is 72 um wide, which halves its drop.
 
-Schematic figures after these changes, breakdown bench at 1.575 V (switched
+8. On the extracted core the lowgain edge coupled through MP1 and MN1 (and the
+   wiring beside them) kicked lowgainb to 1.658 V at tt and 1.676 V at
+   slow_cold, the gate of MN2 and MFP against vss. A 0.1 pF MOS capacitor
+   (MCLB) on lowgainb brought it to 1.625 and 1.637 V (breakdown bench,
+   extracted, tt and slow_cold). Making MP2's gate larger instead gave only
+   1.649 V at tt.
+
+Schematic figures after changes 4 to 7, breakdown bench at 1.575 V (switched
 and held sequences): 1.618 to 1.635 V over the five corners. The figure is now
 the own row lv_gate_max in signoff/lna.toml.
 
@@ -232,10 +239,11 @@ from the 5 um fingers; at l=0.5u the copy moves 0.05% a millivolt. The stack
 now has two 5 um fingers at Mref's density from a 50 uA copy, which holds the
 copy within 2%. The PMOS copy moves with its Vds as well. At l=2u it held
 within 1%, but it broke the servo loop (section 3.8), so it stays at l=0.5u.
-Q1 is now within 8% of its target at every corner (startup bench, schematic).
+Q1 is now within 7.1% of its target at every corner (currents bench, schematic).
 
-Over 16 mismatch samples at tt, Q1 runs from 5.32 to 7.20 mA (-11% to +20%,
-sigma 9.5%, startup bench). Two trials left the sigma unchanged: Qref as one
+Over 16 mismatch samples at tt, Q1 runs from 4.88 to 6.97 mA (-18% to +16%,
+sigma 9.0%, currents bench, schematic, final sizes). On the earlier sizes the
+start-up bench read 5.32 to 7.20 mA (sigma 9.5%), and two trials left the sigma unchanged: Qref as one
 Nx=2 device at 600 uA (0.563 mA against 0.564 mA), and Mref and Mcopy at 16
 times their area (0.575 mA). The kit's npn13G2 mismatch model draws each
 instance's area with a 10% spread whatever its Nx, so Qref alone, one
