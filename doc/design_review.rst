@@ -13,7 +13,7 @@ architecture, made while building the first cut, are reviewed in section 3.
 
 Unless a row says otherwise, results are from the extracted core (Magic
 extraction of the drawn lna_core, capacitance only, with the lumped coils) in
-@CIRUN@, at the five corners of the specification. The review of the first
+the CI run of 2026-12-24 (``.ci/run`` in a fresh clone, commit fa3f01d, whose circuits and benches later commits leave unchanged), at the five corners of the specification. The review of the first
 cut is in section 4, and the crossings in section 5.
 
 2 Findings
@@ -40,7 +40,7 @@ or run that covers it with its result.
        none is taken from iref.
      - ``make currents`` (schematic): Q1 within 7.1% of its PTAT target at
        every corner (FC5). Rows s21_hg, s11_hg and s11_lg met at all corners;
-       s21_hg_mismatch @S21MM@ dB over 16 samples.
+       s21_hg_mismatch 15.87 to 16.82 dB over 16 samples.
    * - DR2
      - An explicit 50 ohm source and load beside the port sources read a
        matched amplifier 6 dB low.
@@ -63,7 +63,7 @@ or run that covers it with its result.
      - RF in series with CF. The core needs 1.6 kohm, above the plan's 0.5
        to 1 kohm, because Q1's own Cmu and the extracted wiring are in
        parallel with the RF branch.
-     - Row s21_hg: @S21RANGE@ dB over the corners.
+     - Row s21_hg: 14.81 to 18.02 dB over the corners.
    * - DR5
      - The plan's breakdown rows could not fail, and the avalanche risk at wake
        was not judged.
@@ -71,8 +71,8 @@ or run that covers it with its result.
      - Breakdown bench at 1.575 V with a -10 dBm tone through power-down,
        enable, high gain, low gain, mode change and power-down; rows vce_max,
        held_off and avalanche_loop.
-     - Rows met at all corners: Vce at most @VCEMAX@ V, power-down Vbe at
-       most @HELD@ V, avalanche loop at most @AVLMAX@. The avalanche figure
+     - Rows met at all corners: Vce at most 1.591 V, power-down Vbe at
+       most 0.216 V, avalanche loop at most 0.049. The avalanche figure
        is now the avalanche part of the base current (a second run with the
        model's avalanche term off, subtracted), judged in every tone period
        (FC2).
@@ -83,19 +83,19 @@ or run that covers it with its result.
      - Blocks in the ratio of the enable swings (3.4 to 1), bleeds of at most
        20 kohm, the switch next to the base block, slow switch turn-on, and
        MFB's gate driven a threshold below vdd by a source follower.
-     - Own row lv_gate_max: @LVGATE@ over the five corners, with the
+     - Own row lv_gate_max: 1.625 to 1.637 V over the five corners, with the
        switched and held sequences (FC1); row gain_step met at all corners.
    * - DR7
      - Miller capacitance and bleed tails make the wake about 130 ns cold.
      - serious
      - Base time constant budgeted at 12 ns; bleeds at most 20 kohm; base-side
        block 0.5 pF.
-     - Rows wake_hg and wake_lg: at most @WAKEHG@ and @WAKELG@ ns.
+     - Rows wake_hg and wake_lg: at most 52 and 41 ns.
    * - DR8
      - With an AC-coupled output mu is only 1.003 to 1.008 at 0.1 GHz.
      - minor
      - Rout of 1 kohm rppd from rfout to vss.
-     - Rows mu_hg and mu_lg: @MU@ over the corners.
+     - Rows mu_hg and mu_lg: 1.101 to 1.119 over the corners.
    * - DR9
      - The sink leaks 1 to 13 uA at 85 C, and an early reading sees Cout
        recharging.
@@ -103,7 +103,7 @@ or run that covers it with its result.
      - off_ua is read 2 us after en falls. Foot switches under the sink and
        its reference put the sink below zero Vgs in power-down
        (doc/failures.rst 4.1).
-     - Stretch row off_current: @OFF@ uA at 85 C, met.
+     - Stretch row off_current: 0.11 to 0.48 uA at 85 C, met.
    * - DR10
      - Long wake and breakdown runs and faults at every corner take 105 to 170
        CPU minutes.
@@ -112,7 +112,7 @@ or run that covers it with its result.
        of 20 ns; the fault aimed at the sp bench.
      - README section 5 gives the CI wall time. The breakdown bench on the
        extracted core is now the longest, far over the plan's 2 CPU minutes
-       a corner (doc/failures.rst 5.3); CI took @CIWALL@.
+       a corner (doc/failures.rst 5.3); CI took 1611 s of wall time on 8 cores.
    * - R1
      - The only configuration is of kind models, so no row has to hold on the
        extracted core.
@@ -122,7 +122,7 @@ or run that covers it with its result.
        and signoff/lna_core.toml (kind analog) holds DRC, LVS, PEX and
        core_s21_hg.
      - signoff run signoff/lna_core.toml: SIGNOFF PASS, core_s21_hg
-       @CORES21@ dB.
+       14.81 to 18.02 dB.
    * - R2
      - A wake run of 250 ns alone cannot show slow settling: an amplitude
        rising as 1 - exp(-t/150 ns) reads settled at 193 ns.
@@ -198,7 +198,7 @@ covers it. Figures are from the extracted core in the CI run of this change
        RC-delayed release of Moffref at wake, MLS 72 um, and a 0.1 pF MOS
        capacitor on lowgainb, whose kick from the lowgain edge reached
        1.676 V on the extracted core (doc/failures.rst 1.4).
-     - Own row lv_gate_max in signoff/lna.toml: @LVGATE@ over the five
+     - Own row lv_gate_max in signoff/lna.toml: 1.625 to 1.637 V over the five
        corners, limit 1.65 V.
    * - FC2
      - The avalanche figure dropped the non-steady tone periods, so it could
@@ -207,7 +207,7 @@ covers it. Figures are from the extracted core in the CI run of this change
      - Each sequence runs again with the model's avalanche term (avc1) off;
        the avalanche current is the difference of the two base currents,
        judged in every conducting period, edges included.
-     - Row avalanche_loop: @AVL@. tests/test_breakdown.py holds the
+     - Row avalanche_loop: 0.035 to 0.049 over the five corners. tests/test_breakdown.py holds the
        measurement on a synthetic base current with a known avalanche part
        under a displacement pulse, both orders, and missing inputs. Passes.
    * - FC3
@@ -217,14 +217,14 @@ covers it. Figures are from the extracted core in the CI run of this change
      - Q1 cut to two cells, RL 57 ohm, RF 1.6 kohm, a fourth sink unit, the
        ladder and step re-centred, and the wiring of the drawn core reduced
        (doc/failures.rst 1.5 and 1.6).
-     - Rows s21_hg and core_s21_hg on the extracted core: @S21@. The worst
+     - Rows s21_hg and core_s21_hg on the extracted core: 14.81 to 18.02 dB over the five corners, 15.87 to 16.82 dB over 16 samples at tt. The worst
        corner holds 0.8 dB of margin, short of the 1 dB aimed for.
    * - FC4
      - vce_max was set by Q1 while off, with the tone coupled to the
        collector, 9 to 12 mV from its limit.
      - minor
      - vce_on_max_v is printed beside vce_max_v. The row stands as locked.
-     - Row vce_max: @VCE@; vce_on_max_v @VCEON@.
+     - Row vce_max: 1.590 to 1.591 V; vce_on_max_v 1.588 to 1.589 V.
    * - FC5
      - Q1 current +9.7% at fast_cold, -12 to +16% over 16 samples at tt;
        Qref's base path of 36 kohm over the 10 kohm cap.
@@ -252,8 +252,8 @@ covers it. Figures are from the extracted core in the CI run of this change
      - Start-up bench prints the settled 4.5 GHz gain after a ramp from all-zero
        nodes with en high; command bench loop breaks the servo at M1's gate
        with Tian's probe, found by its nets in the served netlist.
-     - Rows startup @STARTUP@, startup_mismatch @STARTUPMM@, bias_loop
-       @LOOP@. tests/test_loop.py holds the margin on a synthetic loop of
+     - Rows startup 15.90 to 19.15 dB, startup_mismatch 16.87 to 17.94 dB, bias_loop
+       57.1 to 70.6 degrees. tests/test_loop.py holds the margin on a synthetic loop of
        known margin. An earlier loop bench run showed the servo positive
        below 1 MHz with a long-channel PMOS copy (doc/failures.rst 3.8).
    * - FC8
