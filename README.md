@@ -5,7 +5,7 @@ sensor. One npn13G2 common-emitter stage carries capacitive shunt-shunt feedback
 to base, which makes its input look like a series RC. A fourth-order LC ladder (shunt L1 and C1, series L2) absorbs that
 RC into a wideband 50 ohm match. An emitter follower drives the mixer stand-in (50 ohm in parallel with 150 fF) through
 a MIM coupling capacitor. The `lowgain` pin steps the gain down by 10 dB, and the `en` pin powers the amplifier for
-each radar frame, within 200 ns. The core is drawn in Magic and every row is signed off on its extraction.
+each radar frame, within 200 ns. The core is drawn in Magic, and every transistor row is judged on its extraction.
 
 ## 1 Block diagram
 
