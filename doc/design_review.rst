@@ -13,7 +13,7 @@ architecture, made while building the first cut, are reviewed in section 3.
 
 Unless a row says otherwise, results are from the extracted core (Magic
 extraction of the drawn lna_core, capacitance only, with the lumped coils) in
-the CI run of 2026-12-24 (``.ci/run`` in a fresh clone, commit fa3f01d, whose circuits and benches later commits leave unchanged), at the five corners of the specification. The review of the first
+the CI run of 2026-12-24 (``.ci/run`` in a fresh clone with an empty HOME, commit a5fb644), at the five corners of the specification. The review of the first
 cut is in section 4, and the crossings in section 5.
 
 2 Findings
@@ -112,7 +112,7 @@ or run that covers it with its result.
        of 20 ns; the fault aimed at the sp bench.
      - README section 5 gives the CI wall time. The breakdown bench on the
        extracted core is now the longest, far over the plan's 2 CPU minutes
-       a corner (doc/failures.rst 5.3); CI took 1611 s of wall time on 8 cores.
+       a corner (doc/failures.rst 5.3); CI took 1824 s of wall time on 8 cores.
    * - R1
      - The only configuration is of kind models, so no row has to hold on the
        extracted core.

@@ -305,8 +305,8 @@ channel order.
 ----------------------
 
 On the extracted core the breakdown bench runs its four transients in about
-12 minutes at most corners and 27 minutes at fast_hot (CI run, one thread
-each), against 48 s on the schematic. The cost is the
+12 minutes at most corners and up to 29 minutes at fast_hot (CI run, one
+thread each), against 48 s on the schematic. The cost is the
 extracted netlist's MOS fingers and 750 wiring capacitors. It is left as it
 is, and the CI wall time in the README follows from it.
 

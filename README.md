@@ -44,7 +44,7 @@ The ports of `lna` are listed below.
 ## 2 Results
 
 Every figure in the table below is from the extracted core (Magic extraction of `layout/lna_core.tcl`, capacitance
-only, with the lumped coils), simulated by `signoff run signoff/lna.toml` in the CI run of 2026-12-24 (`.ci/run` in a fresh clone with an empty HOME, commit fa3f01d; later commits change only the planted fault and the documents). The corners are tt (1.5 V,
+only, with the lumped coils), simulated by `signoff run signoff/lna.toml` in the CI run of 2026-12-24 (`.ci/run` in a fresh clone with an empty HOME, commit a5fb644). The corners are tt (1.5 V,
 27 C), slow_cold (ss, wcs passives and HBTs, 1.425 V, -40 C), slow_hot (ss MOS, wcs HBTs, bcs passives, 1.425 V,
 85 C), fast_cold (ff MOS, bcs HBTs, wcs passives, 1.575 V, -40 C) and fast_hot (ff, bcs passives and HBTs, 1.575 V,
 85 C). Breakdown figures are at 1.575 V at every corner, and the off current at 85 C at every corner. Mismatch is 16
@@ -142,15 +142,15 @@ While working, one bench runs at one corner with `signoff sim signoff/lna.toml B
 the extracted core at every corner and mismatch sample, compares the rows with the locked limits in
 signoff/lna.limits.toml, and plants the faults; `signoff run signoff/lna_core.toml` checks the drawn core (DRC, LVS,
 PEX, core_s21_hg). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in signoff/pending, which CI prints, and SIGNOFF FAIL or ERROR fails CI. In the CI run of 2026-12-24 (`.ci/run` in a fresh clone with an empty HOME, commit fa3f01d; later commits change only the planted fault and the documents) the core
+that failed is listed in signoff/pending, which CI prints, and SIGNOFF FAIL or ERROR fails CI. In the CI run of 2026-12-24 (`.ci/run` in a fresh clone with an empty HOME, commit a5fb644) the core
 configuration ends SIGNOFF PASS and the amplifier's SIGNOFF OPEN, because the model and its three rows, the second
 circuit fault and the datasheet are not built.
 
 ## 5 Run times
 
-CI ran for 1611 s of wall time on 8 cores (`.ci/run` in a fresh clone with an empty HOME, commit fa3f01d), with the Python packages already cached; a first install from
-PyPI adds to that. The amplifier's sign-off took 1565 s of it, nearly all in the breakdown bench, whose four
-transients on the extracted core take about 12 minutes at most corners and 27 minutes at fast_hot on one thread each
+CI ran for 1824 s of wall time on 8 cores (`.ci/run` in a fresh clone with an empty HOME, commit a5fb644), with the Python packages already cached; a first install from
+PyPI adds to that. The amplifier's sign-off took 1764 s of it, nearly all in the breakdown bench, whose four
+transients on the extracted core take about 12 minutes at most corners and up to 29 minutes at fast_hot on one thread each
 (doc/failures.rst 5.3). Every other bench takes under a minute a corner on the extracted core.
 
 ## 6 Documents
