@@ -26,14 +26,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .envelope import period_means as exact_means
-from .netlist import ROOT, cells_text, flatten, logical_lines, parse, value
+from .netlist import ROOT, cells_text, flatten, logical_lines, parse, run_ngspice, value
 from .wrdata import MeasureError, read_table, require
 
 BVCEO_MIN = 1.4
@@ -426,14 +425,9 @@ def main():
         runs = runs_text(core_devices(netlist), core_devices(schematic_text()))
         (folder / "breakdown_cells.spice").write_text(cells_text(netlist))
         (folder / "breakdown.sp").write_text(deck_text(header, folder / "breakdown_cells.spice", runs))
-        result = subprocess.run(["ngspice", "-b", "breakdown.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=1800)
-        log = result.stdout + result.stderr
-        (folder / "breakdown.log").write_text(log)
-        if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
-            raise MeasureError(f"ngspice failed, see {folder / 'breakdown.log'}")
+        run_ngspice(folder, "breakdown.sp", "breakdown.log")
         results = from_folder(folder)
-    except (MeasureError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, OSError, ValueError) as error:
         print(f"breakdown: {error}", file=sys.stderr)
         return 1
 

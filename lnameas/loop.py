@@ -4,13 +4,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .netlist import ROOT, cells_text, instance_paths, logical_lines, nodes_and_model, parse, same_net
+from .netlist import ROOT, cells_text, instance_paths, logical_lines, nodes_and_model, parse, run_ngspice, same_net
 from .wrdata import MeasureError, read_table, require
 
 DECK = ROOT / "benches/loop.sp"
@@ -189,17 +188,13 @@ def main():
         cells, path = insert_probe(cells_text(netlist))
         (folder / "loop_cells.spice").write_text(cells)
         (folder / "loop.sp").write_text(deck_text(header, folder / "loop_cells.spice", path))
-        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-        log = result.stdout + result.stderr
-        (folder / "loop.log").write_text(log)
-        if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
-            raise MeasureError(f"ngspice failed, see {folder / 'loop.log'}")
+        log = run_ngspice(folder, "loop.sp", "loop.log")
         q1_load = figure(log, "q1_load_v")
         if q1_load < LEAST_Q1_LOAD_V:
             raise MeasureError(f"Q1 is not biased at the operating point (RL drop {q1_load:.3f} V)")
         frequency, gain = read_sweeps(folder, path)
         unity, margin = min(unity_crossings(frequency, gain), key=lambda crossing: crossing[1])
-    except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 

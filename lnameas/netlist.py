@@ -3,7 +3,10 @@
 # ==============================================================================
 
 import re
+import subprocess
 from pathlib import Path
+
+from .wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "spice/lna_core.spice"
@@ -119,3 +122,16 @@ def cells_text(netlist):
     parts.append("\n".join(line for line in TOP.read_text().splitlines()
                            if not line.lower().startswith(".include")))
     return "\n".join(parts)
+
+
+def run_ngspice(folder, deck, log):
+    """Runs one deck in folder, keeps its output in the log file, and fails on
+    an ngspice error. signoff's bench time-out bounds the run."""
+    folder = Path(folder)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / log).write_text(text)
+    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
+        raise MeasureError(f"ngspice failed, see {folder / log}")
+    return text
+
