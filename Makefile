@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout layout-png test signoff design rules currents crossings lock clean
+.PHONY: all netlists layout layout-png test signoff design rules currents touchstone crossings lock clean
 
 all: netlists
 
@@ -61,6 +61,15 @@ rules:
 # Q1 and Q2 collector currents at the five corners and 16 samples, schematic
 currents: netlists
 	signoff sim signoff/lna.toml currents --schematic
+
+# S- and noise-parameter views of both gain modes, extracted core at tt
+TOUCHSTONE_RUN := build/signoff/lna.sim.touchstone/spec/touchstone/tt
+
+touchstone: netlists layout
+	signoff sim signoff/lna.toml touchstone --corner tt
+	@mkdir -p views
+	cp $(TOUCHSTONE_RUN)/lna_hg.s2p views/lna_hg.s2p
+	cp $(TOUCHSTONE_RUN)/lna_lg.s2p views/lna_lg.s2p
 
 # corners the specification's ranges allow beyond the five of sign-off; not in CI
 crossings: netlists
