@@ -324,6 +324,8 @@ def main():
             back = read_touchstone(path)
             if not np.allclose(back.s, network.s, rtol=1e-6, atol=1e-9):
                 raise MeasureError(f"{path.name}: S-parameters read back differ")
+            if not (np.allclose(back.nfmin, f_min, rtol=1e-5) and np.allclose(back.rn, rn, rtol=1e-5)):
+                raise MeasureError(f"{path.name}: noise parameters read back differ")
             results.update(figures(mode, network, f_min, rn, y_opt))
     except (MeasureError, OSError, ValueError) as error:
         print(f"touchstone: {error}", file=sys.stderr)

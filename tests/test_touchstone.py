@@ -12,7 +12,7 @@ import skrf
 
 from conftest import ROOT
 from kit import KIT, TT_LIBRARIES, kit_root
-from tables import two_port, write_table
+from tables import write_table
 from lnameas.noiseparams import noise_factor, reflection
 from lnameas.touchstone import (SOURCES, Z0, fit_noise_parameters, measure_mode, read_noise_factors,
                                 read_touchstone, source_impedance, write_touchstone)
