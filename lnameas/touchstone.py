@@ -101,6 +101,8 @@ wrdata touchstone_sp_{mode}.txt s_1_1 s_1_2 s_2_1 s_2_2
 
 
 def noise_deck(header, cells, mode, sources=SOURCES):
+    # every noise run leaves two plots, the spectrum first, so run k's spectrum
+    # is noise(2k+1); a wrong plot repeats a table and fails the residual check
     runs = []
     for index, (resistance, inductance, capacitance) in enumerate(sources):
         if index:
