@@ -168,9 +168,9 @@ def test_compression_point_fails_without_a_crossing(levels, gains):
 # Two-port fit
 # ------------------------------------------------------------------------------
 
-def forward(parameters, l_in=2.77e-9, omega=model.OMEGA, load_capacitance=150e-15, bleed=1e3, z0=50.0):
+def forward(parameters, omega=model.OMEGA, load_capacitance=150e-15, bleed=1e3, z0=50.0):
     """S11, S21 and S22 of the unilateral model, worked by hand."""
-    y_in = parameters["g_in"] + 1j * omega * parameters["c_in"] + 1 / (1j * omega * l_in)
+    y_in = parameters["g_in"] + 1j * omega * parameters["c_in"] + 1 / (1j * omega * parameters["l_in"])
     series = parameters["r_out"] + 1 / (1j * omega * parameters["c_out"])
     y_out = 1 / series + 1 / bleed
     y_port2 = y_out + 1j * omega * load_capacitance
@@ -181,7 +181,7 @@ def forward(parameters, l_in=2.77e-9, omega=model.OMEGA, load_capacitance=150e-1
     return np.array([[s11, 0.002], [2 * v_out, s22]])
 
 
-PARAMETERS = {"g_in": 0.0215, "c_in": 0.62e-12, "a1": 11.5, "r_out": 6.1, "c_out": 5.3e-12}
+PARAMETERS = {"l_in": 2.77e-9, "g_in": 0.0215, "c_in": 0.62e-12, "a1": 11.5, "r_out": 6.1, "c_out": 5.3e-12}
 
 
 def test_two_port_parameters_come_back():
@@ -195,6 +195,15 @@ def test_fit_reads_forward_gain_not_reverse():
     reverse = s.copy()
     reverse[0, 1], reverse[1, 0] = s[1, 0], s[0, 1]
     assert fit_two_port(reverse, 2.77e-9)["a1"] == pytest.approx(PARAMETERS["a1"] * abs(s[0, 1] / s[1, 0]), rel=1e-9)
+
+
+def test_input_more_inductive_than_the_coil_takes_a_smaller_coil():
+    # 2 nH alone: B = -1 / (omega 2 nH), beyond what the 2.77 nH coil gives
+    parameters = dict(PARAMETERS, l_in=2e-9, c_in=0.0)
+    found = fit_two_port(forward(parameters), 2.77e-9)
+    assert found["l_in"] == pytest.approx(2e-9, rel=1e-9)
+    assert found["c_in"] == 0.0
+    assert found["a1"] == pytest.approx(PARAMETERS["a1"], rel=1e-9)
 
 
 def test_inductive_output_fails():
@@ -227,12 +236,12 @@ def model_run(tmp_path, parameters, name, runs=""):
         pytest.fail("openvaf not found")
     osdi = model.compile_model(tmp_path)
     (tmp_path / "header.spice").write_text(TT_LIBRARIES)
-    (tmp_path / "card.spice").write_text(model.model_card(parameters, 2.77e-9))
+    (tmp_path / "card.spice").write_text(model.model_card(parameters))
     text = model.deck_text(name, tmp_path / "header.spice", tmp_path / "card.spice", model.MODEL_INSTANCE, runs, osdi)
     return run_deck(text.replace("wrdata model_sp_", "wrdata run_sp_"), tmp_path)
 
 
-FITTED = {"g_in_hg": 0.0225, "c_in_hg": 0.69e-12, "a1_hg": 11.0, "r_out_hg": 6.0, "c_out_hg": 5.4e-12,
+FITTED = {"l_in_hg": 2.77e-9, "l_in_lg": 2.77e-9, "g_in_hg": 0.0225, "c_in_hg": 0.69e-12, "a1_hg": 11.0, "r_out_hg": 6.0, "c_out_hg": 5.4e-12,
           "g_in_lg": 0.0201, "c_in_lg": 0.32e-12, "a1_lg": 3.6, "r_out_lg": 5.6, "c_out_lg": 5.2e-12,
           "a3_hg": -300.0, "a3_lg": -30.0, "idd_hg": 12.5e-3, "idd_lg": 12.1e-3, "r_iref": 4.5e3,
           "rn": 20.0, "g_u": 0.0, "g_cor": 0.0, "b_cor": 0.0}
@@ -245,7 +254,7 @@ def test_model_gives_back_its_two_port(tmp_path):
     assert figures["idd_lg_a"] == pytest.approx(12.1e-3, rel=1e-6)
     for mode in ("hg", "lg"):
         found = fit_two_port(model.s_matrix(tmp_path / f"run_sp_{mode}.txt"), 2.77e-9)
-        for name in ("g_in", "c_in", "a1", "r_out", "c_out"):
+        for name in ("l_in", "g_in", "c_in", "a1", "r_out", "c_out"):
             # the lowgain pin sits 1 kohm from its source, so the mode is exact
             assert found[name] == pytest.approx(FITTED[f"{name}_{mode}"], rel=1e-4), (mode, name)
 
@@ -261,3 +270,25 @@ def test_model_noise_gives_back_its_noise_parameters(tmp_path):
     assert found[0] == pytest.approx(f_min, rel=1e-3)
     assert found[1] == pytest.approx(18.0, rel=1e-3)
     assert found[2] == pytest.approx(y_opt, rel=1e-3)
+
+
+def test_model_two_tone_intercept_matches_its_cubic(tmp_path):
+    # IIP3 at rfin is 4/3 a1/|a3| in peak volts squared; the source must make
+    # |1 + 50 Yin|^2 times that available, over 8 x 50 ohm
+    log_folder = tmp_path / "run"
+    log_folder.mkdir()
+    osdi = model.compile_model(log_folder)
+    (log_folder / "header.spice").write_text(TT_LIBRARIES)
+    (log_folder / "card.spice").write_text(model.model_card(FITTED))
+    runs = model.transient_runs([-30.0], model.TWO_TONE_SETTLE + model.TWO_TONE_WINDOW, model.TWO_TONE_STEP, "twotone")
+    text = model.deck_text("twotone", log_folder / "header.spice", log_folder / "card.spice", model.MODEL_INSTANCE,
+                           runs, osdi)
+    run_deck(text, log_folder)
+    time, vectors = model.read_table(log_folder / "twotone_0.txt")
+    fundamental, products = two_tone_lines(time, vectors["v(rfout)"], model.TONES, model.TWO_TONE_WINDOW)
+
+    omega = model.OMEGA
+    y_in = FITTED["g_in_lg"] + 1j * omega * FITTED["c_in_lg"] + 1 / (1j * omega * 2.77e-9)
+    squared = 4 / 3 * FITTED["a1_lg"] / abs(FITTED["a3_lg"])
+    expected = dbm(squared * abs(1 + 50 * y_in) ** 2 / (8 * 50))
+    assert intercept(-30.0, fundamental, products) == pytest.approx(expected, abs=0.1)

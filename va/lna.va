@@ -20,9 +20,10 @@ module lna(rfin, rfout, vdd, vss, en, lowgain, iref);
     parameter real logic_width = 20e-3 from (0:inf);        // V
 
     // input admittance: shunt coil, conductance and capacitance per mode
-    parameter real l_in = 2.77e-9 from (0:inf);             // H
+    parameter real l_in_hg = 2.77e-9 from (0:inf);          // H
     parameter real g_in_hg = 20e-3 from [0:inf);            // S
     parameter real c_in_hg = 0.5e-12 from [0:inf);          // F
+    parameter real l_in_lg = 2.77e-9 from (0:inf);          // H
     parameter real g_in_lg = 20e-3 from [0:inf);            // S
     parameter real c_in_lg = 0.3e-12 from [0:inf);          // F
 
@@ -50,7 +51,7 @@ module lna(rfin, rfout, vdd, vss, en, lowgain, iref);
     parameter real idd_lg = 12e-3 from [0:inf);             // A
     parameter real r_iref = 4.5e3 from (0:inf);             // ohm
 
-    real enabled, low, v, g_in, c_in, a1, a3, r_out, c_out, idd;
+    real enabled, low, v, l_in, g_in, c_in, a1, a3, r_out, c_out, idd;
 
     analog begin
 
@@ -61,6 +62,7 @@ module lna(rfin, rfout, vdd, vss, en, lowgain, iref);
         enabled = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / logic_width));
         low = 0.5 * (1 + tanh((V(lowgain, vss) - 0.5 * V(vdd, vss)) / logic_width));
 
+        l_in = l_in_hg + low * (l_in_lg - l_in_hg);
         g_in = g_in_hg + low * (g_in_lg - g_in_hg);
         c_in = c_in_hg + low * (c_in_lg - c_in_hg);
         a1 = enabled * (a1_hg + low * (a1_lg - a1_hg));
