@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout layout-png test signoff design rules currents touchstone crossings lock clean
+.PHONY: all netlists layout layout-png test signoff design rules currents touchstone twotone crossings lock clean
 
 all: netlists
 
@@ -70,6 +70,10 @@ touchstone: netlists layout
 	@mkdir -p views
 	cp $(TOUCHSTONE_RUN)/lna_hg.s2p views/lna_hg.s2p
 	cp $(TOUCHSTONE_RUN)/lna_lg.s2p views/lna_lg.s2p
+
+# two-tone IIP3 of the extracted core in low gain at tt against the model; not in CI
+twotone: netlists layout
+	signoff sim signoff/lna.toml twotone --corner tt
 
 # corners the specification's ranges allow beyond the five of sign-off; not in CI
 crossings: netlists

@@ -411,20 +411,34 @@ def fit(core, l_in):
     return parameters
 
 
-def two_tone(folder, header, card, osdi):
-    """Two-tone lines on the model at every level of TWO_TONE_DBM."""
+def two_tone(folder, header, cells, instance, levels, step, prefix, osdi=None):
+    """Two-tone lines at rfout at every level, on the model or the core."""
     folder = Path(folder)
-    runs = transient_runs(TWO_TONE_DBM, TWO_TONE_SETTLE + TWO_TONE_WINDOW, TWO_TONE_STEP, "twotone")
-    (folder / "model_twotone.sp").write_text(deck_text("twotone", header, card, MODEL_INSTANCE, runs, osdi))
-    run_ngspice(folder, "model_twotone.sp", "model_twotone.log")
+    runs = transient_runs(levels, TWO_TONE_SETTLE + TWO_TONE_WINDOW, step, prefix)
+    (folder / f"{prefix}.sp").write_text(deck_text("twotone", header, cells, instance, runs, osdi))
+    run_ngspice(folder, f"{prefix}.sp", f"{prefix}.log")
     rows = []
-    for index, dbm in enumerate(TWO_TONE_DBM):
-        path = folder / f"twotone_{index}.txt"
+    for index, dbm in enumerate(levels):
+        path = folder / f"{prefix}_{index}.txt"
         time, vectors = read_table(path)
         (load,) = require(vectors, ["v(rfout)"], path)
         fundamental, products = two_tone_lines(time, load, TONES, TWO_TONE_WINDOW)
         rows.append((dbm, fundamental, products))
     return rows
+
+
+def fit_at_corner(folder, header, netlist):
+    """Compiles the model, runs the served cells, fits the model card and
+    writes it beside the compiled model. Returns the core's results, the
+    parameters, and the paths of the card and of the compiled model."""
+    folder = Path(folder)
+    osdi = compile_model(folder)
+    l_in = coil_inductance()
+    (folder / "model_cells.spice").write_text(cells_text(netlist))
+    core = run_decks(folder, header, folder / "model_cells.spice", CORE_INSTANCE, "core")
+    parameters = fit(core, l_in)
+    (folder / "lna_fit.spice").write_text(model_card(parameters))
+    return core, parameters, folder / "lna_fit.spice", osdi
 
 
 def output_dbm(amplitude, load=Z0):
@@ -445,14 +459,9 @@ def main():
         return 1
 
     try:
-        osdi = compile_model(folder)
-        l_in = coil_inductance()
-        (folder / "model_cells.spice").write_text(cells_text(netlist))
-        core = run_decks(folder, header, folder / "model_cells.spice", CORE_INSTANCE, "core")
-        parameters = fit(core, l_in)
-        (folder / "lna_fit.spice").write_text(model_card(parameters))
-        model = run_decks(folder, header, folder / "lna_fit.spice", MODEL_INSTANCE, "model", osdi)
-        tones = two_tone(folder, header, folder / "lna_fit.spice", osdi)
+        core, parameters, card, osdi = fit_at_corner(folder, header, netlist)
+        model = run_decks(folder, header, card, MODEL_INSTANCE, "model", osdi)
+        tones = two_tone(folder, header, card, MODEL_INSTANCE, TWO_TONE_DBM, TWO_TONE_STEP, "twotone", osdi)
 
         # S21 at 4.5 GHz
         figures = {}
@@ -480,8 +489,11 @@ def main():
             raise MeasureError(f"the sweep's small-signal gain is {figures['sweep_gain_error_lg_db']:.2f} dB off S21")
         write_table(folder / "compression_lg.txt", ["pin_dbm", "core_gain_db", "model_gain_db"],
                     zip(levels, core_gain, model_gain))
-        figures["p1db_core_lg_dbm"] = compression_point(levels, core_gain)
-        figures["p1db_model_lg_dbm"] = compression_point(levels, model_gain)
+        for name, gain in (("core", core_gain), ("model", model_gain)):
+            try:
+                figures[f"p1db_{name}_lg_dbm"] = compression_point(levels, gain)
+            except MeasureError as error:
+                print(f"model: p1db_{name}_lg_dbm not printed, {error}", file=sys.stderr)
 
         # two tones on the model
         write_table(folder / "twotone_lg.txt", ["pin_dbm", "fundamental_dbm", "im3_dbm"],
