@@ -22,6 +22,9 @@ Cmix  rfout 0     150f
 Xdut rfin rfout vdd 0 en lowgain iref lna
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * 55 steps of 50 MHz put 4.5 GHz on point 28
 noise v(rfout) Vsrc lin 55 3.1e9 5.8e9
 setplot noise1
@@ -30,5 +33,6 @@ let nf_hg_max_db = vecmax(nf)
 let nf_hg_4g5_db = nf[28]
 echo "nf_hg_max_db = $&nf_hg_max_db"
 echo "nf_hg_4g5_db = $&nf_hg_4g5_db"
+wrdata noise_hg.txt nf inoise_spectrum
 .endc
 .end

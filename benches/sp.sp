@@ -22,8 +22,12 @@ Cmix rfout 0 150f
 Xdut rfin rfout vdd 0 en lowgain iref lna
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * 55 steps of 50 MHz put 4.5 GHz on point 28
 sp lin 55 3.1e9 5.8e9 0
+wrdata sp_hg.txt s_1_1 s_1_2 s_2_1 s_2_2
 let s21_hg = db(s_2_1)
 let s11_hg = db(s_1_1)
 let s21_hg_min_db = vecmin(s21_hg)
@@ -35,6 +39,7 @@ echo "s11_hg_max_db = $&s11_hg_max_db"
 alterparam lg = 1
 reset
 sp lin 55 3.1e9 5.8e9 0
+wrdata sp_lg.txt s_1_1 s_1_2 s_2_1 s_2_2
 let s21_lg = db(s_2_1)
 let s11_lg = db(s_1_1)
 let s11_lg_max_db = vecmax(s11_lg)
