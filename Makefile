@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout layout-png test signoff design rules currents crossings lock clean
+.PHONY: all netlists layout layout-png plots test signoff design rules currents crossings lock clean
 
 all: netlists
 
@@ -44,6 +44,12 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/npn_pcell.py layout/extblo
 # doc/lna_core_layout.png is generated; commit it after a layout change
 layout-png: build/layout/lna_core.gds
 	$(PYTHON_EXE) doc/plot_layout.py $< doc/lna_core_layout.png
+
+# doc/datasheet_*.png are generated from a sign-off run; commit them after one
+PLOT_RUN ?= build/signoff/lna
+
+plots:
+	$(PYTHON) doc/plot_datasheet.py $(PLOT_RUN) --out doc
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
