@@ -45,11 +45,13 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/npn_pcell.py layout/extblo
 layout-png: build/layout/lna_core.gds
 	$(PYTHON_EXE) doc/plot_layout.py $< doc/lna_core_layout.png
 
-# doc/datasheet_*.png are generated from a sign-off run; commit them after one
+# doc/datasheet_*.png are generated from a sign-off run; commit them after one.
+# PLOTS picks some of them, for a run that lacks a bench.
 PLOT_RUN ?= build/signoff/lna
+PLOTS    ?=
 
 plots:
-	$(PYTHON) doc/plot_datasheet.py $(PLOT_RUN) --out doc
+	$(PYTHON) doc/plot_datasheet.py $(PLOT_RUN) --out doc $(if $(PLOTS),--only $(PLOTS))
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
