@@ -1,9 +1,9 @@
-model_sp: S-parameters at 4.5 GHz and supply current in both gain modes
+model_sp: S-parameters over the band and supply current in both gain modes
 * ==============================================================================
-* model_sp.sp: two-port at 4.5 GHz for the model fit
+* model_sp.sp: two-port over the band for the model fit
 * ==============================================================================
 * Run by lnameas.model for the served cells and for the fitted model; DUT
-* stands for the instance of either.
+* stands for the instance of either. 55 steps of 50 MHz put 4.5 GHz on a point.
 
 .include $ROOT/benches/fixture.spice
 
@@ -33,7 +33,7 @@ let iref_hg_a = i(viref)
 echo "idd_hg_a = $&idd_hg_a"
 echo "iref_hg_v = $&iref_hg_v"
 echo "iref_hg_a = $&iref_hg_a"
-sp lin 1 4.5e9 4.5e9 0
+sp lin 55 3.1e9 5.8e9 0
 wrdata model_sp_hg.txt s_1_1 s_1_2 s_2_1 s_2_2
 
 alterparam lg = 1
@@ -41,7 +41,7 @@ reset
 op
 let idd_lg_a = -i(vdd)
 echo "idd_lg_a = $&idd_lg_a"
-sp lin 1 4.5e9 4.5e9 0
+sp lin 55 3.1e9 5.8e9 0
 wrdata model_sp_lg.txt s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 .end

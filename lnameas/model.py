@@ -309,12 +309,29 @@ def printed(log, prefix=""):
     return {name[len(prefix):]: number for name, number in figures.items() if name.startswith(prefix)}
 
 
-def s_matrix(path):
-    _, vectors = read_table(path)
+def s_band(path):
+    """Frequencies and 2 x 2 S-matrices of a wrdata table."""
+    frequency, vectors = read_table(path)
     s11, s12, s21, s22 = require(vectors, ["s_1_1", "s_1_2", "s_2_1", "s_2_2"], path)
-    if len(s11) != 1:
-        raise MeasureError(f"{path}: one frequency expected, found {len(s11)}")
-    return np.array([[s11[0], s12[0]], [s21[0], s22[0]]])
+    return frequency, np.stack([np.stack([s11, s12], axis=-1), np.stack([s21, s22], axis=-1)], axis=-2)
+
+
+def s_matrix(path, frequency=FREQUENCY):
+    """The S-matrix at one frequency, which must be a point of the table."""
+    scale, s = s_band(path)
+    match = np.nonzero(np.isclose(scale, frequency, rtol=1e-9, atol=0))[0]
+    if len(match) != 1:
+        raise MeasureError(f"{path}: no point at {frequency:g} Hz")
+    return s[match[0]]
+
+
+def band_error_db(core_path, model_path):
+    """Largest difference of |S21| in dB between two tables over their points."""
+    core_frequency, core = s_band(core_path)
+    model_frequency, model = s_band(model_path)
+    if core_frequency.shape != model_frequency.shape or not np.allclose(core_frequency, model_frequency, rtol=1e-9):
+        raise MeasureError(f"{core_path} and {model_path} have different frequencies")
+    return float(np.max(np.abs(20 * np.log10(np.abs(model[:, 1, 0]) / np.abs(core[:, 1, 0])))))
 
 
 def sweep(folder, prefix, levels, window):
@@ -471,6 +488,8 @@ def main():
             figures[f"s21_core_{mode}_db"] = core_db
             figures[f"s21_model_{mode}_db"] = model_db
             figures[f"s21_error_{mode}_db"] = abs(model_db - core_db)
+            figures[f"s21_band_error_{mode}_db"] = band_error_db(folder / f"core_sp_{mode}.txt",
+                                                                 folder / f"model_sp_{mode}.txt")
 
         # noise at 4.5 GHz, high gain
         for name, result in (("core", core), ("model", model)):

@@ -16,6 +16,7 @@ from lnameas.model import (available_amplitude, compression_point, cubic_coeffic
                            intercept, spectrum_lines, two_tone_lines)
 from lnameas.noiseparams import correlation
 from lnameas.wrdata import MeasureError
+from tables import two_port
 
 TONES = (4.495e9, 4.505e9)
 
@@ -213,6 +214,33 @@ def test_inductive_output_fails():
         fit_two_port(s, 2.77e-9)
 
 
+BAND = 3.1e9 + 50e6 * np.arange(55)
+
+
+def test_s_matrix_takes_the_point_at_four_and_a_half_gigahertz(tmp_path):
+    s21 = np.where(np.isclose(BAND, 4.5e9), 4.0, 2.0)
+    two_port(tmp_path / "band.txt", BAND, 0.1, 0.01, s21, 0.2)
+    s = model.s_matrix(tmp_path / "band.txt")
+    assert s[1, 0] == pytest.approx(4.0) and s[0, 1] == pytest.approx(0.01)
+    two_port(tmp_path / "off.txt", BAND + 10e6, 0.1, 0.01, 2.0, 0.2)
+    with pytest.raises(MeasureError):
+        model.s_matrix(tmp_path / "off.txt")
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 2.0 * 10 ** (1 / 20)), (2.0 * 10 ** (1 / 20), 2.0)])
+def test_band_error_is_the_largest_difference_either_way(tmp_path, first, second):
+    # one point 1 dB apart, the rest 0.1 dB apart
+    core = np.full(55, 2.0)
+    model_s21 = np.full(55, 2.0 * 10 ** (0.1 / 20))
+    core[10], model_s21[10] = first, second
+    two_port(tmp_path / "core.txt", BAND, 0.1, 0.0, core, 0.2)
+    two_port(tmp_path / "model.txt", BAND, 0.1, 0.0, model_s21, 0.2)
+    assert model.band_error_db(tmp_path / "core.txt", tmp_path / "model.txt") == pytest.approx(1.0, abs=1e-6)
+    two_port(tmp_path / "short.txt", BAND[:-1], 0.1, 0.0, 2.0, 0.2)
+    with pytest.raises(MeasureError):
+        model.band_error_db(tmp_path / "core.txt", tmp_path / "short.txt")
+
+
 def test_coil_inductance_from_the_netlist():
     assert model.coil_inductance("XL1 rfin vss coil l=2.77n\n") == pytest.approx(2.77e-9)
     with pytest.raises(MeasureError):
@@ -292,3 +320,20 @@ def test_model_two_tone_intercept_matches_its_cubic(tmp_path):
     squared = 4 / 3 * FITTED["a1_lg"] / abs(FITTED["a3_lg"])
     expected = dbm(squared * abs(1 + 50 * y_in) ** 2 / (8 * 50))
     assert intercept(-30.0, fundamental, products) == pytest.approx(expected, abs=0.1)
+
+
+def test_model_output_holds_at_its_peak_instead_of_folding_back(tmp_path):
+    # a3_lg = -300 puts the cubic's peak at 63 mV at rfin; -20, -10 and 0 dBm
+    # drive rfin to about 30, 100 and 300 mV
+    parameters = dict(FITTED, a3_lg=-300.0)
+    levels = (-20.0, -10.0, 0.0)
+    runs = model.transient_runs(levels, model.SWEEP_STOP, model.SWEEP_STEP, "run_sweep", [("lg", 1)])
+    model_run(tmp_path, parameters, "sweep", runs)
+    _, outputs = model.sweep(tmp_path, "run_sweep", levels, model.SWEEP_WINDOW)
+    amplitude = np.abs(outputs)
+    assert amplitude[1] > amplitude[0]
+    assert amplitude[2] >= amplitude[1]
+    # a clipped sine at the peak output 2/3 a1 v_peak gives at most 4/pi of it
+    # at the fundamental, divided down by the output branch into the load
+    ceiling = 4 / np.pi * 2 / 3 * 3.6 * np.sqrt(3.6 / 900)
+    assert amplitude[2] < ceiling

@@ -51,7 +51,7 @@ module lna(rfin, rfout, vdd, vss, en, lowgain, iref);
     parameter real idd_lg = 12e-3 from [0:inf);             // A
     parameter real r_iref = 4.5e3 from (0:inf);             // ohm
 
-    real enabled, low, v, l_in, g_in, c_in, a1, a3, r_out, c_out, idd;
+    real enabled, low, v, l_in, g_in, c_in, a1, a3, r_out, c_out, idd, v_peak;
 
     analog begin
 
@@ -95,7 +95,16 @@ module lna(rfin, rfout, vdd, vss, en, lowgain, iref);
         // Gain stage and output
         // ---------------------------------------------------------------------
 
+        // A compressive cubic turns back beyond its peak at v_peak, so the
+        // output is held at the peak from there on instead of falling.
         v = V(inner, vss);
+        if (a1 > 0 && a3 < 0) begin
+            v_peak = sqrt(a1 / (-3 * a3));
+            if (v > v_peak)
+                v = v_peak;
+            else if (v < -v_peak)
+                v = -v_peak;
+        end
         V(thevenin, vss) <+ a1 * v + a3 * v * v * v;
         I(thevenin, coupled) <+ V(thevenin, coupled) / r_out;
         I(coupled, rfout) <+ c_out * ddt(V(coupled, rfout));
