@@ -5,6 +5,7 @@
 import math
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -337,3 +338,26 @@ def test_model_output_holds_at_its_peak_instead_of_folding_back(tmp_path):
     # at the fundamental, divided down by the output branch into the load
     ceiling = 4 / np.pi * 2 / 3 * 3.6 * np.sqrt(3.6 / 900)
     assert amplitude[2] < ceiling
+
+
+# ------------------------------------------------------------------------------
+# Missing runs
+# ------------------------------------------------------------------------------
+
+def test_sweep_without_its_tables_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.sweep(tmp_path, "core_sweep_lg", model.SWEEP_DBM["lg"], model.SWEEP_WINDOW)
+
+
+def test_noise_fit_without_every_source_fails():
+    printed = {name: 1e-9 for name, _, _ in model.SOURCES[:-1]}
+    with pytest.raises(MeasureError):
+        model.noise_fit(printed)
+
+
+@pytest.mark.parametrize("module", ["lnameas.model", "lnameas.twotone"])
+def test_commands_fail_without_signoff_environment(tmp_path, module):
+    environment = {"PATH": "/usr/bin:/bin", "HOME": str(tmp_path)}
+    result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "is not set" in result.stderr
