@@ -310,3 +310,60 @@ thread each), against 48 s on the schematic. The cost is the
 extracted netlist's MOS fingers and 750 wiring capacitors. It is left as it
 is, and the CI wall time in the README follows from it.
 
+
+6 Model
+=======
+
+6.1 Noise lost its reactive term
+--------------------------------
+
+The first model wrote its 1 ohm noise node and its branches to ground
+(``I(node) <+ V(node)``). In .noise, ngspice then dropped the reactive part of
+every contribution that the node's voltage drives, so a model with a
+correlation susceptance read the same noise as one without. A small module
+with a capacitive cross term gave a flat output noise where it should rise
+with frequency. Every branch of va/lna.va is now taken to vss, and the test
+that runs the compiled model through six source impedances gives back its
+Fmin, Rn and Yopt within 0.1%.
+
+6.2 A 1 F short made .noise scatter
+-----------------------------------
+
+The noise decks used a 1 F capacitor as a short in the source network. The
+input-referred noise then scattered by about 1e-3 from point to point, and the
+noise-parameter fit failed above 16 GHz in the Touchstone runs. The short is
+now 10 nF, and its reactance is kept in the source impedance.
+
+6.3 A compressive cubic folds back
+----------------------------------
+
+With a negative a3 the cubic's output turns down beyond its peak, so the
+model's fundamental fell above about -15 dBm in the two-tone plot and its
+gain would reverse for a large blocker. The gain stage now holds its output at
+the peak beyond it, which keeps the curve continuous with a flat slope.
+
+6.4 Second circuit fault
+------------------------
+
+Three slips were tried first on the schematic at tt with the model bench,
+against an unfaulted IIP3 of -7.4 dBm:
+
+1. MLS at 6 um in place of 72 um. IIP3 rose to -5.2 dBm: with less load
+   shunted, Q1 keeps more loop gain, and the switch is not what limits
+   linearity. On the extracted core this patch with 0.5 um fingers also gave
+   a gain step of 1.1 dB against 9.4 dB on the schematic, so the layout script
+   drew something other than the schematic. LVS was not run on it.
+2. MLS's gate on fbgate or on nsink (part swing): -7.2 dBm, and no figure
+   from the second, because the core's gain never fell 1 dB in the sweep and
+   the bench then stopped. The compression point is now printed only where it
+   is reached.
+3. MFB at 5, 2 and 1 um, RFB ten times long, MFD's drain on nsink and its gate
+   on lowgainb: -8.6 to -13.6 dBm, each following the low-gain S21.
+
+The follower sink at l = 1 um and Qref at Nx = 2 (less Q1 current) moved IIP3
+by less than 1 dB (-7.5 and -8.1 dBm). The fault kept is MP2's source on
+nsink, which leaves both switches barely on, so low gain is within 0.6 dB of
+high gain. On the extracted core it reads -13.2 dBm at tt and -16.1 dBm at
+fast_cold, so the row fails at the cold corner. Low-gain IIP3 is set by Q1
+under its feedback, and no single slip in the step network takes it much
+below the high-gain figure.
