@@ -365,5 +365,5 @@ by less than 1 dB (-7.5 and -8.1 dBm). The fault kept is MP2's source on
 nsink, which leaves both switches barely on, so low gain is within 0.6 dB of
 high gain. On the extracted core it reads -13.2 dBm at tt and -16.1 dBm at
 fast_cold, so the row fails at the cold corner. Low-gain IIP3 is set by Q1
-under its feedback, and no single slip in the step network takes it much
-below the high-gain figure.
+under its feedback, and none of the slips tried in the step network took it
+below that of high gain.
