@@ -41,6 +41,11 @@ def figures(folder):
         middle, amplitude = envelope(wake_time, wake_output, TONE_HZ)
         results[f"settle_{mode}_ns"] = settling_time(middle, amplitude, settled, ENABLE_S) * 1e9
         results[f"gain_{mode}_db"] = 20 * np.log10(settled / available_amplitude(SOURCE_DBM))
+
+        # lowgain toggled at ENABLE_S from the other mode, judged against this one
+        switch_time, switch_output = read_output(folder / f"switch_{mode}.txt")
+        middle, amplitude = envelope(switch_time, switch_output, TONE_HZ)
+        results[f"switch_to_{mode}_ns"] = settling_time(middle, amplitude, settled, ENABLE_S) * 1e9
     return results
 
 

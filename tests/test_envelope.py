@@ -76,16 +76,32 @@ def write_mode(folder, mode, settled_amplitude, tau):
     write_table(folder / f"wake_{mode}.txt", "time", time, {"v(rfout)": signal})
 
 
+def write_switch(folder, mode, start_amplitude, settled_amplitude, tau):
+    time, signal = tone(lambda t: np.where(t > 5e-9, settled_amplitude + (start_amplitude - settled_amplitude)
+                                           * np.exp(-(t - 5e-9) / tau), start_amplitude), 150e-9)
+    write_table(folder / f"switch_{mode}.txt", "time", time, {"v(rfout)": signal})
+
+
+def write_switches(folder, high, low, tau_high=10e-9, tau_low=15e-9):
+    write_switch(folder, "hg", low, high, tau_high)
+    write_switch(folder, "lg", high, low, tau_low)
+
+
 def test_wake_figures_keep_modes_apart(tmp_path):
     reference = available_amplitude(-40)
     assert reference == pytest.approx(3.1623e-3, rel=1e-4)
     write_mode(tmp_path, "hg", reference * 10 ** (16 / 20), 20e-9)
     write_mode(tmp_path, "lg", reference * 10 ** (6 / 20), 40e-9)
+    write_switches(tmp_path, reference * 10 ** (16 / 20), reference * 10 ** (6 / 20))
     results = figures(tmp_path)
     assert results["gain_hg_db"] == pytest.approx(16, abs=0.05)
     assert results["gain_lg_db"] == pytest.approx(6, abs=0.05)
     assert results["settle_hg_ns"] == pytest.approx(44.38, abs=0.3)
     assert results["settle_lg_ns"] == pytest.approx(88.76, abs=0.3)
+    # a 10 dB rise with 10 ns settles within 1 dB after 10 ns ln(0.684 / 0.1087),
+    # a 10 dB fall with 15 ns after 15 ns ln(2.162 / 0.1220)
+    assert results["switch_to_hg_ns"] == pytest.approx(18.39, abs=0.3)
+    assert results["switch_to_lg_ns"] == pytest.approx(43.12, abs=0.3)
 
 
 def test_wake_settled_value_comes_from_the_second_run(tmp_path):
@@ -94,7 +110,18 @@ def test_wake_settled_value_comes_from_the_second_run(tmp_path):
     reference = available_amplitude(-40)
     write_mode(tmp_path, "hg", reference * 10, 150e-9)
     write_mode(tmp_path, "lg", reference, 20e-9)
+    write_switches(tmp_path, reference * 10, reference)
     with pytest.raises(MeasureError, match="outside the band"):
+        figures(tmp_path)
+
+
+def test_wake_fails_without_a_mode_change_record(tmp_path):
+    reference = available_amplitude(-40)
+    write_mode(tmp_path, "hg", reference * 10, 20e-9)
+    write_mode(tmp_path, "lg", reference, 20e-9)
+    write_switches(tmp_path, reference * 10, reference)
+    (tmp_path / "switch_lg.txt").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
         figures(tmp_path)
 
 
@@ -105,6 +132,7 @@ def test_wake_script_fails_on_missing_or_garbled_input(tmp_path):
     reference = available_amplitude(-40)
     write_mode(tmp_path, "hg", reference, 20e-9)
     write_mode(tmp_path, "lg", reference, 20e-9)
+    write_switches(tmp_path, reference, reference)
     (tmp_path / "wake_lg.txt").write_text("time v(rfout)\n0 0.1\n1e-12 x\n")
     result = subprocess.run([sys.executable, "-m", "lnameas.wake", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True)
