@@ -53,6 +53,7 @@ set devices {
     Cfilter    cmim  {w 36   l 36}                         {t bias     b vss}
     CFG        cmim  {w 14   l 14}                         {t fbgate   b vss}
     Cdelay     cmim  {w 11.5 l 11.5}                       {t offhold  b vss}
+    Cpgate     cmim  {w 14.1 l 14.1}                       {t pgate    b vdd}
 
     Msink1     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
     Msink2     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
@@ -131,14 +132,15 @@ set caps {
     Cfilter   0
     Clead     42.5
     Cdelay    52
-    CSW       68
-    CFG       94.5
-    CLS       112
-    CSC       157
-    CSB       195
-    Cb        218
-    CF        263
-    C1        279
+    Cpgate    68
+    CSW       86
+    CFG       112.5
+    CLS       130
+    CSC       175
+    CSB       213
+    Cb        236
+    CF        281
+    C1        297
     Cout      320
 }
 

@@ -149,6 +149,15 @@ Q1's higher Vce (Early effect). Kept at
 l=0.5u: at l=1u and 2u its output conductance
 fell below Qref's electrothermal one, and the
 servo loop turned positive below 1 MHz} 1100 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1240 1100 0 0 {name=Cpgate w=14.1e-6 l=14.1e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1240 1070 0 1 {name=l113 lab=pgate}
+C {lab_pin.sym} 1240 1130 0 1 {name=l114 lab=vdd}
+T {0.3 pF holds pgate to vdd for the 5 ns
+after enable when nothing drives it. Without
+it, cbias and copydrain lift pgate above vdd
+through Mcascode while Moffref still holds
+refcol low, 1.637 V across Mpcopy's gate and
+drain at slow_cold (extracted)} 1260 1060 0 0 0.2 0.2 {}
 T {cascode bias} 0 1130 0 0 0.25 0.25 {}
 T {Mref's Vgs plus a cascode Vgs, made by two 5 um
 fingers at Mref's density from a 50 uA PTAT copy of
