@@ -316,7 +316,8 @@ def base_ohms(schematic):
 # ------------------------------------------------------------------------------
 
 # Each sequence runs twice, the second time with the weak-avalanche term of
-# every HBT's model (VBIC avc1) at zero; held keeps lowgain high from DC
+# every HBT's model (VBIC avc1) at zero; held keeps lowgain high from DC but
+# for a drop from 40 to 45 ns, ahead of the power-down judged from 70 ns
 RUNS = [
     {"name": "switched", "held": 0, "stop": "110n", "power_down": "(time lt 10n) + (time gt 100n)"},
     {"name": "held",     "held": 1, "stop": "80n",  "power_down": "(time lt 10n) + (time gt 70n)"},
