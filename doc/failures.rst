@@ -94,7 +94,8 @@ The held segments then showed three more cases, each mended:
    slow_cold, the gate of MN2 and MFP against vss. A 0.1 pF MOS capacitor
    (MCLB) on lowgainb brought it to 1.625 and 1.637 V (breakdown bench,
    extracted, tt and slow_cold). Making MP2's gate larger instead gave only
-   1.649 V at tt.
+   1.649 V at tt. The 1.637 V at slow_cold was later traced to Mpcopy at
+   wake, not to lowgainb (section 3.9).
 
 Schematic figures after changes 4 to 7, breakdown bench at 1.575 V (switched
 and held sequences): 1.618 to 1.635 V over the five corners. The figure is now
@@ -261,6 +262,28 @@ electrothermal output conductance (0.3 mA at 0.86 V) is negative, and only the
 short-channel copy's output conductance outweighs it. The copy is l=0.5u, and
 the margin is 51 to 62 degrees over the corners.
 
+3.9 pgate undriven at wake
+--------------------------
+
+For about 5 ns after en rises nothing drives pgate. Moffpgate has turned off,
+Mpdiode is off because pgate is still at vdd, and Mcascode does not conduct
+until nsink has risen. Over that time cbias (through Mstart) and copydrain
+rise and lift pgate above vdd through Mcascode. Moffref still holds refcol at
+0 V (section 1.4, change 6), so Mpcopy takes the whole overshoot between gate
+and drain. A transient of the held sequence on the extracted core at
+slow_cold and 1.575 V put pgate at 1.636 V and Mpcopy's gate-drain at
+1.637 V, 4 ns after en rose. That device, not lowgainb, set the breakdown
+bench's slow_cold figure of 1.637 V.
+
+Cpgate, a 0.3 pF MIM (14.1 um square) from pgate to vdd, holds the node while
+it is undriven. It is placed among the bias capacitors, and the capacitors to
+its right moved 18 um into the free space beside Cout, so the core area is
+unchanged. Mpcopy's peak at wake is now 1.602 V at slow_cold and 1.590 V at
+fast_hot (breakdown bench, extracted, 1.575 V). pgate falls later, which adds
+2 ns to the wake at slow_cold (47 ns in high gain, wake bench, extracted). The
+extra pole on the mirror gate costs the servo loop at most 0.4 degrees, for
+56.7 to 70.4 degrees over the five corners (loop bench, extracted).
+
 4 Power-down current
 ====================
 
@@ -310,3 +333,16 @@ thread each), against 48 s on the schematic. The cost is the
 extracted netlist's MOS fingers and 750 wiring capacitors. It is left as it
 is, and the CI wall time in the README follows from it.
 
+5.4 Settled low-gain edge not judged
+------------------------------------
+
+In the switched sequence lowgain is high for only 15 ns, so MP2 has charged
+CSW only part of the way when lowgain falls (switch at 1.07 V and fbgate at
+0.59 V at tt, against 1.5 V and about 1.0 V when settled). The held sequence
+never dropped lowgain while the amplifier was enabled, so the normal mode
+change from settled low gain was never judged. A transient with that edge on
+the extracted core at fast_hot put MLS at 1.6367 V, above the bench's own
+1.6351 V there. The held sequence now drops lowgain at 40 ns, 30 ns after
+wake, and raises it again at 45 ns, ahead of en falling at 50 ns, so
+power-down (judged from 70 ns) still sees lowgain high. The run length is
+unchanged. RESULTS_AR3
