@@ -90,6 +90,7 @@ def figures(time, vectors, celsius, quiet_time, quiet):
 
     vce_max = max(np.max(vectors[f"{name}_vce"]) for name in hbts)
     held, loop, vce_on = [0.0], [0.0], [0.0]
+    groups = {}
     period = period_index(time)
     for name, base_quiet in zip(hbts, quiet_ib):
         vce, vbe = vectors[f"{name}_vce"], vectors[f"{name}_vbe"]
@@ -105,8 +106,12 @@ def figures(time, vectors, celsius, quiet_time, quiet):
             raise MeasureError(f"{name} conducts after the avalanche-off run ends")
         avalanche = quiet_means - means["ib"][:covered]
         judged = conducting[:covered]
+        group_loop = 0.0
         if np.any(judged):
-            loop.append(np.max(np.clip(avalanche[judged] * means["rbase"][:covered][judged] / thermal, 0, None)))
+            group_loop = float(np.max(np.clip(avalanche[judged] * means["rbase"][:covered][judged] / thermal, 0, None)))
+            loop.append(group_loop)
+        groups[f"{name}_vce_max_v"] = float(np.max(vce))
+        groups[f"{name}_avalanche_max"] = group_loop
         on = np.isin(period, np.nonzero(means["ic"] > CONDUCTING_VCE)[0]) & (vectors[f"{name}_ic"] > CONDUCTING_VCE)
         if np.any(on):
             vce_on.append(np.max(vce[on]))
@@ -118,6 +123,7 @@ def figures(time, vectors, celsius, quiet_time, quiet):
         "pd_vbe_max_v": float(max(held)),
         "avalanche_loop_max": float(max(loop)),
         "lv_gate_max_v": float(gate),
+        **groups,
     }
 
 

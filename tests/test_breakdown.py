@@ -78,6 +78,16 @@ def test_highest_vce_found_in_either_device(first, second):
     assert results["vce_on_max_v"] == pytest.approx(1.58)
 
 
+@pytest.mark.parametrize("first, second", [(1.58, 1.5), (1.5, 1.58)])
+def test_each_group_keeps_its_own_figures(first, second):
+    results = judge(*table(first, second, first_avalanche=2e-6, second_avalanche=60e-6))
+    # q1 peaks at 1.55 V in power-down unless first is higher; q2 at 1.45 V
+    assert results["q1_vce_max_v"] == pytest.approx(max(first, 1.55))
+    assert results["q2_vce_max_v"] == pytest.approx(max(second, 1.45))
+    assert results["q1_avalanche_max"] == pytest.approx(2e-6 * 1000 / THERMAL_27, rel=1e-3)
+    assert results["q2_avalanche_max"] == pytest.approx(60e-6 * 45 / THERMAL_27, rel=1e-3)
+
+
 def test_vce_while_off_is_not_vce_while_conducting():
     vectors, quiet = table()
     # q1 off in power-down at 1.59 V, q2 conducting at 1.5 V
