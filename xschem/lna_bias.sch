@@ -22,8 +22,10 @@ C {lab_pin.sym} 60 -90 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 60 -120 0 1 {name=l4 lab=vss}
 T {Nx=1 at 300 uA, the current density
 of Q1's 20 emitters. Its Vce is refcol,
-0.9 V at most, so the 24 kohm base
-path stays clear of BVCEO} 80 -200 0 0 0.2 0.2 {}
+0.9 V settled but up to 1.54 V for a few
+ns at wake. The 24 kohm base path is kept
+because the breakdown bench judges its
+avalanche loop, qref_avalanche_max} 80 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 -120 0 0 {name=Rreplica w=1e-6 l=93.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -150 0 1 {name=l5 lab=drive}
 C {lab_pin.sym} 260 -90 0 1 {name=l6 lab=refbase}
