@@ -346,7 +346,25 @@ the extracted core at fast_hot put MLS at 1.6367 V, above the bench's own
 1.6351 V there. The held sequence now drops lowgain at 40 ns, 30 ns after
 wake, and raises it again at 45 ns, ahead of en falling at 50 ns, so
 power-down (judged from 70 ns) still sees lowgain high. The run length is
-unchanged. RESULTS_AR3
+unchanged.
+
+The figures of the breakdown bench on the extracted core, with Cpgate in
+place (section 3.9, ``signoff sim`` at the five corners), are given in the
+table below.
+
+========= ========= ============ ============= =============
+Corner    Gate (V)  Vce (V)      Off Vbe (V)   Avalanche
+========= ========= ============ ============= =============
+tt        1.624     1.591        0.207         0.043
+slow_cold 1.629     1.591        0.216         0.035
+slow_hot  1.628     1.590        0.204         0.050
+fast_cold 1.616     1.591        0.213         0.037
+fast_hot  1.637     1.591        0.200         0.045
+========= ========= ============ ============= =============
+
+The new edge sets the gate figure at all five corners: MLS at tt and fast_hot
+(1.637 V against 1.635 V before), and MP2 and MN2 across lowgainb and switch
+at the other three. The gate figure keeps 13 mV to the 1.65 V limit.
 
 6 Model
 =======
