@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from .envelope import period_means as exact_means
-from .netlist import ROOT, cells_text, flatten, logical_lines, parse, run_ngspice, value
+from .netlist import ROOT, cells_text, command_bench, flatten, logical_lines, parse, run_ngspice, value
 from .wrdata import MeasureError, read_table, require
 
 BVCEO_MIN = 1.4
@@ -418,29 +418,16 @@ def deck_text(header, cells_file, runs):
 # Command bench
 # ------------------------------------------------------------------------------
 
+def measure(folder, header, netlist, settings):
+    runs = runs_text(core_devices(netlist), core_devices(schematic_text()))
+    (folder / "breakdown_cells.spice").write_text(cells_text(netlist))
+    (folder / "breakdown.sp").write_text(deck_text(header, folder / "breakdown_cells.spice", runs))
+    run_ngspice(folder, "breakdown.sp", "breakdown.log")
+    return from_folder(folder)
+
+
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        os.environ["SIGNOFF_TEMP"]
-    except KeyError as error:
-        print(f"breakdown: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-
-    try:
-        runs = runs_text(core_devices(netlist), core_devices(schematic_text()))
-        (folder / "breakdown_cells.spice").write_text(cells_text(netlist))
-        (folder / "breakdown.sp").write_text(deck_text(header, folder / "breakdown_cells.spice", runs))
-        run_ngspice(folder, "breakdown.sp", "breakdown.log")
-        results = from_folder(folder)
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"breakdown: {error}", file=sys.stderr)
-        return 1
-
-    for name, figure in results.items():
-        print(f"{name} = {figure:.5f}")
-    return 0
+    return command_bench("breakdown", measure, ["SIGNOFF_TEMP"])
 
 
 if __name__ == "__main__":

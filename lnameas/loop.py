@@ -2,14 +2,13 @@
 # loop.py: bias servo phase margin by Tian's method, command bench
 # ==============================================================================
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .netlist import ROOT, cells_text, instance_paths, logical_lines, nodes_and_model, parse, run_ngspice, same_net
+from .netlist import ROOT, cells_text, command_bench, instance_paths, logical_lines, nodes_and_model, parse, run_ngspice, same_net
 from .wrdata import MeasureError, read_table, require
 
 DECK = ROOT / "benches/loop.sp"
@@ -175,35 +174,26 @@ def figure(log, name):
     return float(values[0])
 
 
+def measure(folder, header, netlist, settings):
+    cells, path = insert_probe(cells_text(netlist))
+    (folder / "loop_cells.spice").write_text(cells)
+    (folder / "loop.sp").write_text(deck_text(header, folder / "loop_cells.spice", path))
+    log = run_ngspice(folder, "loop.sp", "loop.log")
+    q1_load = figure(log, "q1_load_v")
+    if q1_load < LEAST_Q1_LOAD_V:
+        raise MeasureError(f"Q1 is not biased at the operating point (RL drop {q1_load:.3f} V)")
+    frequency, gain = read_sweeps(folder, path)
+    unity, margin = min(unity_crossings(frequency, gain), key=lambda crossing: crossing[1])
+    return {
+        "q1_load_v": q1_load,
+        "loop_dc_gain_db": 20 * np.log10(np.abs(gain[0])),
+        "unity_mhz": unity / 1e6,
+        "phase_margin_deg": margin,
+    }
+
+
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except KeyError as error:
-        print(f"loop: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-
-    try:
-        cells, path = insert_probe(cells_text(netlist))
-        (folder / "loop_cells.spice").write_text(cells)
-        (folder / "loop.sp").write_text(deck_text(header, folder / "loop_cells.spice", path))
-        log = run_ngspice(folder, "loop.sp", "loop.log")
-        q1_load = figure(log, "q1_load_v")
-        if q1_load < LEAST_Q1_LOAD_V:
-            raise MeasureError(f"Q1 is not biased at the operating point (RL drop {q1_load:.3f} V)")
-        frequency, gain = read_sweeps(folder, path)
-        unity, margin = min(unity_crossings(frequency, gain), key=lambda crossing: crossing[1])
-    except (MeasureError, OSError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-
-    magnitude = np.abs(gain)
-    print(f"q1_load_v = {q1_load:.5f}")
-    print(f"loop_dc_gain_db = {20 * np.log10(magnitude[0]):.5f}")
-    print(f"unity_mhz = {unity / 1e6:.5f}")
-    print(f"phase_margin_deg = {margin:.5f}")
-    return 0
+    return command_bench("loop", measure)
 
 
 if __name__ == "__main__":

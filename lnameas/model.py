@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .netlist import ROOT, TOP, cells_text, logical_lines, run_ngspice, value
+from .netlist import ROOT, TOP, cells_text, command_bench, logical_lines, run_ngspice, value
 from .noiseparams import BOLTZMANN, T0, correlation, noise_parameters
 from .wrdata import MeasureError, read_table, require
 
@@ -466,74 +465,63 @@ def output_dbm(amplitude, load=Z0):
 # Command bench
 # ------------------------------------------------------------------------------
 
+def measure(folder, header, netlist, settings):
+    core, parameters, card, osdi = fit_at_corner(folder, header, netlist)
+    model = run_decks(folder, header, card, MODEL_INSTANCE, "model", osdi)
+    tones = two_tone(folder, header, card, MODEL_INSTANCE, TWO_TONE_DBM, TWO_TONE_STEP, "twotone", osdi)
+
+    # S21 at 4.5 GHz
+    figures = {}
+    for mode in ("hg", "lg"):
+        core_db = 20 * math.log10(abs(core[f"s_{mode}"][1, 0]))
+        model_db = 20 * math.log10(abs(model[f"s_{mode}"][1, 0]))
+        figures[f"s21_core_{mode}_db"] = core_db
+        figures[f"s21_model_{mode}_db"] = model_db
+        figures[f"s21_error_{mode}_db"] = abs(model_db - core_db)
+        figures[f"s21_band_error_{mode}_db"] = band_error_db(folder / f"core_sp_{mode}.txt",
+                                                             folder / f"model_sp_{mode}.txt")
+
+    # noise at 4.5 GHz, high gain
+    for name, result in (("core", core), ("model", model)):
+        f_min, rn, y_opt = result["noise"]
+        figures[f"nfmin_{name}_db"] = 10 * math.log10(f_min)
+        figures[f"rn_{name}_ohm"] = rn
+        figures[f"nf50_{name}_db"] = 10 * math.log10(f_min + rn / (1 / Z0) * abs(1 / Z0 - y_opt) ** 2)
+
+    # low-gain compression of the core and of the model; the sweep's lowest
+    # level is held to the core's S21 as a check of the transient chain
+    levels = SWEEP_DBM["lg"]
+    core_gain = transducer_gain_db(levels, core["sweep_lg"][1])
+    model_gain = transducer_gain_db(levels, model["sweep_lg"][1])
+    figures["sweep_gain_error_lg_db"] = abs(core_gain[0] - figures["s21_core_lg_db"])
+    if figures["sweep_gain_error_lg_db"] > 0.2:
+        raise MeasureError(f"the sweep's small-signal gain is {figures['sweep_gain_error_lg_db']:.2f} dB off S21")
+    write_table(folder / "compression_lg.txt", ["pin_dbm", "core_gain_db", "model_gain_db"],
+                zip(levels, core_gain, model_gain))
+    for name, gain in (("core", core_gain), ("model", model_gain)):
+        try:
+            figures[f"p1db_{name}_lg_dbm"] = compression_point(levels, gain)
+        except MeasureError as error:
+            print(f"model: p1db_{name}_lg_dbm not printed, {error}", file=sys.stderr)
+
+    # two tones on the model
+    write_table(folder / "twotone_lg.txt", ["pin_dbm", "fundamental_dbm", "im3_dbm"],
+                [(dbm, output_dbm(np.min(np.abs(fundamental))), output_dbm(np.max(np.abs(products))))
+                 for dbm, fundamental, products in tones])
+    at = TWO_TONE_DBM.index(IIP3_LEVEL_DBM)
+    figures["iip3_lg_dbm"] = intercept(IIP3_LEVEL_DBM, tones[at][1], tones[at][2])
+    below = tones[at - 1]
+    slope = (output_dbm(np.max(np.abs(tones[at][2]))) - output_dbm(np.max(np.abs(below[2])))) / (IIP3_LEVEL_DBM - below[0])
+    if not 2.8 <= slope <= 3.2:
+        raise MeasureError(f"the third-order products grow {slope:.2f} dB/dB at {IIP3_LEVEL_DBM} dBm, not 3")
+    figures["im3_slope_lg"] = slope
+    figures["a3_lg"] = parameters["a3_lg"]
+    figures["a3_hg"] = parameters["a3_hg"]
+    return figures
+
+
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-
-    try:
-        core, parameters, card, osdi = fit_at_corner(folder, header, netlist)
-        model = run_decks(folder, header, card, MODEL_INSTANCE, "model", osdi)
-        tones = two_tone(folder, header, card, MODEL_INSTANCE, TWO_TONE_DBM, TWO_TONE_STEP, "twotone", osdi)
-
-        # S21 at 4.5 GHz
-        figures = {}
-        for mode in ("hg", "lg"):
-            core_db = 20 * math.log10(abs(core[f"s_{mode}"][1, 0]))
-            model_db = 20 * math.log10(abs(model[f"s_{mode}"][1, 0]))
-            figures[f"s21_core_{mode}_db"] = core_db
-            figures[f"s21_model_{mode}_db"] = model_db
-            figures[f"s21_error_{mode}_db"] = abs(model_db - core_db)
-            figures[f"s21_band_error_{mode}_db"] = band_error_db(folder / f"core_sp_{mode}.txt",
-                                                                 folder / f"model_sp_{mode}.txt")
-
-        # noise at 4.5 GHz, high gain
-        for name, result in (("core", core), ("model", model)):
-            f_min, rn, y_opt = result["noise"]
-            figures[f"nfmin_{name}_db"] = 10 * math.log10(f_min)
-            figures[f"rn_{name}_ohm"] = rn
-            figures[f"nf50_{name}_db"] = 10 * math.log10(f_min + rn / (1 / Z0) * abs(1 / Z0 - y_opt) ** 2)
-
-        # low-gain compression of the core and of the model; the sweep's lowest
-        # level is held to the core's S21 as a check of the transient chain
-        levels = SWEEP_DBM["lg"]
-        core_gain = transducer_gain_db(levels, core["sweep_lg"][1])
-        model_gain = transducer_gain_db(levels, model["sweep_lg"][1])
-        figures["sweep_gain_error_lg_db"] = abs(core_gain[0] - figures["s21_core_lg_db"])
-        if figures["sweep_gain_error_lg_db"] > 0.2:
-            raise MeasureError(f"the sweep's small-signal gain is {figures['sweep_gain_error_lg_db']:.2f} dB off S21")
-        write_table(folder / "compression_lg.txt", ["pin_dbm", "core_gain_db", "model_gain_db"],
-                    zip(levels, core_gain, model_gain))
-        for name, gain in (("core", core_gain), ("model", model_gain)):
-            try:
-                figures[f"p1db_{name}_lg_dbm"] = compression_point(levels, gain)
-            except MeasureError as error:
-                print(f"model: p1db_{name}_lg_dbm not printed, {error}", file=sys.stderr)
-
-        # two tones on the model
-        write_table(folder / "twotone_lg.txt", ["pin_dbm", "fundamental_dbm", "im3_dbm"],
-                    [(dbm, output_dbm(np.min(np.abs(fundamental))), output_dbm(np.max(np.abs(products))))
-                     for dbm, fundamental, products in tones])
-        at = TWO_TONE_DBM.index(IIP3_LEVEL_DBM)
-        figures["iip3_lg_dbm"] = intercept(IIP3_LEVEL_DBM, tones[at][1], tones[at][2])
-        below = tones[at - 1]
-        slope = (output_dbm(np.max(np.abs(tones[at][2]))) - output_dbm(np.max(np.abs(below[2])))) / (IIP3_LEVEL_DBM - below[0])
-        if not 2.8 <= slope <= 3.2:
-            raise MeasureError(f"the third-order products grow {slope:.2f} dB/dB at {IIP3_LEVEL_DBM} dBm, not 3")
-        figures["im3_slope_lg"] = slope
-        figures["a3_lg"] = parameters["a3_lg"]
-        figures["a3_hg"] = parameters["a3_hg"]
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-
-    for name, number in figures.items():
-        print(f"{name} = {number:.5f}")
-    return 0
+    return command_bench("model", measure)
 
 
 if __name__ == "__main__":

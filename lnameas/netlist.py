@@ -2,8 +2,10 @@
 # netlist.py: served netlists, searched and flattened for command benches
 # ==============================================================================
 
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from .wrdata import MeasureError
@@ -135,3 +137,31 @@ def run_ngspice(folder, deck, log):
         raise MeasureError(f"ngspice failed, see {folder / log}")
     return text
 
+
+
+def command_bench(name, measure, settings=()):
+    """Runs a command bench. measure(folder, header, netlist, settings) gets
+    signoff's run folder, header and served netlist text, and the named
+    SIGNOFF_ variables; its figures are printed as `name = number`. Returns the
+    exit code: 1 when the environment is incomplete or a run or measure fails."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        values = {setting: os.environ[setting] for setting in settings}
+    except KeyError as error:
+        print(f"{name}: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        figures = measure(folder, header, netlist, values)
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    for figure, number in figures.items():
+        print(f"{figure} = {number:.5f}")
+    return 0

@@ -2,7 +2,6 @@
 # touchstone.py: S- and noise-parameter views, command bench
 # ==============================================================================
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from .netlist import ROOT, cells_text, run_ngspice
+from .netlist import ROOT, cells_text, command_bench, run_ngspice
 from .noiseparams import BOLTZMANN, T0, noise_factor, noise_parameters, reflection
 from .sparams import network_from_table
 from .wrdata import MeasureError, read_table, require
@@ -302,40 +301,27 @@ def comments(mode, core, corner, vdd, temperature):
     ]
 
 
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = os.environ["SIGNOFF_VDD"]
-        temperature = os.environ["SIGNOFF_TEMP"]
-    except KeyError as error:
-        print(f"touchstone: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-
+def measure(folder, header, netlist, settings):
+    corner, vdd, temperature = settings["SIGNOFF_CORNER"], settings["SIGNOFF_VDD"], settings["SIGNOFF_TEMP"]
     results = {}
-    try:
-        cells = folder / "touchstone_cells.spice"
-        cells.write_text(cells_text(netlist))
-        core = describe_core(netlist)
-        for mode in MODES:
-            network, f_min, rn, y_opt = measure_mode(folder, header, cells, mode)
-            path = folder / f"lna_{mode}.s2p"
-            write_touchstone(path, network, f_min, rn, y_opt, comments(mode, core, corner, vdd, temperature))
-            back = read_touchstone(path)
-            if not np.allclose(back.s, network.s, rtol=1e-6, atol=1e-9):
-                raise MeasureError(f"{path.name}: S-parameters read back differ")
-            if not (np.allclose(back.nfmin, f_min, rtol=1e-5) and np.allclose(back.rn, rn, rtol=1e-5)):
-                raise MeasureError(f"{path.name}: noise parameters read back differ")
-            results.update(figures(mode, network, f_min, rn, y_opt))
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"touchstone: {error}", file=sys.stderr)
-        return 1
+    cells = folder / "touchstone_cells.spice"
+    cells.write_text(cells_text(netlist))
+    core = describe_core(netlist)
+    for mode in MODES:
+        network, f_min, rn, y_opt = measure_mode(folder, header, cells, mode)
+        path = folder / f"lna_{mode}.s2p"
+        write_touchstone(path, network, f_min, rn, y_opt, comments(mode, core, corner, vdd, temperature))
+        back = read_touchstone(path)
+        if not np.allclose(back.s, network.s, rtol=1e-6, atol=1e-9):
+            raise MeasureError(f"{path.name}: S-parameters read back differ")
+        if not (np.allclose(back.nfmin, f_min, rtol=1e-5) and np.allclose(back.rn, rn, rtol=1e-5)):
+            raise MeasureError(f"{path.name}: noise parameters read back differ")
+        results.update(figures(mode, network, f_min, rn, y_opt))
+    return results
 
-    for name, value in results.items():
-        print(f"{name} = {value:.5f}")
-    return 0
+
+def main():
+    return command_bench("touchstone", measure, ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"])
 
 
 if __name__ == "__main__":

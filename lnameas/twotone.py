@@ -2,15 +2,13 @@
 # twotone.py: two-tone intercept of the core against the model
 # ==============================================================================
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from .model import (CORE_INSTANCE, MODEL_INSTANCE, fit_at_corner, intercept, output_dbm, two_tone,
                     write_table)
-from .wrdata import MeasureError
+from .netlist import command_bench
 
 # low gain, per tone; the core's transient is 205 ns a level, so levels are few
 LEVELS_DBM = (-30.0, -24.0)
@@ -18,37 +16,25 @@ CORE_STEP = 3e-12
 MODEL_STEP = 2e-12
 
 
+def measure(folder, header, netlist, settings):
+    _, _, card, osdi = fit_at_corner(folder, header, netlist)
+    model = two_tone(folder, header, card, MODEL_INSTANCE, LEVELS_DBM, MODEL_STEP, "twotone_model", osdi)
+    core = two_tone(folder, header, folder / "model_cells.spice", CORE_INSTANCE, LEVELS_DBM, CORE_STEP,
+                    "twotone_core")
+    rows, figures = [], {}
+    for (dbm, core_fundamental, core_products), (_, model_fundamental, model_products) in zip(core, model):
+        name = f"m{abs(dbm):.0f}"
+        figures[f"iip3_core_lg_{name}_dbm"] = intercept(dbm, core_fundamental, core_products)
+        figures[f"iip3_model_lg_{name}_dbm"] = intercept(dbm, model_fundamental, model_products)
+        rows.append((dbm, output_dbm(np.min(np.abs(core_fundamental))), output_dbm(np.max(np.abs(core_products))),
+                     output_dbm(np.min(np.abs(model_fundamental))), output_dbm(np.max(np.abs(model_products)))))
+    write_table(folder / "twotone_core_lg.txt",
+                ["pin_dbm", "core_fundamental_dbm", "core_im3_dbm", "model_fundamental_dbm", "model_im3_dbm"], rows)
+    return figures
+
+
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except KeyError as error:
-        print(f"twotone: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-
-    try:
-        _, _, card, osdi = fit_at_corner(folder, header, netlist)
-        model = two_tone(folder, header, card, MODEL_INSTANCE, LEVELS_DBM, MODEL_STEP, "twotone_model", osdi)
-        core = two_tone(folder, header, folder / "model_cells.spice", CORE_INSTANCE, LEVELS_DBM, CORE_STEP,
-                        "twotone_core")
-        rows, figures = [], {}
-        for (dbm, core_fundamental, core_products), (_, model_fundamental, model_products) in zip(core, model):
-            name = f"m{abs(dbm):.0f}"
-            figures[f"iip3_core_lg_{name}_dbm"] = intercept(dbm, core_fundamental, core_products)
-            figures[f"iip3_model_lg_{name}_dbm"] = intercept(dbm, model_fundamental, model_products)
-            rows.append((dbm, output_dbm(np.min(np.abs(core_fundamental))), output_dbm(np.max(np.abs(core_products))),
-                         output_dbm(np.min(np.abs(model_fundamental))), output_dbm(np.max(np.abs(model_products)))))
-        write_table(folder / "twotone_core_lg.txt",
-                    ["pin_dbm", "core_fundamental_dbm", "core_im3_dbm", "model_fundamental_dbm", "model_im3_dbm"],
-                    rows)
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"twotone: {error}", file=sys.stderr)
-        return 1
-
-    for name, number in figures.items():
-        print(f"{name} = {number:.5f}")
-    return 0
+    return command_bench("twotone", measure)
 
 
 if __name__ == "__main__":
