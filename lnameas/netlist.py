@@ -139,6 +139,12 @@ def run_ngspice(folder, deck, log):
 
 
 
+def served_core_extracted(netlist):
+    """Whether the served lna_core is the Magic extraction (signoff heads it
+    with a comment line) rather than the schematic."""
+    return bool(re.search(r"^\*\s*lna_core, extracted", netlist, re.MULTILINE | re.IGNORECASE))
+
+
 def command_bench(name, measure, settings=()):
     """Runs a command bench. measure(folder, header, netlist, settings) gets
     signoff's run folder, header and served netlist text, and the named
@@ -162,6 +168,9 @@ def command_bench(name, measure, settings=()):
         print(f"{name}: {error}", file=sys.stderr)
         return 1
 
+    # signoff labels a command's figures as schematic ones, so each says
+    # which core it was served
+    figures["served_core_extracted"] = 1.0 if served_core_extracted(netlist) else 0.0
     for figure, number in figures.items():
         print(f"{figure} = {number:.5f}")
     return 0

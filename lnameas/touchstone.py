@@ -2,14 +2,13 @@
 # touchstone.py: S- and noise-parameter views, command bench
 # ==============================================================================
 
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import skrf
 
-from .netlist import ROOT, cells_text, command_bench, run_ngspice
+from .netlist import ROOT, cells_text, command_bench, run_ngspice, served_core_extracted
 from .noiseparams import BOLTZMANN, T0, noise_factor, noise_parameters, reflection
 from .sparams import network_from_table
 from .wrdata import MeasureError, read_table, require
@@ -281,9 +280,7 @@ def figures(mode, network, f_min, rn, y_opt, hertz=4.5e9):
 # ------------------------------------------------------------------------------
 
 def describe_core(netlist):
-    if re.search(r"^\*\s*lna_core, extracted", netlist, re.MULTILINE | re.IGNORECASE):
-        return "extracted core (Magic, capacitance only)"
-    return "schematic core"
+    return "extracted core (Magic, capacitance only)" if served_core_extracted(netlist) else "schematic core"
 
 
 def comments(mode, core, corner, vdd, temperature):

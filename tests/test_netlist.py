@@ -47,3 +47,10 @@ X2 a b
          "parameters": {"nx": "10"}},
         {"path": "xdut.m1", "model": "nmos", "nodes": ["xdut.mid", "out", "0", "0"], "parameters": {"w": "1u"}},
     ]
+
+
+def test_served_core_extracted_reads_signoff_heading():
+    from lnameas.netlist import served_core_extracted
+    assert served_core_extracted("* lna_core, extracted by Magic\n.subckt lna_core a b\n.ends\n")
+    assert not served_core_extracted(".subckt lna_core a b\n.ends\n")
+    assert not served_core_extracted("* lna_gain\n.subckt lna_gain a b\n.ends\n")
