@@ -14,7 +14,10 @@ architecture, made while building the first cut, are reviewed in section 3.
 Unless a row says otherwise, results are from the extracted core (Magic
 extraction of the drawn lna_core, capacitance only, with the lumped coils) in
 the CI run of 2026-12-24 (``.ci/run`` in a fresh clone with an empty HOME, commit a5fb644), at the five corners of the specification. The review of the first
-cut is in section 4, and the crossings in section 5.
+cut is in section 4, and the crossings in section 5. Section 6 reviews the
+model, the Touchstone views and the second circuit fault, and section 7 holds
+the independent review of the architecture changes of section 4; both cite
+``signoff run signoff/lna.toml`` on commit 4140013.
 
 2 Findings
 ==========
@@ -273,7 +276,8 @@ covers it. Figures are from the extracted core in the CI run of this change
 The changes made for these findings alter the architecture (two-cell Q1,
 foot switches under the follower sink and its reference, an RC-delayed
 power-down switch, the held MFB gate drive). They were checked by the runs
-above but have not been reviewed by a reviewer outside the change.
+above and reviewed afterwards by a reviewing agent that had no part in them
+(section 7).
 
 5 Crossings
 ===========
@@ -367,3 +371,174 @@ The table below lists the main figures.
      - 0.031
      - 0.030
      - at most 0.1
+
+6 Review of the model, the views and the second fault
+=====================================================
+
+The Verilog-A model (va/lna.va), its command bench (lnameas/model.py), the
+two-tone run on the extracted core (lnameas/twotone.py), the Touchstone views
+(lnameas/touchstone.py) and the second circuit fault were reviewed after they
+were built, by reading the code and the run logs and by the runs named below.
+Seven findings were raised (M1 to M7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - M1
+     - With its 1 ohm noise node referred to ground, the model lost the
+       reactive part of the correlated noise in .noise, so Bopt was wrong.
+     - serious
+     - Every branch of the model is taken to vss (doc/failures.rst 6.1).
+     - tests/test_model.py runs the compiled model at six source impedances
+       and gets back Fmin, Rn and Yopt within 0.1%. The bench prints the
+       model's NF at 50 ohm beside the core's: equal to 0.001 dB at every
+       corner (``signoff run signoff/lna.toml`` on commit 4140013 (extracted core)).
+   * - M2
+     - A 1 F short in the source network made .noise scatter by 1e-3, and
+       the noise-parameter fit failed above 16 GHz.
+     - minor
+     - 10 nF short, its reactance kept in the source impedance.
+     - tests/test_noiseparams.py and tests/test_touchstone.py: resistive tees
+       of known noise parameters through ngspice. Pass.
+   * - M3
+     - model_hg and model_lg compare S21 at 4.5 GHz, the frequency the
+       two-port is fitted at, so they show that the card and the compiled
+       model reproduce the core, not how far the model can be trusted across
+       the band.
+     - minor
+     - The bench also prints the largest S21 difference from 3.1 to 5.8 GHz
+       (s21_band_error_hg_db and s21_band_error_lg_db), and the datasheet
+       states the model's band.
+     - ``signoff run signoff/lna.toml`` on commit 4140013 (extracted core): 0.67 to 1.05 dB in high gain and 0.58 to 1.09 dB in low gain
+       over the corners; 0.000 dB at 4.5 GHz.
+   * - M4
+     - A negative a3 made the model's output fold back beyond its peak, so a
+       large input gave less output and the two-tone fundamental fell above
+       -15 dBm.
+     - minor
+     - The gain stage holds its output at the peak (doc/failures.rst 6.3).
+     - tests/test_model.py drives the compiled model past its peak: the
+       fundamental does not fall. Passes.
+   * - M5
+     - The cubic term comes from a short single-tone sweep; a wrong node, a
+       factor of two in the source amplitude or a sweep that had not settled
+       would pass unseen into a3.
+     - minor
+     - The sweep's lowest level is held to the core's S21 in low gain and
+       the bench stops beyond 0.2 dB; the levels that set a3 are those within
+       1 dB of the small-signal gain.
+     - sweep_gain_error_lg_db 0.011 to 0.027 dB over the corners (``signoff run signoff/lna.toml`` on commit 4140013 (extracted core)).
+       tests/test_model.py recovers a3 from a synthetic cubic's sweep. Passes.
+   * - M6
+     - The model is a memoryless cubic, so its IIP3 can differ from the
+       transistors' two-tone figure.
+     - note
+     - ``make twotone`` runs two tones 10 MHz apart on the extracted core at
+       tt and compares.
+     - TWOTONE
+   * - M7
+     - The low-gain load switch made narrow, the example slip for a fault
+       that moves a model figure, raised IIP3 here instead of lowering it,
+       because the switch does not limit linearity.
+     - note
+     - The second fault is MP2's source on nsink, which leaves the step
+       switches barely on (doc/failures.rst 6.4).
+     - Fault switch_supply, ``signoff run signoff/lna.toml`` on commit 4140013 (extracted core): caught, iip3_lg -16.1 dBm at fast_cold
+       (-13.2 dBm at tt).
+
+7 Independent review of the last architecture changes
+=====================================================
+
+The architecture changes made for the review of the first cut (section 4:
+two-cell Q1 with the re-centred ladder, foot switches under the follower sink
+and its reference, the RC-delayed release of Moffref, and the held MFB gate
+with MFD, MFP, MFG, CFG, CSW and MCLB) and the short-channel PMOS copy were
+reviewed by a reviewing agent that had no part in them. It worked from the
+schematics, the netlists and the documents, and ran operating points and
+transients of its own on the schematic and on the extracted netlist that
+signoff serves (one ngspice thread a run, fixed seed). It did not run the
+loop, sp, noise, stability, wake or start-up benches, mismatch or the
+crossings, and could not read the process specification, so the 1.65 V gate
+limit and the 1.4 V BVCEO were taken from the project. Five findings were
+raised (AR1 to AR5); the fixes were made and run afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - AR1
+     - For about 5 ns after en rises nothing drives pgate, and cbias and
+       copydrain lift it above vdd through Mcascode while Moffref still holds
+       refcol low: Mpcopy's gate to drain reached 1.637 V at slow_cold on the
+       extracted core, 13 mV under the 1.65 V limit. This set the slow_cold
+       figure of lv_gate_max, which doc/failures.rst 1.4 had put on lowgainb.
+     - minor
+     - Cpgate, 0.3 pF MIM from pgate to vdd, in the schematic and the layout
+       (doc/failures.rst 3.9). Core area unchanged.
+     - Row lv_gate_max, ``signoff run signoff/lna.toml`` on commit 4140013 (extracted core): 1.616 to 1.637 V, now set by the
+       settled low-gain edge (AR3). Loop bench 56.7 to 70.4 degrees, wake at
+       most 52 ns (same run).
+   * - AR2
+     - Qref's base path of 24 kohm was kept because its Vce was said to stay
+       at 0.91 V at most, but at wake refcol peaks at 1.54 V (slow_cold,
+       schematic), above BVCEO for 3.6 to 6.7 ns while Qref carries about
+       0.2 mA. Its avalanche loop was 0.030 to 0.035 in the reviewer's runs.
+     - minor
+     - The exception now rests on the avalanche figure, and the schematic
+       note says so. The breakdown bench prints each HBT group's own highest
+       Vce and avalanche loop (qref_vce_max_v, qref_avalanche_max).
+     - qref_vce_max_v 1.44 to 1.55 V and qref_avalanche_max 0.035 to 0.050,
+       which sets row avalanche_loop at every corner (``signoff run signoff/lna.toml`` on commit 4140013 (extracted core)).
+       tests/test_breakdown.py holds each group's figures apart, in both
+       orders. Passes.
+   * - AR3
+     - The breakdown bench never dropped lowgain from settled low gain while
+       enabled. That edge put MLS at 1.6367 V at fast_hot on the extracted
+       core, above the bench's own worst case there.
+     - minor
+     - The held sequence drops lowgain at 40 ns and raises it at 45 ns,
+       ahead of power-down, with no longer run (doc/failures.rst 5.4).
+     - Row lv_gate_max at the five corners (``signoff run signoff/lna.toml`` on commit 4140013 (extracted core)): 1.637 V at
+       fast_hot on MLS, against 1.635 V before the edge was judged.
+   * - AR4
+     - The gain-mode change takes tens of nanoseconds (MP2 into CSW), and no
+       figure stated it.
+     - note
+     - The wake bench also toggles lowgain from the enabled state in each
+       direction and prints the time to within 1 dB of the new mode's
+       settled gain (switch_to_hg_ns, switch_to_lg_ns).
+     - switch_to_lg_ns 14.7 to 26.0 and switch_to_hg_ns 0.7 to 1.1 over the
+       corners (``signoff run signoff/lna.toml`` on commit 4140013 (extracted core)). tests/test_envelope.py holds both on synthetic
+       records of known settling. Pass.
+   * - AR5
+     - In power-down the iref pin sinks the whole reference current (about
+       0.1 mA) to vss through Moffsink. The off-current row excludes it by its
+       definition.
+     - note
+     - The power bench prints the pin's current in power-down
+       (off_iref_ua), and the datasheet states that the reference source
+       must be switched off with en to reach the off current.
+     - off_iref_ua 121.3 to 122.3 uA at 85 C (``signoff run signoff/lna.toml`` on commit 4140013 (extracted core)); datasheet
+       section 4.3.
+
+The reviewer found these sound, with runs of its own: the foot switches'
+headroom (124 mV above the sink's saturation at slow_cold and 1.425 V, the
+two foot drops within 1 mV), power-down with the foot switches (every node
+with a DC or leakage path, the DC off current no higher than the power
+bench's reading), the delayed release of Moffref (refcol dips 3 to 8 mV
+below vss at wake against 0.17 to 0.22 V without it, and no hazard with
+power-down pulses of 3 to 40 ns or en edges of 5 to 50 ns), the held MFB gate
+in every combination of en and lowgain edges tried (at most 1.623 V on the
+schematic), and the two-cell Q1 with its ladder (``make design`` gives back
+the netlist values).
