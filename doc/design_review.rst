@@ -441,7 +441,8 @@ Seven findings were raised (M1 to M7).
      - note
      - ``make twotone`` runs two tones 10 MHz apart on the extracted core at
        tt and compares.
-     - TWOTONE
+     - ``make twotone`` on commit 5c6e0e4, tt: core -5.99 dBm, model -7.55 dBm
+       (-30 dBm tones); the model is 1.6 dB pessimistic.
    * - M7
      - The low-gain load switch made narrow, the example slip for a fault
        that moves a model figure, raised IIP3 here instead of lowering it,

@@ -134,7 +134,9 @@ below (same run, extracted core and model).
 
 The two-port is fitted at 4.5 GHz, so the model's S21 there equals the core's by construction; across the band it is
 within about 1.1 dB. The model's NF at 50 ohm equals the core's to 0.001 dB at every corner. `make twotone` (outside
-CI) runs two tones 10 MHz apart at 4.5 GHz on the extracted core in low gain at tt. TWOTONE_README
+CI) runs two tones 10 MHz apart at 4.5 GHz on the extracted core in low gain at tt. On commit 5c6e0e4 (the circuit of
+4140013) the core gave an IIP3 of -5.99 dBm from -30 dBm tones and -6.17 dBm from -24 dBm tones, against -7.55 and
+-7.78 dBm from the model, so the model is 1.6 dB pessimistic there.
 
 ### 2.2 Planted faults
 
