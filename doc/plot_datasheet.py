@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from lnameas.envelope import envelope
 from lnameas.sparams import band, mu, network_from_table
-from lnameas.wake import ENABLE_S, SETTLED_WINDOW_S, TONE_HZ
+from lnameas.wake import ENABLE_S, TONE_HZ, settled_amplitude
 from lnameas.wrdata import MeasureError, read_table, require
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
@@ -118,8 +118,7 @@ def wake(spec, values):
         time, (output,) = table(folder / f"wake_{mode}.txt", "time", ["v(rfout)"])
         middle, amplitude = envelope(time, output, TONE_HZ)
         settled_time, (settled_output,) = table(folder / f"settled_{mode}.txt", "time", ["v(rfout)"])
-        settled_middle, settled_amplitude = envelope(settled_time, settled_output, TONE_HZ)
-        settled = float(np.mean(settled_amplitude[settled_middle >= settled_middle[-1] - SETTLED_WINDOW_S]))
+        settled = settled_amplitude(settled_time, settled_output)
         settle_ns = values.get(f"wake_{mode}", "tt")
         curves[mode] = ((middle - ENABLE_S) * 1e9, amplitude * 1e3, settled * 1e3, settle_ns)
     return curves

@@ -315,21 +315,24 @@ def s_band(path):
     return frequency, np.stack([np.stack([s11, s12], axis=-1), np.stack([s21, s22], axis=-1)], axis=-2)
 
 
-def s_matrix(path, frequency=FREQUENCY):
-    """The S-matrix at one frequency, which must be a point of the table."""
-    scale, s = s_band(path)
+def point(scale, s, source, frequency=FREQUENCY):
+    """The S-matrix at one frequency, which must be a point of the band."""
     match = np.nonzero(np.isclose(scale, frequency, rtol=1e-9, atol=0))[0]
     if len(match) != 1:
-        raise MeasureError(f"{path}: no point at {frequency:g} Hz")
+        raise MeasureError(f"{source}: no point at {frequency:g} Hz")
     return s[match[0]]
 
 
-def band_error_db(core_path, model_path):
-    """Largest difference of |S21| in dB between two tables over their points."""
-    core_frequency, core = s_band(core_path)
-    model_frequency, model = s_band(model_path)
+def s_matrix(path, frequency=FREQUENCY):
+    """The S-matrix at one frequency of a wrdata table."""
+    return point(*s_band(path), path, frequency)
+
+
+def band_error_db(core_band, model_band):
+    """Largest difference of |S21| in dB between two bands over their points."""
+    (core_frequency, core), (model_frequency, model) = core_band, model_band
     if core_frequency.shape != model_frequency.shape or not np.allclose(core_frequency, model_frequency, rtol=1e-9):
-        raise MeasureError(f"{core_path} and {model_path} have different frequencies")
+        raise MeasureError("the core's and the model's S-parameters have different frequencies")
     return float(np.max(np.abs(20 * np.log10(np.abs(model[:, 1, 0]) / np.abs(core[:, 1, 0])))))
 
 
@@ -399,7 +402,8 @@ def run_decks(folder, header, cells, instance, prefix, osdi=None):
 
     results = {"printed": printed(log)}
     for mode in ("hg", "lg"):
-        results[f"s_{mode}"] = s_matrix(folder / f"{prefix}_sp_{mode}.txt")
+        results[f"band_{mode}"] = s_band(folder / f"{prefix}_sp_{mode}.txt")
+        results[f"s_{mode}"] = point(*results[f"band_{mode}"], f"{prefix}_sp_{mode}.txt")
         results[f"sweep_{mode}"] = sweep(folder, f"{prefix}_sweep_{mode}", SWEEP_DBM[mode], SWEEP_WINDOW)
     results["noise"] = noise_fit({name[len("inoise_"):]: number for name, number in results["printed"].items()
                                   if name.startswith("inoise_")})
@@ -461,6 +465,11 @@ def output_dbm(amplitude, load=Z0):
     return 10 * math.log10(abs(amplitude) ** 2 / (2 * load) / 1e-3)
 
 
+def two_tone_powers(fundamental, products):
+    """Output power of the weaker tone and of the stronger product, in dBm."""
+    return output_dbm(np.min(np.abs(fundamental))), output_dbm(np.max(np.abs(products)))
+
+
 # ------------------------------------------------------------------------------
 # Command bench
 # ------------------------------------------------------------------------------
@@ -478,8 +487,7 @@ def measure(folder, header, netlist, settings):
         figures[f"s21_core_{mode}_db"] = core_db
         figures[f"s21_model_{mode}_db"] = model_db
         figures[f"s21_error_{mode}_db"] = abs(model_db - core_db)
-        figures[f"s21_band_error_{mode}_db"] = band_error_db(folder / f"core_sp_{mode}.txt",
-                                                             folder / f"model_sp_{mode}.txt")
+        figures[f"s21_band_error_{mode}_db"] = band_error_db(core[f"band_{mode}"], model[f"band_{mode}"])
 
     # noise at 4.5 GHz, high gain
     for name, result in (("core", core), ("model", model)):
@@ -506,8 +514,7 @@ def measure(folder, header, netlist, settings):
 
     # two tones on the model
     write_table(folder / "twotone_lg.txt", ["pin_dbm", "fundamental_dbm", "im3_dbm"],
-                [(dbm, output_dbm(np.min(np.abs(fundamental))), output_dbm(np.max(np.abs(products))))
-                 for dbm, fundamental, products in tones])
+                [(dbm, *two_tone_powers(fundamental, products)) for dbm, fundamental, products in tones])
     at = TWO_TONE_DBM.index(IIP3_LEVEL_DBM)
     figures["iip3_lg_dbm"] = intercept(IIP3_LEVEL_DBM, tones[at][1], tones[at][2])
     below = tones[at - 1]

@@ -138,7 +138,6 @@ def run_ngspice(folder, deck, log):
     return text
 
 
-
 def served_core_extracted(netlist):
     """Whether the served lna_core is the Magic extraction (signoff heads it
     with a comment line) rather than the schematic."""

@@ -4,10 +4,7 @@
 
 import sys
 
-import numpy as np
-
-from .model import (CORE_INSTANCE, MODEL_INSTANCE, fit_at_corner, intercept, output_dbm, two_tone,
-                    write_table)
+from .model import CORE_INSTANCE, MODEL_INSTANCE, fit_at_corner, intercept, two_tone, two_tone_powers, write_table
 from .netlist import command_bench
 
 # low gain, per tone; the core's transient is 205 ns a level, so levels are few
@@ -26,8 +23,8 @@ def measure(folder, header, netlist, settings):
         name = f"m{abs(dbm):.0f}"
         figures[f"iip3_core_lg_{name}_dbm"] = intercept(dbm, core_fundamental, core_products)
         figures[f"iip3_model_lg_{name}_dbm"] = intercept(dbm, model_fundamental, model_products)
-        rows.append((dbm, output_dbm(np.min(np.abs(core_fundamental))), output_dbm(np.max(np.abs(core_products))),
-                     output_dbm(np.min(np.abs(model_fundamental))), output_dbm(np.max(np.abs(model_products)))))
+        rows.append((dbm, *two_tone_powers(core_fundamental, core_products),
+                     *two_tone_powers(model_fundamental, model_products)))
     write_table(folder / "twotone_core_lg.txt",
                 ["pin_dbm", "core_fundamental_dbm", "core_im3_dbm", "model_fundamental_dbm", "model_im3_dbm"], rows)
     return figures

@@ -28,24 +28,28 @@ def read_output(path):
     return time, output
 
 
+def settled_amplitude(time, output):
+    """Mean envelope over the last SETTLED_WINDOW_S of a run."""
+    middle, amplitude = envelope(time, output, TONE_HZ)
+    return float(np.mean(amplitude[middle >= middle[-1] - SETTLED_WINDOW_S]))
+
+
+def settle_ns(time, output, settled):
+    """Time from ENABLE_S until the envelope stays within 1 dB of settled."""
+    middle, amplitude = envelope(time, output, TONE_HZ)
+    return settling_time(middle, amplitude, settled, ENABLE_S) * 1e9
+
+
 def figures(folder):
     folder = Path(folder)
     results = {}
     for mode in MODES:
-        settled_time, settled_output = read_output(folder / f"settled_{mode}.txt")
-        middle, amplitude = envelope(settled_time, settled_output, TONE_HZ)
-        window = middle >= middle[-1] - SETTLED_WINDOW_S
-        settled = float(np.mean(amplitude[window]))
-
-        wake_time, wake_output = read_output(folder / f"wake_{mode}.txt")
-        middle, amplitude = envelope(wake_time, wake_output, TONE_HZ)
-        results[f"settle_{mode}_ns"] = settling_time(middle, amplitude, settled, ENABLE_S) * 1e9
+        settled = settled_amplitude(*read_output(folder / f"settled_{mode}.txt"))
+        results[f"settle_{mode}_ns"] = settle_ns(*read_output(folder / f"wake_{mode}.txt"), settled)
         results[f"gain_{mode}_db"] = 20 * np.log10(settled / available_amplitude(SOURCE_DBM))
 
         # lowgain toggled at ENABLE_S from the other mode, judged against this one
-        switch_time, switch_output = read_output(folder / f"switch_{mode}.txt")
-        middle, amplitude = envelope(switch_time, switch_output, TONE_HZ)
-        results[f"switch_to_{mode}_ns"] = settling_time(middle, amplitude, settled, ENABLE_S) * 1e9
+        results[f"switch_to_{mode}_ns"] = settle_ns(*read_output(folder / f"switch_{mode}.txt"), settled)
     return results
 
 

@@ -236,10 +236,10 @@ def test_band_error_is_the_largest_difference_either_way(tmp_path, first, second
     core[10], model_s21[10] = first, second
     two_port(tmp_path / "core.txt", BAND, 0.1, 0.0, core, 0.2)
     two_port(tmp_path / "model.txt", BAND, 0.1, 0.0, model_s21, 0.2)
-    assert model.band_error_db(tmp_path / "core.txt", tmp_path / "model.txt") == pytest.approx(1.0, abs=1e-6)
+    assert model.band_error_db(model.s_band(tmp_path / "core.txt"), model.s_band(tmp_path / "model.txt")) == pytest.approx(1.0, abs=1e-6)
     two_port(tmp_path / "short.txt", BAND[:-1], 0.1, 0.0, 2.0, 0.2)
     with pytest.raises(MeasureError):
-        model.band_error_db(tmp_path / "core.txt", tmp_path / "short.txt")
+        model.band_error_db(model.s_band(tmp_path / "core.txt"), model.s_band(tmp_path / "short.txt"))
 
 
 def test_coil_inductance_from_the_netlist():
