@@ -422,3 +422,24 @@ high gain. On the extracted core it reads -13.2 dBm at tt and -16.1 dBm at
 fast_cold, so the row fails at the cold corner. Low-gain IIP3 is set by Q1
 under its feedback, and none of the slips tried in the step network took it
 below that of high gain.
+
+7 Build
+=======
+
+7.1 Fault builds racing in the kit's PCell library
+--------------------------------------------------
+
+A sign-off run of the lna configuration failed its faults check: the build of
+switch_supply stopped with "Error parsing .../layout/lna_core.tcl: Traceback",
+while step_polarity, built at the same time, passed. The kit's PCell library
+writes each of its modules, preprocessed, to NAME_pre.py in the system's
+temporary folder, imports it and deletes it; two npn_pcell.py runs at once
+delete each other's file (FileNotFoundError on via_stack_code_pre.py, seen
+once in eight paired runs here). The race depends on timing, so earlier runs
+passed. npn_pcell.py now gives the library a temporary folder of its own
+for the import. tests/test_layout.py starts eight runs at once on one TMPDIR:
+without the fix it failed five times in five, with it it passed five times in
+five. Magic kept only the first line of Python's report, so lna_core.tcl now
+catches the failure and writes the whole of it to the log, which the Makefile
+prints. .ci/run sets PYTHON_EXE to the Python it installs klayout into, so the
+fault builds use the same one as the main build.

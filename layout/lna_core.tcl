@@ -251,7 +251,12 @@ proc npn_cell {emitters} {
     global npn_cells env
     set cell npn13G2_x$emitters
     if {[lsearch $npn_cells $cell] < 0} {
-        exec $env(PYTHON_EXE) [file join $::script_dir npn_pcell.py] $cell $emitters $cell.gds
+        # the whole of Python's report goes to the log; Magic keeps only its first line
+        if {[catch {exec $env(PYTHON_EXE) [file join $::script_dir npn_pcell.py] \
+                        $cell $emitters $cell.gds} message]} {
+            puts "npn_pcell.py failed for $cell:\n$message"
+            quit -noprompt
+        }
         gds read $cell.gds
         lappend npn_cells $cell
     }

@@ -3,14 +3,26 @@
 # ==============================================================================
 
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes each preprocessed module to
+# tempfile.gettempdir()/NAME_pre.py and deletes it after import; two builds
+# that import it at once (the sign-off runs its fault builds side by side)
+# delete each other's file. Each run gets a private temporary folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix="npn_pcell-")
 
 KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path.append(os.path.join(KLAYOUT_TECH, "python"))
 sys.path.append(os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python"))
 
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+try:
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 
 def main():

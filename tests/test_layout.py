@@ -2,6 +2,7 @@
 # test_layout.py: EXTBlock fix-up of the core GDS
 # ==============================================================================
 
+import os
 import subprocess
 import sys
 
@@ -69,3 +70,44 @@ def test_garbled_input_fails(tmp_path, garbage):
     source = tmp_path / "bad.gds"
     source.write_bytes(garbage)
     assert run(source, tmp_path / "out.gds").returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# npn_pcell.py: the kit's PCell library, imported by several builds at once
+# ------------------------------------------------------------------------------
+
+PCELL = ROOT / "layout" / "npn_pcell.py"
+
+
+def test_npn_pcell_runs_side_by_side_in_one_temporary_folder(tmp_path):
+    # the kit's library writes and deletes NAME_pre.py in the temporary folder;
+    # eight runs at once that share one TMPDIR must all write their cell
+    shared = tmp_path / "tmp"
+    shared.mkdir()
+    env = dict(os.environ, TMPDIR=str(shared))
+    runs = []
+    for index, emitters in enumerate((1, 2) * 4):
+        out = tmp_path / f"q{index}.gds"
+        runs.append((out, emitters, subprocess.Popen(
+            [sys.executable, str(PCELL), f"q{index}", str(emitters), str(out)],
+            env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)))
+    for out, emitters, run in runs:
+        log = run.communicate(timeout=300)[0]
+        assert run.returncode == 0, log
+        layout = db.Layout()
+        layout.read(str(out))
+        assert layout.top_cell().name == out.stem
+        # one EmWind (33/0) shape per emitter
+        index = layout.find_layer(33, 0)
+        assert index is not None
+        windows = db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+        assert windows.count() == emitters
+    assert list(shared.iterdir()) == []
+
+
+def test_npn_pcell_refuses_a_missing_argument(tmp_path):
+    run = subprocess.run([sys.executable, str(PCELL), "q", str(tmp_path / "q.gds")],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "usage" in run.stderr
+    assert not (tmp_path / "q.gds").exists()
