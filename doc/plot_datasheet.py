@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lnameas.envelope import envelope
+from lnameas.model import IIP3_LEVEL_DBM
 from lnameas.sparams import band, mu, network_from_table
 from lnameas.wake import ENABLE_S, TONE_HZ, settled_amplitude
 from lnameas.wrdata import MeasureError, read_table, require
@@ -31,6 +32,9 @@ DPI = 100
 
 # a plotted curve must give back the printed row within these
 DB_TOLERANCE = 0.01
+# the table pairs the weaker tone with the stronger product; the row takes the
+# weaker side, which is the same pair unless the sides differ by this much
+IIP3_TOLERANCE = 0.05
 MU_TOLERANCE = 1e-3
 
 PLOTS = ("s21", "s11", "nf", "wake", "mu", "compression", "twotone")
@@ -147,13 +151,23 @@ def compression(spec, values):
 def twotone(spec, values):
     path = spec / "model" / "tt" / "twotone_lg.txt"
     pin, (fundamental, im3) = table(path, "pin_dbm", ["fundamental_dbm", "im3_dbm"])
-    return pin, fundamental, im3, values.get("iip3_lg", "tt")
+    iip3 = values.get("iip3_lg", "tt")
+    at = level_index(pin, IIP3_LEVEL_DBM, path)
+    agree(extrapolated_iip3(pin[at], fundamental[at], im3[at]), iip3, IIP3_TOLERANCE, f"{path} IIP3")
+    return pin, fundamental, im3, iip3
+
+
+def level_index(pin, level, path):
+    at = np.flatnonzero(np.isclose(pin, level, atol=1e-6))
+    if at.size != 1:
+        raise MeasureError(f"{path}: no row at {level} dBm")
+    return int(at[0])
 
 
 def extrapolated_iip3(pin, fundamental, im3):
-    """Input power where the slope-1 and slope-3 lines through the lowest
-    input point cross."""
-    return pin[0] + (fundamental[0] - im3[0]) / 2
+    """Input power where the slope-1 line through the fundamental and the
+    slope-3 line through the product cross, from one input level."""
+    return pin + (fundamental - im3) / 2
 
 
 # ------------------------------------------------------------------------------
@@ -240,12 +254,15 @@ def draw_twotone(data, path, run):
     figure, axes = new_figure("Input power per tone (dBm)", "Output power per tone (dBm)")
     axes.plot(pin, fundamental, marker="o", markersize=3, linewidth=1, label="fundamental")
     axes.plot(pin, im3, marker="s", markersize=3, linewidth=1, label="third-order product")
+    # slope-1 and slope-3 lines through the level the row reads, crossing at the IIP3
+    at = level_index(pin, IIP3_LEVEL_DBM, "twotone")
     reach = np.linspace(pin[0], max(pin[-1], iip3) + 2, 50)
-    axes.plot(reach, fundamental[0] + (reach - pin[0]), color="grey", linewidth=0.5, linestyle=":")
-    axes.plot(reach, im3[0] + 3 * (reach - pin[0]), color="grey", linewidth=0.5, linestyle=":")
+    axes.plot(reach, fundamental[at] + (reach - pin[at]), color="grey", linewidth=0.5, linestyle=":")
+    axes.plot(reach, im3[at] + 3 * (reach - pin[at]), color="grey", linewidth=0.5, linestyle=":")
     axes.axvline(iip3, color="tab:red", linewidth=0.8, label=f"IIP3 {iip3:.1f} dBm (row iip3_lg)")
+    crossing = fundamental[at] + (iip3 - pin[at])
     axes.set_ylim(bottom=min(im3.min(), fundamental.min()) - 5,
-                  top=fundamental.max() + 10)
+                  top=max(fundamental.max(), crossing) + 8)
     axes.legend(fontsize=7, loc="lower right")
     save(figure, path, run)
 

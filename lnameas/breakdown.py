@@ -132,15 +132,18 @@ def worst(results):
     return {figure: max(result[figure] for result in results) for figure in results[0]}
 
 
-def from_folder(folder):
-    celsius = os.environ.get("SIGNOFF_TEMP")
-    if celsius is None:
-        raise MeasureError("SIGNOFF_TEMP is not set")
+def from_folder(folder, temperature):
+    """Worst figures of the sequences in folder; temperature is the corner's
+    SIGNOFF_TEMP in degrees Celsius, as text."""
+    try:
+        celsius = float(temperature)
+    except (TypeError, ValueError):
+        raise MeasureError(f"SIGNOFF_TEMP {temperature!r} is not a temperature") from None
     results = []
     for sequence in SEQUENCES:
         time, vectors = read_table(Path(folder) / f"{sequence}.txt")
         quiet_time, quiet = read_table(Path(folder) / f"{sequence}_noavl.txt")
-        results.append(figures(time, vectors, float(celsius), quiet_time, quiet))
+        results.append(figures(time, vectors, celsius, quiet_time, quiet))
     return worst(results)
 
 
@@ -423,7 +426,7 @@ def measure(folder, header, netlist, settings):
     (folder / "breakdown_cells.spice").write_text(cells_text(netlist))
     (folder / "breakdown.sp").write_text(deck_text(header, folder / "breakdown_cells.spice", runs))
     run_ngspice(folder, "breakdown.sp", "breakdown.log")
-    return from_folder(folder)
+    return from_folder(folder, settings["SIGNOFF_TEMP"])
 
 
 def main():

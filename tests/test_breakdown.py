@@ -182,28 +182,38 @@ def write_sequence(folder, name, vectors, quiet):
     write_table(folder / f"{name}_noavl.txt", "time", TIME[::20], {k: v[::20] for k, v in quiet.items()})
 
 
-def test_tables_fail_without_files_or_temperature(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+def test_tables_fail_without_files_or_temperature(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
-        from_folder(tmp_path)
+        from_folder(tmp_path, "27")
 
     write_sequence(tmp_path, "switched", *table())
     with pytest.raises(MeasureError, match="held.txt: no such file"):
-        from_folder(tmp_path)
+        from_folder(tmp_path, "27")
 
     write_sequence(tmp_path, "held", *table(second_vce=1.56))
     (tmp_path / "held_noavl.txt").unlink()
     with pytest.raises(MeasureError, match="held_noavl.txt: no such file"):
-        from_folder(tmp_path)
+        from_folder(tmp_path, "27")
 
     write_sequence(tmp_path, "held", *table(second_vce=1.56))
-    monkeypatch.delenv("SIGNOFF_TEMP")
-    with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
-        from_folder(tmp_path)
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    results = from_folder(tmp_path)
+    for garbled in ("", "warm", None):
+        with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
+            from_folder(tmp_path, garbled)
+    results = from_folder(tmp_path, "27")
     assert results["vce_max_v"] == pytest.approx(1.56)
     assert results["vce_on_max_v"] == pytest.approx(1.56)
+
+
+def test_command_fails_without_temperature(tmp_path):
+    netlist = tmp_path / "served.spice"
+    netlist.write_text("* empty\n")
+    environment = {"PATH": os.environ["PATH"], "HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_HEADER": "* header", "SIGNOFF_NETLIST": str(netlist)}
+    result = subprocess.run([sys.executable, "-m", "lnameas.breakdown"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "SIGNOFF_TEMP is not set" in result.stderr
+    assert " = " not in result.stdout
 
 
 # ------------------------------------------------------------------------------

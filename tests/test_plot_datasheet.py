@@ -78,7 +78,10 @@ def make_run(root):
     folder = spec / "model" / "tt"
     folder.mkdir(parents=True)
     model_tables.write(folder)
-    rows.append("iip3_lg,tt,-8.0,dBm,model")
+    # the row as the model bench prints it: read from the tones at -30 dBm,
+    # where the cubic's compression puts it 0.08 dB below its -8 dBm
+    fundamental, im3 = model_tables.two_tone(-30.0)
+    rows.append(f"iip3_lg,tt,{-30.0 + (fundamental - im3) / 2:.6g},dBm,model")
 
     (spec / "values.csv").write_text("\n".join(rows) + "\n")
     return root
@@ -111,12 +114,11 @@ def test_every_plot_is_written_small(run, tmp_path):
 
 def test_known_cubic_gives_its_iip3():
     pin = np.arange(-40.0, -9.0, 2.0)
-    a1, a3 = model_tables.coefficients(6.0, -8.0)
-    tone_amplitude = model_tables.amplitude(pin)
-    fundamental = model_tables.power_dbm(np.abs(a1 * tone_amplitude + 2.25 * a3 * tone_amplitude ** 3))
-    im3 = model_tables.power_dbm(np.abs(0.75 * a3 * tone_amplitude ** 3))
+    fundamental, im3 = model_tables.two_tone(pin)
     assert fundamental[0] == pytest.approx(-34.0, abs=0.03)
-    assert plot_datasheet.extrapolated_iip3(pin, fundamental, im3) == pytest.approx(-8.0, abs=0.05)
+    assert plot_datasheet.extrapolated_iip3(pin[0], fundamental[0], im3[0]) == pytest.approx(-8.0, abs=0.05)
+    # swapped fundamental and product give the mirror image, far from it
+    assert plot_datasheet.extrapolated_iip3(pin[0], im3[0], fundamental[0]) < -70
 
 
 # ------------------------------------------------------------------------------
@@ -171,6 +173,20 @@ def test_data_from_another_run_fails(run, tmp_path):
              for line in lines]
     path.write_text("".join(lines))
     fails(run, tmp_path / "out", "not from this run")
+
+
+def test_twotone_table_from_another_run_fails(run, tmp_path):
+    path = run / "spec" / "values.csv"
+    lines = [line.replace(line.split(",")[2], "-7.9") if line.startswith("iip3_lg,tt") else line
+             for line in path.read_text().splitlines(True)]
+    path.write_text("".join(lines))
+    fails(run, tmp_path / "out", "twotone_lg.txt IIP3")
+
+
+def test_twotone_table_without_the_row_level_fails(run, tmp_path):
+    path = run / "spec" / "model" / "tt" / "twotone_lg.txt"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("-30.000")))
+    fails(run, tmp_path / "out", "no row at -30.0 dBm")
 
 
 def test_missing_values_file_fails(run, tmp_path):
