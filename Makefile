@@ -84,7 +84,7 @@ twotone: netlists layout
 	signoff sim signoff/lna.toml twotone --corner tt
 
 # corners the specification's ranges allow beyond the five of sign-off; not in CI
-crossings: netlists
+crossings: netlists layout
 	signoff run crossings/lna_crossings.toml
 
 lock:
