@@ -236,9 +236,9 @@ covers it. Figures are from the extracted core in the CI run of this change
        two-cell Q1, Qref placed between Q1's cells. Qref keeps a 24 kohm base
        path, because its Vce is refcol, at most 0.91 V in any state, well
        below BVCEO (1.4 V), and it is held at Vce = 0 in power-down.
-     - ``make currents`` (schematic): Q1 5.94, 4.45, 6.65, 4.99 and 7.38 mA
-       against 6.00, 4.66, 7.16, 4.66 and 7.16 mA (-7.1% to +7.1%). Over 16
-       samples at tt (same bench) Q1 runs from 4.88 to 6.97 mA, sigma 9.0%,
+     - ``make currents`` at f6f91b3 (schematic): Q1 5.93, 4.45, 6.65, 4.97
+       and 7.36 mA against 6.00, 4.66, 7.16, 4.66 and 7.16 mA (-7.1% to
+       +6.7%). Over 16 samples at tt (same bench) Q1 runs from 4.90 to 6.98 mA, sigma 9.0%,
        set by the kit's per-instance HBT area spread (doc/failures.rst 3.7).
    * - FC6
      - The design equations printed NF 1.30 dB at 4.5 GHz against 2.06 dB
@@ -543,3 +543,35 @@ power-down pulses of 3 to 40 ns or en edges of 5 to 50 ns), the held MFB gate
 in every combination of en and lowgain edges tried (at most 1.623 V on the
 schematic), and the two-cell Q1 with its ladder (``make design`` gives back
 the netlist values).
+
+8 Fault builds in the sign-off
+==============================
+
+A sign-off run of the lna configuration in CI failed its faults check on
+commit afad836 with the core and its rows unchanged. One finding, from that
+run's log and the runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - SB1
+     - The build of fault switch_supply stopped in the layout script with a
+       Python traceback while step_polarity, built at the same time, passed.
+       The kit's PCell library writes its preprocessed modules to one name in
+       the system's temporary folder and deletes them after import, so two
+       npn_pcell.py runs at once delete each other's file.
+     - major
+     - npn_pcell.py gives the library a temporary folder of its own; the
+       layout script writes Python's whole report to its log; .ci/run sets
+       PYTHON_EXE once for the main and the fault builds (doc/failures.rst
+       7.1).
+     - tests/test_layout.py starts eight npn_pcell.py runs at once on one
+       TMPDIR: five failures in five runs without the fix, five passes with
+       it. Both faults built and were caught in ``.ci/run`` on a clean clone
+       (section 8 of the README names the run).

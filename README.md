@@ -106,16 +106,16 @@ The drawn core is signed off by `signoff run signoff/lna_core.toml` in the same 
 
 Q1 and Q2 currents come from the schematic-only bench `currents` (`make currents`, schematic), because the
 extraction merges their parallel cells and keeps no names for probes. The Q1 target is 6 mA x T/300.15 K. The run
-below predates Cpgate, a capacitor that does not move the operating point, and was not repeated.
+below is `make currents` at commit f6f91b3.
 
 | Current | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Q1 (mA) | 5.94 | 4.45 | 6.65 | 4.99 | 7.38 |
+| Q1 (mA) | 5.93 | 4.45 | 6.65 | 4.97 | 7.36 |
 | Q1 target (mA) | 6.00 | 4.66 | 7.16 | 4.66 | 7.16 |
-| Q2 (mA) | 5.84 | 4.23 | 6.65 | 4.82 | 7.35 |
+| Q2 (mA) | 5.79 | 4.19 | 6.59 | 4.78 | 7.30 |
 
-Over 16 mismatch samples at tt, Q1 runs from 4.88 to 6.97 mA (-18% to +16%, sigma 9.0%; `signoff sim
-signoff/lna.toml currents --corner tt --samples 16 --schematic`). The kit draws each npn13G2 instance's area with a
+Over 16 mismatch samples at tt, Q1 runs from 4.90 to 6.98 mA (-17% to +18%, sigma 9.0%; `signoff sim
+signoff/lna.toml currents --corner tt --samples 16 --schematic` at f6f91b3). The kit draws each npn13G2 instance's area with a
 10% spread whatever its Nx, and Qref is one instance (doc/failures.rst 3.7).
 
 ### 2.1 Model
