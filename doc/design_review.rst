@@ -282,95 +282,137 @@ above and reviewed afterwards by a reviewing agent that had no part in them
 5 Crossings
 ===========
 
-Each block's benches ran once at the crossings that the specification's ranges
-allow and the five corners leave out, with ``make crossings``
-(crossings/lna_crossings.toml, schematic netlists without wire loads). S21, NF
-and mu were also run on the extracted core with a copy of that configuration
-given lna_core's layout key (``signoff sim`` of the sp, noise and stability
-benches). Every row was met, so no case was added to the project's own rows.
-The table below lists the main figures.
+The sp, stability, noise, wake, breakdown, loop and start-up benches of the
+sign-off (not the model and power benches, and no mismatch samples) were run
+at the crossings that the specification's ranges allow
+and the five corners leave out, with ``make crossings``
+(crossings/lna_crossings.toml) on commit ce89013, on the extracted core as in
+the sign-off (the breakdown and loop commands printed served_core_extracted 1
+at every crossing). It ended SIGNOFF PASS: every row was met, so no case was
+added to the project's own rows. The table below lists the figures of that
+run. An earlier run of the crossings, made before Cpgate and the longer
+breakdown sequence, had served the breakdown and loop commands the schematic;
+its figures are replaced by these.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
-   * - Figure
+   * - Figure, extracted core
      - ff, 1.425 V, 85 C
      - all slow, 85 C
      - all fast, -40 C
      - ss, bcs passives, -40 C
      - ff, wcs passives, 85 C
      - Limit
-   * - S21 lowest, extracted (dB)
+   * - S21 lowest (dB)
      - 16.52
-     - 15.31
+     - 15.30
      - 17.22
-     - 15.20
-     - 17.57
+     - 15.19
+     - 17.56
      - at least 14
-   * - S11 high gain highest, extracted (dB)
-     - -13.8
-     - -14.9
-     - -14.4
-     - -12.9
-     - -15.5
+   * - S11 high gain highest (dB)
+     - -13.7
+     - -14.8
+     - -14.3
+     - -12.8
+     - -15.3
      - at most -8
-   * - Gain step, extracted (dB)
+   * - S11 low gain highest (dB)
+     - -16.3
+     - -17.9
+     - -15.2
+     - -16.8
+     - -15.9
+     - at most -8
+   * - Gain step (dB)
      - 10.32
      - 9.42
      - 10.75
-     - 9.85
+     - 9.84
      - 10.27
      - 8 to 12
-   * - NF highest, extracted (dB)
+   * - NF highest (dB)
      - 2.70
      - 2.96
      - 1.89
      - 2.25
      - 2.53
      - at most 4.5
-   * - mu lowest, extracted
+   * - mu lowest, high gain
      - 1.117
      - 1.099
      - 1.120
-     - 1.114
+     - 1.113
+     - 1.101
+     - above 1
+   * - mu lowest, low gain
+     - 1.119
+     - 1.102
+     - 1.120
+     - 1.121
      - 1.100
      - above 1
-   * - Wake, high gain, schematic (ns)
+   * - Wake, high gain (ns)
+     - 25
+     - 33
+     - 38
      - 32
-     - 36
-     - 40
-     - 40
-     - 44
+     - 39
      - at most 200
-   * - Start-up gain, schematic (dB)
-     - 18.68
-     - 18.09
-     - 19.33
-     - 17.42
-     - 20.25
+   * - Wake, low gain (ns)
+     - 24
+     - 35
+     - 27
+     - 33
+     - 34
+     - at most 200
+   * - Start-up gain (dB)
+     - 17.51
+     - 16.57
+     - 18.18
+     - 16.23
+     - 18.73
      - at least 14
-   * - Servo phase margin, schematic (deg)
-     - 51.4
-     - 62.9
-     - 55.4
+   * - Servo phase margin (deg)
      - 56.4
-     - 56.6
+     - 64.3
+     - 63.1
+     - 61.5
+     - 64.2
      - at least 45
-   * - sg13_lv gate to channel at 1.575 V, schematic (V)
-     - 1.634
-     - 1.625
-     - 1.626
-     - 1.624
-     - 1.635
+   * - sg13_lv gate to channel at 1.575 V (V)
+     - 1.637
+     - 1.628
+     - 1.627
+     - 1.629
+     - 1.631
      - at most 1.65
-   * - Avalanche loop at 1.575 V, schematic
-     - 0.031
-     - 0.041
-     - 0.029
-     - 0.031
-     - 0.030
+   * - HBT Vce highest at 1.575 V (V)
+     - 1.591
+     - 1.590
+     - 1.591
+     - 1.590
+     - 1.591
+     - at most 1.6
+   * - Avalanche loop at 1.575 V
+     - 0.045
+     - 0.049
+     - 0.037
+     - 0.035
+     - 0.043
      - at most 0.1
+   * - Vbe held off in power-down, highest (V)
+     - 0.200
+     - 0.218
+     - 0.200
+     - 0.204
+     - 0.214
+     - at most 0.3
+
+The breakdown figures are taken at 1.575 V at every crossing, as the row
+asks, whatever the crossing's own supply.
 
 6 Review of the model, the views and the second fault
 =====================================================
@@ -442,7 +484,9 @@ Seven findings were raised (M1 to M7).
      - ``make twotone`` runs two tones 10 MHz apart on the extracted core at
        tt and compares.
      - ``make twotone`` on commit 5c6e0e4, tt: core -5.99 dBm, model -7.55 dBm
-       (-30 dBm tones); the model is 1.6 dB pessimistic.
+       (-30 dBm tones). The twotone bench on f6f91b3 at slow_cold and
+       fast_cold: core -8.94 and -8.33 dBm, model -10.22 and -9.93 dBm. The
+       model is 1.3 to 1.6 dB pessimistic at the three corners run.
    * - M7
      - The low-gain load switch made narrow, the example slip for a fault
        that moves a model figure, raised IIP3 here instead of lowering it,

@@ -136,7 +136,9 @@ The two-port is fitted at 4.5 GHz, so the model's S21 there equals the core's by
 within about 1.1 dB. The model's NF at 50 ohm equals the core's to 0.001 dB at every corner. `make twotone` (outside
 CI) runs two tones 10 MHz apart at 4.5 GHz on the extracted core in low gain at tt. On commit 5c6e0e4 (the circuit of
 4140013) the core gave an IIP3 of -5.99 dBm from -30 dBm tones and -6.17 dBm from -24 dBm tones, against -7.55 and
--7.78 dBm from the model, so the model is 1.6 dB pessimistic there.
+-7.78 dBm from the model. The same bench at slow_cold and fast_cold (`signoff sim signoff/lna.toml twotone --corner
+slow_cold,fast_cold` on f6f91b3, same circuit) gave -8.94 and -8.33 dBm from -30 dBm tones, against -10.22 and -9.93
+dBm from the model. The model is 1.3 to 1.6 dB pessimistic at the three corners run; slow_hot and fast_hot were not run.
 
 ### 2.2 Planted faults
 
@@ -151,8 +153,10 @@ The planted faults are caught in the same run.
 ### 2.3 Crossings
 
 The crossings outside the five corners (ff at 1.425 V and 85 C, all slow hot, all fast cold, ss with bcs passives
-cold, ff with wcs passives hot) met every row in runs made before Cpgate and the longer breakdown sequence; their
-figures are in doc/design_review.rst section 5. They were not repeated.
+cold, ff with wcs passives hot) met every row that their benches judge in `make crossings` on commit ce89013 (extracted
+core; sp, stability, noise, wake, breakdown, loop and start-up benches, no mismatch), which ended SIGNOFF PASS: S21 15.19
+to 17.56 dB, NF at most 2.96 dB, lv_gate 1.627 to 1.637 V, avalanche loop at most 0.049. The figures are in
+doc/design_review.rst section 5.
 
 ### 2.4 Touchstone views
 
@@ -201,7 +205,7 @@ The tests alone, after the netlists are built:
 | `make currents` | Q1 and Q2 currents at the five corners, schematic |
 | `make touchstone` | views/lna_hg.s2p and views/lna_lg.s2p, extracted core at tt |
 | `make twotone` | two-tone IIP3 of the extracted core in low gain at tt against the model, about 25 minutes, not in CI |
-| `make crossings` | every bench at the crossings outside the five corners, schematic, not in CI |
+| `make crossings` | the sp, stability, noise, wake, breakdown, loop and start-up benches at the crossings outside the five corners, extracted core, not in CI (about 30 minutes on 8 cores) |
 | `make signoff` | `signoff run signoff/lna.toml` |
 | `make lock` | copies the locked limits |
 
