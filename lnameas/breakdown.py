@@ -24,6 +24,7 @@
 # Devices are found by model and nets in the netlist served, hierarchical
 # schematic or flat extraction, and held against the schematic's groups.
 
+import math
 import os
 import re
 import sys
@@ -138,7 +139,9 @@ def from_folder(folder, temperature):
     try:
         celsius = float(temperature)
     except (TypeError, ValueError):
-        raise MeasureError(f"SIGNOFF_TEMP {temperature!r} is not a temperature") from None
+        celsius = math.nan
+    if not math.isfinite(celsius):
+        raise MeasureError(f"SIGNOFF_TEMP {temperature!r} is not a temperature")
     results = []
     for sequence in SEQUENCES:
         time, vectors = read_table(Path(folder) / f"{sequence}.txt")

@@ -196,7 +196,7 @@ def test_tables_fail_without_files_or_temperature(tmp_path):
         from_folder(tmp_path, "27")
 
     write_sequence(tmp_path, "held", *table(second_vce=1.56))
-    for garbled in ("", "warm", None):
+    for garbled in ("", "warm", "nan", None):
         with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
             from_folder(tmp_path, garbled)
     results = from_folder(tmp_path, "27")
