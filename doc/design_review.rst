@@ -617,5 +617,5 @@ run's log and the runs below.
        7.1).
      - tests/test_layout.py starts eight npn_pcell.py runs at once on one
        TMPDIR: five failures in five runs without the fix, five passes with
-       it. Both faults built and were caught in ``.ci/run`` on a clean clone
-       (section 8 of the README names the run).
+       it. ``signoff run signoff/lna.toml --only faults`` on commit 9839301:
+       both faults built and were caught (faults 2 of 2 passed).
