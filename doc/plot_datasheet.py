@@ -154,7 +154,7 @@ def twotone(spec, values):
     iip3 = values.get("iip3_lg", "tt")
     at = level_index(pin, IIP3_LEVEL_DBM, path)
     agree(extrapolated_iip3(pin[at], fundamental[at], im3[at]), iip3, IIP3_TOLERANCE, f"{path} IIP3")
-    return pin, fundamental, im3, iip3
+    return pin, fundamental, im3, iip3, at
 
 
 def level_index(pin, level, path):
@@ -250,12 +250,11 @@ def draw_compression(data, path, run):
 
 
 def draw_twotone(data, path, run):
-    pin, fundamental, im3, iip3 = data
+    pin, fundamental, im3, iip3, at = data
     figure, axes = new_figure("Input power per tone (dBm)", "Output power per tone (dBm)")
     axes.plot(pin, fundamental, marker="o", markersize=3, linewidth=1, label="fundamental")
     axes.plot(pin, im3, marker="s", markersize=3, linewidth=1, label="third-order product")
-    # slope-1 and slope-3 lines through the level the row reads, crossing at the IIP3
-    at = level_index(pin, IIP3_LEVEL_DBM, "twotone")
+    # slope-1 and slope-3 lines through the level the row reads (index at), crossing at the IIP3
     reach = np.linspace(pin[0], max(pin[-1], iip3) + 2, 50)
     axes.plot(reach, fundamental[at] + (reach - pin[at]), color="grey", linewidth=0.5, linestyle=":")
     axes.plot(reach, im3[at] + 3 * (reach - pin[at]), color="grey", linewidth=0.5, linestyle=":")
