@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout layout-png plots test signoff design rules currents touchstone twotone crossings lock clean
+.PHONY: all netlists layout layout-png plots test signoff design rules currents budget touchstone twotone crossings lock clean
 
 all: netlists
 
@@ -69,6 +69,10 @@ rules:
 # Q1 and Q2 collector currents at the five corners and 16 samples, schematic
 currents: netlists
 	signoff sim signoff/lna.toml currents --schematic
+
+# S21 cost and follower headroom of the wiring resistance budget, schematic
+budget: netlists
+	signoff sim signoff/lna.toml budget --corner slow_hot,slow_cold,fast_hot --schematic
 
 # S- and noise-parameter views of both gain modes, extracted core at tt
 TOUCHSTONE_RUN := build/signoff/lna.sim.touchstone/spec/touchstone/tt
