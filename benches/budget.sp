@@ -87,6 +87,8 @@ set run = $curplot
 setplot const
 let s21_zero_db = {$run}.s21_hg_min_db
 
+* Msink1 stands for the four sink units. PSP's vsat is vds less vdss, the
+* sink's margin in saturation.
 destroy all
 op
 let q2_emitter_zero_v  = v(xfollow.emitter)
