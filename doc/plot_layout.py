@@ -34,7 +34,7 @@ def main():
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 1200, 320)
+    view.save_image(target, int(os.environ.get("PLOT_W", 1200)), int(os.environ.get("PLOT_H", 320)))
     print(f"plot_layout.py: wrote {target}")
 
 

@@ -1,22 +1,20 @@
 # ==============================================================================
 # lna_core.tcl: Magic drawing of the LNA core
 # ==============================================================================
-# Run from build/layout with the kit's magicrc; writes lna_core_magic.gds.
+# Run from build/layout with the kit's magicrc; writes lna_core_magic.gds and
+# lna_core_terminals.txt, the terminal boxes that the current check reads.
 
 # ------------------------------------------------------------------------------
 # Sizes
 # ------------------------------------------------------------------------------
 # One line a device: name, kind, sizes, then terminal and net pairs. MOS widths
 # are totals as in the schematic; a MOS with split = 1 is drawn finger by
-# finger so that the order list below can interleave it with its partner.
-# A MOS with raised = 1 gets its gate contact lifted clear of the diffusion,
-# because the generator puts it too close to the contacts of a 0.15 um finger.
-# A MOS with bare = 1 keeps its source and drain on Metal1 alone, which takes
-# the drain to source coupling of the off gain-step switch down; under = d
-# (or s) joins those columns below the device, so that no drain drop runs
-# beside a source drop. A net listed in feet joins its under straps along
-# row A and gets no track.
-# A MIM's first terminal is its top plate.
+# finger so that it can be interleaved with its partner. A MOS with raised = 1
+# gets its gate contact lifted clear of the diffusion, because the generator
+# puts it too close to the contacts of a 0.15 um finger. A MOS with bare = 1
+# keeps its source and drain on Metal1 alone; under = d (or s) joins those
+# columns below the device. RL is drawn as two parallel halves, one over each
+# half of Q1, which LVS merges. A MIM's first terminal is its top plate.
 
 set devices {
     Q1a        npn   {nx 10}                               {c col      b base     e vss}
@@ -26,7 +24,8 @@ set devices {
     Q2b        npn   {nx 10}                               {c vdd      b col      e emitter}
     Q2c        npn   {nx 10}                               {c vdd      b col      e emitter}
 
-    RL         rppd  {w 20   l 4.2}                        {p vdd      m col}
+    RLa        rppd  {w 10   l 4.2}                        {p vdd      m col}
+    RLb        rppd  {w 10   l 4.2}                        {p vdd      m col}
     RF         rppd  {w 2    l 12.2   h 1}                 {p fbmid    m base}
     RB         rppd  {w 1    l 3.62   h 1}                 {p bias     m base}
     Rreplica   rppd  {w 1    l 93.1   h 1}                 {p drive    m refbase}
@@ -55,12 +54,12 @@ set devices {
     Cdelay     cmim  {w 11.5 l 11.5}                       {t offhold  b vss}
     Cpgate     cmim  {w 14.1 l 14.1}                       {t pgate    b vdd}
 
-    Msink1     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
-    Msink2     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
-    Msink3     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
-    Msink4     nmos  {w 150  l 0.5   ng 30 bare 1 under s} {d emitter  g nsink    s sinkfoot}
-    Msw        nmos  {w 240  l 0.13  ng 48 bare 1 under d} {d sinkfoot g en       s vss}
-    Mref       nmos  {w 10   l 0.5   ng 2}                 {d nsink    g nsink    s reffoot}
+    Msink1     nmos  {w 150  l 0.5   ng 30 bare 1}         {d emitter  g nsink    s sinkfoot}
+    Msink2     nmos  {w 150  l 0.5   ng 30 bare 1}         {d emitter  g nsink    s sinkfoot}
+    Msink3     nmos  {w 150  l 0.5   ng 30 bare 1}         {d emitter  g nsink    s sinkfoot}
+    Msink4     nmos  {w 150  l 0.5   ng 30 bare 1}         {d emitter  g nsink    s sinkfoot}
+    Msw        nmos  {w 240  l 0.13  ng 48 bare 1}         {d sinkfoot g en       s vss}
+    Mref       nmos  {w 10   l 0.5   ng 2 split 1 bare 1}  {d nsink    g nsink    s reffoot}
 
     MFB        nmos  {w 20   l 0.13  ng 4 bare 1 under d}  {d fbsw     g fbgate   s fbbase}
     MLS        nmos  {w 72   l 0.13  ng 12 bare 1 under d} {d loadsw   g switch   s vss}
@@ -98,99 +97,138 @@ set devices {
 }
 
 # ------------------------------------------------------------------------------
-# Placement
+# Floorplan
 # ------------------------------------------------------------------------------
-# Row A sits below the track channel, left to right. Each group of row A is
-# one well (p groups get an NWell and an ntap, the others a ptap), and its
-# vdd or vss pins end on that tap strip. A split MOS appears once per finger,
-# as NAME.K. Above the channel, the horizontal resistors lie in a strip of two
-# levels (name, x, level) and the MIMs stand on it (name, x), each over the
-# group it serves.
+# The signal runs west to east along y = 0, the emitter line of the HBT row:
+# rfb and Cb, Q1 in two halves with Qref between them, RL over each half, the
+# collector to Q2, the sink rows under Q2, Cout and rfout. The step network
+# and the feedback lie in the north block, the bias in the south block; both
+# are rows of kit cells with short local straps. x positions are HBT origins
+# (the first emitter's centre).
 
-set groups {
+set q1a_x        0.0
+set qref_x      24.95
+set q1b_x       33.25
+set q2_x        {58.0 82.95 107.9}
+set cb_x       -51.0
+set cout_x     132.0
+
+set sink_rows   {-10.5 -21.0}
+set sink_x      {55.0 83.3 86.08}
+set msw_x       70.9
+set msw_y      -32.0
+set foot_bars   {{-14.9 -11.1} {-25.4 -21.6}}
+
+# north block: origin of row A, exits of base and col to the west
+set north_x     24.0
+set north_y     30.5
+# south block
+set south_x     -2.0
+set south_y    -98.0
+
+# ------------------------------------------------------------------------------
+# Local blocks
+# ------------------------------------------------------------------------------
+# Each block has row A (MOS and short resistors, one well a group, a tap
+# strip under each group), Metal4 straps above it, then a strip of long
+# resistors (name, x, level) and the MIMs (name, x) on top. Supply pins end on
+# their group's tap strip, which joins the block's rails below it.
+
+set north_groups {
+    step_p  p {MP1 MP2}
+    step_n  n {MN1 MN2 MCLB MFD MFP MFG}
+    switch  n {MLS RBC RFB MFB RLS}
+}
+set north_strip {
+    RBL   20.0  0
+    RBB   62.0  0
+    RF    -2.0  1
+}
+set north_caps {
+    CF    -22.0
+    CSB   -8.0
+    CSC   13.0
+    CLS   50.0
+    CSW   93.0
+    CFG   116.0
+}
+set north_tracks {
+    base                0.6
+    col                 0.6
+    fbbase              0.4
+    fbmid               0.4
+    fbcol               0.4
+    fbsw                0.4
+    loadmid             0.4
+    loadsw              0.4
+    switch              0.4
+    fbgate              0.4
+    lowgainb            0.4
+    lowgain             0.4
+    nsink               0.4
+    vdd                 0.8
+    vss                 0.8
+}
+# nets carried to a hand strap: net, x of the strap
+set north_exits {
+    base    -7.2
+    col     21.0
+    nsink   53.8
+    lowgain -40.0
+}
+
+set south_groups {
     bias_p  p {Mpdiode Mpcopy Mpstack Mstart M4.0 M4.1 M3 M4.2 M4.3 Moffpgate Minvp}
     bias_n  n {M2.0 M1 M2.1 Mclamp Mcascode Mcopy Mrefsw Mstacktop Mstackfoot Mtail
                Minvn Moffbias Moffdrive Moffsink Moffref Rfilter Rlink}
-    step_p  p {MP1 MP2}
-    step_n  n {MN1 MN2 MCLB MFD MFP MFG MLS RBC RFB MFB RLS}
-    gain    n {RF Q1a Qref Q1b RL}
-    follow  n {Q2a Q2b Q2c Msink1 Msink2 Mref Msink3 Msink4 Msw Rout}
 }
-
-# RB lies on Rreplica with the same width and direction, so the replica
-# tracks the base feed it copies.
-set strip {
-    Rdelay    0    0
-    Rreplica  100  0
-    Rtail     16   1
-    RBL       85.5 1
-    RBB       128  1
-    RB        170  1
+set south_strip {
+    Rdelay    4    0
+    Rreplica  2    1
+    Rtail     98   1
 }
-
-set caps {
-    Cfilter   0
-    Clead     42.5
-    Cdelay    52
-    Cpgate    68
-    CSW       86
-    CFG       112.5
-    CLS       130
-    CSC       175
-    CSB       213
-    Cb        236
-    CF        281
-    C1        297
-    Cout      320
+set south_caps {
+    Clead     56
+    Cdelay    66
+    Cpgate    80
 }
-
-# ------------------------------------------------------------------------------
-# Tracks
-# ------------------------------------------------------------------------------
-# Every net runs on one Metal4 track in the channel, from its leftmost pin to
-# its rightmost; the order below sets the track heights, bottom up.
-
-# Nets that share a line must not overlap. The emitter and fbsw lines lie
-# nearest row A, where their many drops are shortest, and base lies at the
-# top beside its caps. col sits between lines that end before the gain
-# stage, so no other line runs beside it there.
-set tracks {
-    {emitter fbsw}      0.8
-    {fbbase en_n}       0.4
-    offhold             0.4
-    nsink               0.6
-    tail                0.4
-    col                 0.4
-    stackmid            0.4
-    bias                0.4
-    fbcol               0.4
-    reffoot             0.4
-    fbmid               0.4
-    loadsw              0.4
-    {rfout tailfoot}    0.8
-    loadmid             0.4
-    switch              0.4
-    drive               0.4
-    {fbgate mirror}     0.4
-    {lowgainb cbias}    0.4
-    {lowgain copydrain} 0.4
-    refcol              0.4
+set south_tracks {
+    refcol              0.8
     refbase             0.4
+    bias                0.4
+    drive               0.4
+    mirror              0.4
+    tail                0.4
+    tailfoot            0.4
+    pgate               0.4
+    stackmid            0.4
+    cbias               0.4
+    copydrain           0.4
+    reffoot             0.4
+    nsink               0.4
+    en_n                0.4
+    offhold             0.4
     en                  0.4
     iref                0.4
-    base                0.4
-    {rfb pgate}         0.8
-    rfin                0.8
-    vdd                 3.0
-    vss                 3.0
+    vdd                 0.8
+    vss                 0.8
+}
+set south_exits {
+    refcol  27.0
+    refbase 23.0
+    bias     1.5
+    reffoot 119.0
+    nsink   121.0
+    en      123.0
+    iref    -6.0
 }
 
-# the sink sources and the foot switch drain meet below row A
-set feet {sinkfoot}
+# x positions where the block rails take no via stack, because a hand
+# strap crosses them
+set rail_keepout {}
 
 set gap_device   1.6
 set gap_group    5.0
-set strip_width  1.0
 set track_space  0.5
 set drop_mos     0.2
 set drop_wide    0.4
@@ -210,12 +248,29 @@ proc bbox {inst} {
     return [box values]
 }
 
-# vias from metal level "from" up to level "to" on one footprint
+set metal_names {1 metal1 2 metal2 3 metal3 4 metal4 5 metal5 6 metal6}
+set via_names   {1 via1 2 via2 3 via3 4 via4 5 via5}
+
+# vias from metal level "from" up to "to" on one small footprint
 proc stack {x y w h from to} {
-    set names {1 via1 2 via2 3 via3 4 via4}
+    global via_names
     for {set level $from} {$level < $to} {incr level} {
-        rect [dict get $names $level] [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+        rect [dict get $via_names $level] [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
             [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    }
+}
+
+# metal on every level from "from" to "to" over a rectangle, with via arrays
+# between them; TopVia1 sits 0.5 um inside so that TopMetal1 encloses it
+proc plate {from to x1 y1 x2 y2} {
+    global metal_names via_names
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [dict get $metal_names $level] $x1 $y1 $x2 $y2
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set inset [expr {$level == 5 ? 0.5 : 0.06}]
+        rect [dict get $via_names $level] [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+            [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
     }
 }
 
@@ -232,6 +287,14 @@ proc label_at {inst name} {
     return [list [lindex $b 0] [lindex $b 1]]
 }
 
+# terminal boxes for the current check
+set terminals {}
+proc terminal {name layer x1 y1 x2 y2} {
+    global terminals
+    lappend terminals [format "%-12s %-9s %9.3f %9.3f %9.3f %9.3f" $name $layer \
+        [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
@@ -239,11 +302,10 @@ proc label_at {inst name} {
 array set kind {}
 array set size {}
 array set nets {}
-array set foot {}
-foreach {name type params terminals} $devices {
+foreach {name type params terminals_of} $devices {
     set kind($name) $type
     set size($name) $params
-    set nets($name) $terminals
+    set nets($name) $terminals_of
 }
 
 set npn_cells {}
@@ -263,15 +325,9 @@ proc npn_cell {emitters} {
     return $cell
 }
 
-# pins: list of {net layer x y} with layer 1 (Metal1 pad), 2 (Metal2), 5 (Metal5)
-set pins {}
-proc pin {net level x y width} {
-    global pins
-    lappend pins [list $net $level $x $y $width]
-}
-
+# draws one device with its lower-left corner at (x, y) and returns its box
 proc draw {inst x y} {
-    global kind size nets
+    global kind size
     set base [lindex [split $inst .] 0]
     set type $kind($base)
     set p $size($base)
@@ -318,33 +374,17 @@ proc draw {inst x y} {
     return [bbox $cell]
 }
 
-# ------------------------------------------------------------------------------
-# Pins of each kind
-# ------------------------------------------------------------------------------
-
-proc mos_pins {name b} {
-    global nets size drop_mos feet foot
-    set base [lindex [split $name .] 0]
-    set inst [string map {. _f} $name]
+# source and drain columns of a MOS: list of {x net} and the column's y span
+proc mos_columns {inst b} {
+    global nets size
+    set base [lindex [split $inst .] 0]
+    set cell [string map {. _f} $inst]
     set terms $nets($base)
-    set names {D S G}
-    for {set k 0} {$k <= 2} {incr k} {
-        lappend names D$k S$k G$k
-    }
     set columns {}
-    foreach name $names {
-        if {[regexp {^[DS]} $name]} {
-            set at [label_at $inst $name]
-            if {$at ne {}} {
-                lappend columns [lindex $at 0]
-                set y [lindex $at 1]
-            }
-        }
-        if {[regexp {^G} $name] && ![info exists gate]} {
-            set at [label_at $inst $name]
-            if {$at ne {}} {
-                set gate $at
-            }
+    foreach name {D S D0 S0 D1 S1 D2 S2} {
+        set at [label_at $cell $name]
+        if {$at ne {}} {
+            lappend columns [lindex $at 0]
         }
     }
     set columns [lsort -real -unique $columns]
@@ -353,17 +393,43 @@ proc mos_pins {name b} {
     if {[dict exists $p split] && [dict get $p split]} {
         set fingers 1
     }
-    if {[llength $columns] >= 2} {
-        set pitch [expr {[lindex $columns 1] - [lindex $columns 0]}]
-    } else {
-        error "$inst: fewer than two source and drain labels"
-    }
+    set pitch [expr {[lindex $columns 1] - [lindex $columns 0]}]
     set x0 [lindex $columns 0]
+    set result {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend result [list [expr {$x0 + $k * $pitch}] [dict get $terms [expr {$k % 2 ? "s" : "d"}]]]
+    }
+    return [list $result [expr {[lindex $b 1] + 0.25}] [expr {[lindex $b 3] - 0.44}]]
+}
+
+# ------------------------------------------------------------------------------
+# Pins of each kind for the local blocks
+# ------------------------------------------------------------------------------
+# pins: list of {net level x y width}; level 1 Metal1, 2 Metal2, 5 Metal5
+
+set pins {}
+proc pin {net level x y width} {
+    global pins
+    lappend pins [list $net $level $x $y $width]
+}
+
+proc mos_pins {name b} {
+    global nets size drop_mos feet
+    set base [lindex [split $name .] 0]
+    set inst [string map {. _f} $name]
+    set terms $nets($base)
+    set p $size($base)
+    lassign [mos_columns $name $b] columns low high
+    set y [lindex [label_at $inst [expr {[label_at $inst D] ne {} ? "D" : "D0"}]] 1]
+    foreach column $columns {
+        lassign $column x net
+        set side [expr {$net eq [dict get $terms d] ? "d" : "s"}]
+        terminal $base.$side Metal1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+    }
     set finger [expr {[dict get $p w] / [dict get $p ng]}]
     set strap [expr {[lindex $b 1] - 0.5}]
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set x [expr {$x0 + $k * $pitch}]
-        set net [dict get $terms [expr {$k % 2 ? "s" : "d"}]]
+    foreach column $columns {
+        lassign $column x net
         # Metal2 stub below each column keeps short columns above the M2 area rule
         if {![dict exists $p bare]} {
             rect metal2 [expr {$x - 0.1}] [expr {$y - 0.62}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -383,14 +449,9 @@ proc mos_pins {name b} {
     if {[info exists under]} {
         set net [dict get $terms [dict get $p under]]
         set first [expr {[lindex $under 0] - 0.1}]
-        set last [expr {[lindex $under end] + 0.1}]
-        if {$net in $feet} {
-            lappend foot($net) $first $last $strap
-        } else {
-            set exit [expr {[lindex $b 2] + 0.6}]
-            rect metal2 $first [expr {$strap - 0.15}] [expr {$exit + 0.2}] [expr {$strap + 0.15}]
-            pin $net 2 $exit $strap 0.3
-        }
+        set exit [expr {[lindex $b 2] + 0.6}]
+        rect metal2 $first [expr {$strap - 0.15}] [expr {$exit + 0.2}] [expr {$strap + 0.15}]
+        pin $net 2 $exit $strap 0.3
     }
     if {[dict exists $p raised]} {
         set gx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
@@ -403,6 +464,7 @@ proc mos_pins {name b} {
         return
     }
     # gate bar carried out to the left, clear of the first column
+    set gate [label_at $inst G]
     set gx [lindex $gate 0]
     set gy [lindex $gate 1]
     set px [expr {[lindex $b 0] - 0.55}]
@@ -424,44 +486,16 @@ proc res_pins {inst b} {
         lassign $at x y
         # the end pads of a 0.5 um resistor are under the Metal2 area rule
         rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        pin [dict get $terms $term] 2 [expr {[lindex $at 0] + $sign * $shift}] [lindex $at 1] $drop_mos
+        pin [dict get $terms $term] 2 [expr {$x + $sign * $shift}] $y $drop_mos
     }
-}
-
-# npn13G2 PCell: emitter k at 1.85 k from the origin, which sits 3.35 um in
-# and 3.33 um up from the lower-left corner; collector bar above, base below
-proc npn_pins {inst b} {
-    global nets size drop_wide
-    set terms $nets($inst)
-    set emitters [dict get $size($inst) nx]
-    set ox [expr {[lindex $b 0] + 3.35}]
-    set oy [expr {[lindex $b 1] + 3.33}]
-    # every other emitter and every fourth collector gap get a drop: enough
-    # for the current, and fewer parallel drops add less collector capacitance
-    for {set k 0} {$k < $emitters} {incr k} {
-        set x [expr {$ox + 1.85 * $k}]
-        if {$k % 2 == 0} {
-            pin [dict get $terms e] 2 $x $oy $drop_wide
-        }
-        if {$k % 4 == 1 || $emitters == 1} {
-            set xc [expr {$x + ($emitters == 1 ? 0.7 : 0.925)}]
-            pin [dict get $terms c] 1 $xc [expr {$oy + 1.18}] $drop_wide
-        }
-    }
-    set px [expr {$ox - 2.2}]
-    rect metal1 $px [expr {$oy - 1.26}] [expr {$ox - 0.9}] [expr {$oy - 1.02}]
-    rect metal1 [expr {$px - 0.3}] [expr {$oy - 1.44}] [expr {$px + 0.3}] [expr {$oy - 0.84}]
-    pin [dict get $terms b] 1 $px [expr {$oy - 1.14}] $drop_wide
 }
 
 # MIM: Metal5 tab from the bottom plate and a TopMetal1 tab with a TopVia1
-# landing, both hanging below the plate towards the channel
+# landing, both hanging below the plate towards the straps
 proc cmim_pins {inst b} {
     global nets
     set terms $nets($inst)
-    set x1 [lindex $b 0]
-    set y1 [lindex $b 1]
-    set x2 [lindex $b 2]
+    lassign $b x1 y1 x2
     set width [expr {$x2 - $x1}]
     set xb [expr {$x1 + 0.25 * $width}]
     set xt [expr {$x1 + 0.75 * $width}]
@@ -476,153 +510,19 @@ proc cmim_pins {inst b} {
     pin [dict get $terms t] 5 $xt [expr {$y1 - 2.7}] 0.4
 }
 
-# ------------------------------------------------------------------------------
-# Drawing
-# ------------------------------------------------------------------------------
-
-set script_dir [file dirname [file normalize [info script]]]
-
-drc off
-gds readonly true
-gds rescale false
-load lna_core
-
-# row A, bottoms at y = 0
-set x 0.0
-set top_a 0.0
-set wells {}
-foreach {group type members} $groups {
-    set start $x
-    foreach inst $members {
-        set b [draw $inst $x 0.0]
-        set placed($inst) $b
-        set x [expr {[lindex $b 2] + $gap_device}]
-        set top_a [expr {max($top_a, [lindex $b 3])}]
-    }
-    lappend wells [list $type [expr {$start - 2.5}] [expr {$x - $gap_device + 1.0}]]
-    puts "group $group: $start [expr {$x - $gap_device}]"
-    set x [expr {$x - $gap_device + $gap_group}]
-}
-set width_a $x
-
-# taps: one strip above row A, an ntap over each NWell and a ptap elsewhere
-set strip_y [expr {$top_a + 1.2}]
-foreach well $wells {
-    lassign $well type x1 x2
-    if {$type eq "p"} {
-        rect nwell $x1 -1.0 $x2 [expr {$strip_y + $strip_width + 0.5}]
-        rect nsd [expr {$x1 + 0.5}] $strip_y [expr {$x2 - 0.5}] [expr {$strip_y + $strip_width}]
-        rect nsc [expr {$x1 + 0.7}] [expr {$strip_y + 0.3}] [expr {$x2 - 0.7}] [expr {$strip_y + $strip_width - 0.3}]
-        set tap_net vdd
-    } else {
-        rect psd [expr {$x1 + 0.5}] $strip_y [expr {$x2 - 0.5}] [expr {$strip_y + $strip_width}]
-        rect psc [expr {$x1 + 0.7}] [expr {$strip_y + 0.3}] [expr {$x2 - 0.7}] [expr {$strip_y + $strip_width - 0.3}]
-        set tap_net vss
-    }
-    rect metal1 [expr {$x1 + 0.6}] [expr {$strip_y + 0.2}] [expr {$x2 - 0.6}] [expr {$strip_y + $strip_width - 0.2}]
-    lappend tap_strips [list $tap_net $x1 $x2]
-}
-
-# pins of row A
-foreach {group type members} $groups {
-    set pins {}
-    foreach inst $members {
-        set base [lindex [split $inst .] 0]
-        switch $kind($base) {
-            nmos - pmos { mos_pins $inst $placed($inst) }
-            rppd        { res_pins $inst $placed($inst) }
-            npn         { npn_pins $inst $placed($inst) }
-        }
-    }
-    foreach p $pins {
-        lappend pins_a [linsert $p end [expr {$type eq "p" ? "vdd" : "vss"}]]
-    }
-}
-set pins {}
-
-# feet: one Metal2 strap under all of a net's devices
-foreach net [array names foot] {
-    set first [lindex $foot($net) 0]
-    set last [lindex $foot($net) 1]
-    set strap [lindex $foot($net) 2]
-    foreach {lo hi y} $foot($net) {
-        set first [expr {min($first, $lo)}]
-        set last [expr {max($last, $hi)}]
-        if {$y != $strap} {
-            error "foot $net: straps at different heights"
-        }
-    }
-    rect metal2 $first [expr {$strap - 0.15}] $last [expr {$strap + 0.15}]
-}
-
-# tap strips join their net through drops in the gaps between devices
-foreach tap $tap_strips {
-    lassign $tap net x1 x2
-    lappend pins_a [list $net 1 [expr {$x1 + 1.0}] [expr {$strip_y + $strip_width / 2.0}] 0.4 none]
-}
-
-# channel
-set chan_lo [expr {$strip_y + $strip_width + 2.0}]
-set y $chan_lo
-foreach {names width} $tracks {
-    foreach net $names {
-        set track($net) [list [expr {$y + $width / 2.0}] $width]
-    }
-    set y [expr {$y + $width + $track_space}]
-}
-set chan_hi [expr {$y + 1.0}]
-
-# row B: the resistor strip 4 um above the channel, the MIMs on top of it
-set base_b [expr {$chan_hi + 4.0}]
-set level_pitch 2.5
-foreach {inst x level} $strip {
-    set b [draw $inst $x [expr {$base_b + $level * $level_pitch}]]
-    res_pins $inst $b
-}
-set base_caps [expr {$base_b + 2 * $level_pitch + 4.5}]
-foreach {inst x} $caps {
-    cmim_pins $inst [draw $inst $x $base_caps]
-}
-set pins_b $pins
-
-# ------------------------------------------------------------------------------
-# Wiring
-# ------------------------------------------------------------------------------
-# Row A drops rise on Metal3, row B drops fall on Metal5; both end on the
-# net's Metal4 track with a via.
-
-array set span {}
-foreach p [concat $pins_a $pins_b] {
-    lassign $p net level x y w local
-    if {$net eq $local} {
-        continue
-    }
-    if {![info exists track($net)]} {
-        error "net $net has no track"
-    }
-    if {[info exists span($net)]} {
-        lassign $span($net) lo hi
-        set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-    } else {
-        set span($net) [list $x $x]
-    }
-}
-
 # drops of different nets must keep the metal space apart where they overlap
 proc check_drops {pins layer space} {
-    global track strip_y strip_width
+    global track
     set drops {}
     foreach p $pins {
-        lassign $p net level x y w local
+        lassign $p net level x y w local ty
         if {$layer eq "metal5"} {
             set w 0.4
         }
-        if {$net eq $local} {
-            set ty [expr {$strip_y + $strip_width / 2.0}]
-        } else {
+        if {$net ne $local} {
             set ty [lindex $track($net) 0]
         }
-        lappend drops [list $net $x $w [expr {min($y, $ty) - 0.2}] [expr {max($y, $ty) + 0.2}]]
+        lappend drops [list $net $x $w [expr {min($y, $ty) - 0.4}] [expr {max($y, $ty) + 0.4}]]
     }
     set drops [lsort -real -index 1 $drops]
     set count [llength $drops]
@@ -639,76 +539,592 @@ proc check_drops {pins layer space} {
         }
     }
 }
-check_drops $pins_a metal3 0.21
-check_drops $pins_b metal5 0.21
 
-foreach {names width} $tracks {
-    foreach net $names {
-        if {![info exists span($net)]} {
-            error "net $net has a track but no pin"
+# ------------------------------------------------------------------------------
+# Local block
+# ------------------------------------------------------------------------------
+# Returns a dict: exits (net -> {x y}), rails (vdd and vss -> {x1 y1 x2 y2}).
+# The rails are TopMetal1 under the tap strips; a vdd strip reaches its rail
+# on Metal2 under the vss rail.
+
+proc block {name x0 y0 groups strip caps tracks exits} {
+    global pins track kind gap_device gap_group track_space
+    array unset track
+    set pins {}
+
+    # row A
+    set x $x0
+    set top_a $y0
+    set wells {}
+    foreach {group type members} $groups {
+        set start $x
+        foreach inst $members {
+            set b [draw $inst $x $y0]
+            set placed($inst) $b
+            set x [expr {[lindex $b 2] + $gap_device}]
+            set top_a [expr {max($top_a, [lindex $b 3])}]
+        }
+        lappend wells [list $group $type [expr {$start - 2.5}] [expr {$x - $gap_device + 1.0}]]
+        set x [expr {$x - $gap_device + $gap_group}]
+    }
+
+    # tap strips under the row, rails under the strips
+    set strip_y [expr {$y0 - 2.6}]
+    set rail(vss) [list [expr {$strip_y - 5.6}] [expr {$strip_y - 2.2}]]
+    set rail(vdd) [list [expr {$strip_y - 11.0}] [expr {$strip_y - 7.4}]]
+    set left [lindex [lindex $wells 0] 2]
+    set right [lindex [lindex $wells end] 3]
+    foreach net {vss vdd} {
+        lassign $rail($net) lo hi
+        rect metal6 $left $lo $right $hi
+    }
+    foreach well $wells {
+        lassign $well group type x1 x2
+        if {$type eq "p"} {
+            rect nwell $x1 [expr {$strip_y - 0.5}] $x2 [expr {$top_a + 1.0}]
+            rect nsd [expr {$x1 + 0.5}] $strip_y [expr {$x2 - 0.5}] [expr {$strip_y + 1.0}]
+            rect nsc [expr {$x1 + 0.7}] [expr {$strip_y + 0.3}] [expr {$x2 - 0.7}] [expr {$strip_y + 0.7}]
+            set net vdd
+        } else {
+            rect psd [expr {$x1 + 0.5}] $strip_y [expr {$x2 - 0.5}] [expr {$strip_y + 1.0}]
+            rect psc [expr {$x1 + 0.7}] [expr {$strip_y + 0.3}] [expr {$x2 - 0.7}] [expr {$strip_y + 0.7}]
+            set net vss
+        }
+        set tap($group) $net
+        rect metal1 [expr {$x1 + 0.6}] [expr {$strip_y + 0.2}] [expr {$x2 - 0.6}] [expr {$strip_y + 0.8}]
+        rect via1 [expr {$x1 + 0.8}] [expr {$strip_y + 0.25}] [expr {$x2 - 0.8}] [expr {$strip_y + 0.75}]
+        # Metal2 tabs from the strip to the rail every 10 um
+        lassign $rail($net) lo hi
+        set length [expr {$x2 - $x1 - 2.0}]
+        set count [expr {max(1, int($length / 10.0))}]
+        for {set k 0} {$k <= $count} {incr k} {
+            set tx [expr {$x1 + 1.0 + $k * $length / $count}]
+            set tx [expr {min(max($tx, $x1 + 1.8), $x2 - 1.8)}]
+            set clear 1
+            foreach {net_exit x_exit y_exit level_exit width_exit} $exits {
+                if {abs($tx - $x_exit) < 1.6} {
+                    set clear 0
+                }
+            }
+            foreach x_avoid $::rail_keepout {
+                if {abs($tx - $x_avoid) < 3.5} {
+                    set clear 0
+                }
+            }
+            if {!$clear} {
+                continue
+            }
+            rect metal2 [expr {$tx - 0.9}] [expr {$strip_y + 0.8}] [expr {$tx + 0.9}] [expr {$lo + 0.2}]
+            plate 2 6 [expr {$tx - 0.9}] [expr {$lo + 0.2}] [expr {$tx + 0.9}] [expr {$hi - 0.2}]
         }
     }
-    foreach a $names {
-        foreach b $names {
-            if {$a ne $b && [lindex $span($a) 0] <= [lindex $span($b) 1] + 1.0
-                && [lindex $span($b) 0] <= [lindex $span($a) 1] + 1.0} {
-                error "nets $a and $b overlap on their shared track"
+
+    # pins of row A, supply pins end on their strip
+    set pins_a {}
+    foreach {group type members} $groups {
+        set pins {}
+        foreach inst $members {
+            set base [lindex [split $inst .] 0]
+            switch $kind($base) {
+                nmos - pmos { mos_pins $inst $placed($inst) }
+                rppd        { res_pins $inst $placed($inst) }
+            }
+        }
+        foreach p $pins {
+            lappend pins_a [concat $p [list $tap($group) [expr {$strip_y + 0.5}]]]
+        }
+    }
+
+    # straps above row A, bottom up
+    set y [expr {$top_a + 2.0}]
+    foreach {names width} $tracks {
+        foreach net $names {
+            set track($net) [list [expr {$y + $width / 2.0}] $width]
+        }
+        set y [expr {$y + $width + $track_space}]
+    }
+    set top_tracks [expr {$y + 1.0}]
+
+    # row B: the resistor strip 4 um above the straps, the MIMs on top of it
+    set pins {}
+    set base_b [expr {$top_tracks + 4.0}]
+    foreach {inst x level} $strip {
+        set b [draw $inst [expr {$x0 + $x}] [expr {$base_b + $level * 2.5}]]
+        res_pins $inst $b
+    }
+    set base_caps [expr {$base_b + 2 * 2.5 + 4.5}]
+    foreach {inst x} $caps {
+        cmim_pins $inst [draw $inst [expr {$x0 + $x}] $base_caps]
+    }
+    set pins_b {}
+    foreach p $pins {
+        lappend pins_b [concat $p [list none 0]]
+    }
+
+    # a hand strap that ends at (x, y) on its level joins the block as a pin:
+    # from below on Metal3 like row A, from above on Metal5 like row B
+    foreach {net x y level width} $exits {
+        if {$y eq {}} {
+            continue
+        }
+        if {$level == 5 || ($level >= 2 && $y > $y0)} {
+            lappend pins_b [list $net $level $x $y $width none 0]
+        } else {
+            lappend pins_a [list $net $level $x $y $width none 0]
+        }
+    }
+
+    # spans of each strap
+    array set span {}
+    foreach p [concat $pins_a $pins_b] {
+        lassign $p net level x y w local
+        if {$net eq $local} {
+            continue
+        }
+        if {![info exists track($net)]} {
+            error "$name: net $net has no strap"
+        }
+        if {[info exists span($net)]} {
+            lassign $span($net) lo hi
+            set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        } else {
+            set span($net) [list $x $x]
+        }
+    }
+    foreach {net x y level width} $exits {
+        lassign $span($net) lo hi
+        set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    }
+    # supply straps for pins off their group's tap, tied to the rails east
+    # of the row
+    foreach net {vss vdd} offset {2.0 4.0} {
+        if {[info exists track($net)]} {
+            set xr [expr {$right + $offset}]
+            lassign $span($net) lo hi
+            set span($net) [list [expr {min($lo, $xr)}] [expr {max($hi, $xr)}]]
+            lassign $rail($net) lo hi
+            set ty [lindex $track($net) 0]
+            rect metal3 [expr {$xr - 0.3}] [expr {$lo + 1.0}] [expr {$xr + 0.3}] $ty
+            stack $xr $ty 0.6 0.4 3 4
+            plate 3 6 [expr {$xr - 0.9}] [expr {$lo + 0.2}] [expr {$xr + 0.9}] [expr {$hi - 0.2}]
+            rect metal6 $right $lo [expr {$xr + 0.9}] $hi
+        }
+    }
+    check_drops $pins_a metal3 0.21
+    check_drops $pins_b metal5 0.21
+    foreach {names width} $tracks {
+        foreach a $names {
+            if {![info exists span($a)]} {
+                error "$name: net $a has a strap but no pin"
+            }
+            foreach b $names {
+                if {$a ne $b && [lindex $span($a) 0] <= [lindex $span($b) 1] + 1.0
+                    && [lindex $span($b) 0] <= [lindex $span($a) 1] + 1.0} {
+                    error "$name: nets $a and $b overlap on their shared strap"
+                }
             }
         }
     }
-}
+    foreach net [array names span] {
+        lassign $span($net) lo hi
+        lassign $track($net) ty tw
+        rect metal4 [expr {$lo - 0.3}] [expr {$ty - $tw / 2.0}] [expr {$hi + 0.3}] [expr {$ty + $tw / 2.0}]
+    }
 
-foreach net [array names span] {
-    lassign $span($net) lo hi
-    lassign $track($net) ty tw
-    rect metal4 [expr {$lo - 0.3}] [expr {$ty - $tw / 2.0}] [expr {$hi + 0.3}] [expr {$ty + $tw / 2.0}]
-}
-
-foreach p $pins_a {
-    lassign $p net level x y w local
-    if {$net eq $local} {
-        # a supply pin ends on its own group's tap strip
-        set ty [expr {$strip_y + $strip_width / 2.0}]
+    # drops: row A on Metal3, row B on Metal5, onto the straps with a via
+    foreach p $pins_a {
+        lassign $p net level x y w local ty
+        if {$net ne $local} {
+            set ty [lindex $track($net) 0]
+        }
         stack $x $y $w 0.32 $level 3
         if {$level == 1 && $w >= 0.3} {
             rect metal2 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
         }
         rect metal3 [expr {$x - $w / 2.0}] $y [expr {$x + $w / 2.0}] $ty
-        stack $x $ty $w 0.32 1 3
-        rect metal2 [expr {$x - 0.3}] [expr {$ty - 0.16}] [expr {$x + 0.3}] [expr {$ty + 0.16}]
-        continue
+        if {$net eq $local} {
+            stack $x $ty $w 0.32 1 3
+            rect metal2 [expr {$x - 0.3}] [expr {$ty - 0.16}] [expr {$x + 0.3}] [expr {$ty + 0.16}]
+        } else {
+            stack $x $ty $w 0.32 3 4
+        }
     }
-    set ty [lindex $track($net) 0]
-    stack $x $y $w 0.32 $level 3
-    if {$level == 1 && $w >= 0.3} {
-        rect metal2 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
+    foreach p $pins_b {
+        lassign $p net level x y w
+        set ty [lindex $track($net) 0]
+        # two cuts a level where the strap carries current
+        set h [expr {$w >= 0.6 ? 0.9 : 0.4}]
+        set w [expr {max($w, 0.4)}]
+        if {$level < 5} {
+            stack $x $y 0.4 $h $level 5
+        }
+        rect metal5 [expr {$x - $w / 2.0}] $y [expr {$x + $w / 2.0}] $ty
+        stack $x $ty 0.4 $h 4 5
     }
-    rect metal3 [expr {$x - $w / 2.0}] $y [expr {$x + $w / 2.0}] $ty
-    stack $x $ty $w 0.32 3 4
+
+    set result [dict create]
+    foreach net [array names span] {
+        dict set result ends $net [list [expr {[lindex $span($net) 0] - 0.2}] [lindex $track($net) 0]]
+    }
+    foreach net {vss vdd} {
+        lassign $rail($net) lo hi
+        dict set result rail $net [list $left $lo $right $hi]
+    }
+    dict set result top [expr {$base_caps}]
+    puts "block $name: x $left $right, y [lindex $rail(vdd) 0] $base_caps"
+    return $result
 }
 
-foreach p $pins_b {
-    lassign $p net level x y w
-    set ty [lindex $track($net) 0]
-    if {$level < 5} {
-        stack $x $y 0.4 0.4 $level 5
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+set script_dir [file dirname [file normalize [info script]]]
+
+drc off
+gds readonly true
+gds rescale false
+load lna_core
+
+# ------------------------------------------------------------------------------
+# HBT row
+# ------------------------------------------------------------------------------
+# npn13G2 cell: emitter k at 1.85 k from the origin, each with its own Metal1
+# and the cell's Metal2 bar over all of them; collector bar above, base bar
+# below, both Metal1.
+
+# Magic's box of the kit cell lies 0.07 um inside the cell's outline on every
+# side, so the cell is placed by that box
+proc place_npn {inst ox} {
+    global size
+    set b [draw $inst [expr {$ox - 3.28}] -3.26]
+    set emitters [dict get $size($inst) nx]
+    set last [expr {1.85 * ($emitters - 1)}]
+    # the cell's emitter pin is its Metal2 bar
+    terminal $inst.e Metal2 [expr {$ox - 0.745}] -0.785 [expr {$ox + $last + 0.745}] 0.77
+    if {$emitters == 1} {
+        terminal $inst.c Metal1 [expr {$ox - 0.925}] 1.01 [expr {$ox + 0.925}] 1.25
+    } else {
+        terminal $inst.c Metal1 [expr {$ox - 0.925}] 1.02 [expr {$ox + $last + 0.925}] 1.46
     }
-    rect metal5 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ty
-    stack $x $ty 0.4 0.4 4 5
+    return $b
 }
+
+foreach inst {Q1a Qref Q1b} ox [list $q1a_x $qref_x $q1b_x] {
+    place_npn $inst $ox
+}
+foreach inst {Q2a Q2b Q2c} ox $q2_x {
+    place_npn $inst $ox
+}
+
+# Q1 emitters straight up to the vss plate: Via2 over each emitter bar, then
+# Metal3 to TopMetal1 with arrays south of the row
+# Q1's Metal2 bars are carried down over the base bars, so that Via2 has
+# room for the cuts that the emitter budget needs
+foreach ox [list $q1a_x $q1b_x] {
+    rect metal2 [expr {$ox - 0.925}] -4.5 [expr {$ox + 17.575}] 0.77
+    rect via2 [expr {$ox - 0.865}] -4.44 [expr {$ox + 17.515}] 0.71
+}
+rect via2 [expr {$qref_x - 0.865}] -0.725 [expr {$qref_x + 0.865}] 0.71
+rect metal3 -3.35 -9.0 53.25 0.77
+plate 3 6 -3.35 -9.0 53.25 0.77
+
+# Q1 base: both ends of each bar down to one Metal1 bus under the vss plate
+set base_bus {-5.6 -5.0}
+foreach ox [list $q1a_x $q1b_x] {
+    foreach x [list [expr {$ox - 0.975}] [expr {$ox + 17.325}]] {
+        rect metal1 $x [lindex $base_bus 0] [expr {$x + 0.3}] -1.02
+    }
+}
+rect metal1 -7.5 {*}[lrange $base_bus 0 0] 50.875 [lindex $base_bus 1]
+
+# Q1 collectors: Via1 along each bar, a Metal2 plate north to RL's lower end,
+# and a bridge over Qref that carries col to the follower
+foreach inst {Q1a Q1b} ox [list $q1a_x $q1b_x] rl {RLa RLb} {
+    rect via1 [expr {$ox - 0.865}] 1.02 [expr {$ox + 17.515}] 1.46
+    rect metal2 [expr {$ox - 0.925}] 1.02 [expr {$ox + 17.575}] 7.6
+    set b [draw $rl [expr {$ox + 8.325 - 5.2}] 6.9]
+    # the cell's Via1 row on each end is joined by two more rows beyond the
+    # body, on Metal1 widened there
+    lassign [label_at $rl R2] x y
+    terminal $rl.m Metal1 [expr {$x - 4.98}] [expr {$y - 0.145}] [expr {$x + 4.98}] [expr {$y + 0.145}]
+    rect metal1 [expr {$x - 4.98}] [expr {$y - 1.4}] [expr {$x + 4.98}] [expr {$y + 0.145}]
+    rect via1 [expr {$x - 4.88}] [expr {$y - 1.34}] [expr {$x + 4.88}] [expr {$y - 0.395}]
+    # upper end to the vdd rail
+    # upper end to the vdd rail
+    lassign [label_at $rl R1] x y
+    terminal $rl.p Metal1 [expr {$x - 4.98}] [expr {$y - 0.145}] [expr {$x + 4.98}] [expr {$y + 0.145}]
+    rect metal1 [expr {$x - 4.98}] [expr {$y - 0.145}] [expr {$x + 4.98}] [expr {$y + 1.4}]
+    rect via1 [expr {$x - 4.88}] [expr {$y + 0.395}] [expr {$x + 4.88}] [expr {$y + 1.34}]
+    rect metal2 [expr {$x - 5.0}] [expr {$y - 0.3}] [expr {$x + 5.0}] [expr {$y + 3.6}]
+    plate 2 6 [expr {$x - 5.0}] [expr {$y + 0.4}] [expr {$x + 5.0}] [expr {$y + 3.6}]
+}
+rect metal2 -0.925 4.4 55.0 6.0
+
+# col down to the follower's bases, which one Metal1 line joins
+rect metal2 53.5 -1.45 55.0 6.0
+rect via1 53.6 -1.39 54.9 -1.08
+rect metal1 53.5 -1.45 56.8 -1.02
+rect metal1 56.8 -1.26 [expr {[lindex $q2_x end] + 17.625}] -1.02
+
+# Q2 collectors: Via1 along each bar and a plate up to the vdd rail
+foreach ox $q2_x {
+    rect via1 [expr {$ox - 0.865}] 1.02 [expr {$ox + 17.515}] 1.46
+    rect metal2 [expr {$ox - 0.925}] 1.02 [expr {$ox + 17.575}] 9.0
+    plate 2 6 [expr {$ox - 0.925}] 6.0 [expr {$ox + 17.575}] 9.0
+}
+
+# vdd rail, TopMetal1 over the RL stacks and the Q2 collectors
+rect metal6 -3.35 11.6 128.0 17.6
+rect metal6 54.65 6.0 128.0 17.6
+
+# Q2 emitters: Via2 over each bar onto the emitter plate, which covers the
+# sink rows
+foreach ox $q2_x {
+    rect via2 [expr {$ox - 0.865}] -0.725 [expr {$ox + 17.515}] 0.71
+}
+rect metal3 54.65 -3.4 127.9 0.77
+rect metal3 54.65 -20.5 117.9 -3.4
+
+# ------------------------------------------------------------------------------
+# Sink
+# ------------------------------------------------------------------------------
+# Two rows of two sink units with a finger of Mref between them. Drains rise
+# through Via1 and Via2 on every column to the emitter plate; sources run down
+# on Metal2 to a foot bar under their row. The bars join at both ends and
+# feed Msw, whose sources rise to the vss plate on Metal5.
+
+set rows {{Msink1 Mref.0 Msink2} {Msink3 Mref.1 Msink4}}
+foreach row $rows y $sink_rows bar $foot_bars {
+    lassign $bar bar_lo bar_hi
+    foreach inst $row x $sink_x {
+        set b [draw $inst $x $y]
+        lassign [mos_columns $inst $b] columns low high
+        set gate_y [expr {[lindex $b 3] - 0.15}]
+        foreach column $columns {
+            lassign $column cx net
+            set x1 [expr {$cx - 0.13}]
+            set x2 [expr {$cx + 0.13}]
+            set base [lindex [split $inst .] 0]
+            terminal $base.[expr {$net eq "emitter" || $net eq "nsink" ? "d" : "s"}] Metal1 $x1 $low $x2 $high
+            rect metal2 $x1 $low $x2 $high
+            rect via1 $x1 [expr {$low + 0.06}] $x2 [expr {$high - 0.06}]
+            switch $net {
+                emitter {
+                    rect via2 $x1 [expr {$low + 0.12}] $x2 [expr {$high - 0.12}]
+                }
+                sinkfoot {
+                    rect metal2 $x1 $bar_hi $x2 $high
+                }
+                nsink {
+                    # Mref's drain meets its gate on Metal1
+                    rect metal1 $x1 $high $x2 $gate_y
+                }
+                reffoot {
+                    # up through a hole in the emitter plate to the reffoot strap
+                    rect metal2 $x1 $low $x2 $high
+                    set mid [expr {($low + $high) / 2.0}]
+                    box [expr {$cx - 0.8}] [expr {$mid - 2.2}] [expr {$cx + 0.8}] [expr {$mid + 2.2}]
+                    erase metal3
+                    rect metal3 $x1 [expr {$mid - 1.5}] $x2 [expr {$mid + 1.5}]
+                    rect via2 $x1 [expr {$mid - 1.44}] $x2 [expr {$mid + 1.44}]
+                    rect metal4 [expr {$cx - 0.3}] [expr {$mid - 1.5}] [expr {$cx + 0.3}] [expr {$mid + 1.5}]
+                    rect via3 $x1 [expr {$mid - 1.44}] $x2 [expr {$mid + 1.44}]
+                    rect metal4 $cx [expr {$mid - 0.3}] 119.3 [expr {$mid + 0.3}]
+                }
+            }
+        }
+        # gate bars of the row on one Metal1 line
+        rect metal1 [lindex $b 0] [expr {[lindex $b 3] - 0.23}] [lindex $b 2] [expr {[lindex $b 3] - 0.07}]
+    }
+    rect metal1 53.65 [expr {$y + 5.55 - 0.23}] 121.3 [expr {$y + 5.55 - 0.07}]
+    rect metal2 [expr {[lindex $sink_x 0] - 4.5}] $bar_lo 117.5 $bar_hi
+}
+# foot bars joined at both ends
+rect metal2 50.5 [lindex [lindex $foot_bars end] 0] 54.5 [lindex [lindex $foot_bars 0] 1]
+rect metal2 113.5 [lindex [lindex $foot_bars end] 0] 117.5 [lindex [lindex $foot_bars 0] 1]
+
+# foot switch: drains up to the lower bar, sources up to the vss plate
+set b [draw Msw $msw_x $msw_y]
+lassign [mos_columns Msw $b] columns low high
+set bar_lo [lindex [lindex $foot_bars end] 0]
+foreach column $columns {
+    lassign $column cx net
+    set x1 [expr {$cx - 0.13}]
+    set x2 [expr {$cx + 0.13}]
+    terminal Msw.[expr {$net eq "sinkfoot" ? "d" : "s"}] Metal1 $x1 $low $x2 $high
+    rect metal2 $x1 $low $x2 $high
+    rect via1 $x1 [expr {$low + 0.06}] $x2 [expr {$high - 0.06}]
+    if {$net eq "sinkfoot"} {
+        rect metal2 $x1 $low $x2 $bar_lo
+    } else {
+        rect metal2 $x1 $low $x2 $high
+        for {set level 2} {$level <= 4} {incr level} {
+            rect [dict get $via_names $level] $x1 [expr {$low + 0.12}] $x2 [expr {$high - 0.12}]
+            rect [dict get $metal_names [expr {$level + 1}]] $x1 $low $x2 $high
+        }
+    }
+}
+rect metal5 [lindex $b 0] [expr {$low - 0.5}] [lindex $b 2] [expr {$high + 0.2}]
+plate 5 6 [lindex $b 0] [expr {$msw_y - 6.0}] [lindex $b 2] [expr {$low - 0.5}]
+rect metal1 [lindex $b 2] [expr {[lindex $b 3] - 0.23}] 123.3 [expr {[lindex $b 3] - 0.07}]
+rect metal1 [lindex $b 0] [expr {[lindex $b 3] - 0.23}] [lindex $b 2] [expr {[lindex $b 3] - 0.07}]
+
+# ptap under the foot switch, which is too far from the HBT rings for LU.b
+rect psd [lindex $b 0] [expr {$msw_y - 1.6}] [lindex $b 2] [expr {$msw_y - 0.6}]
+rect psc [expr {[lindex $b 0] + 0.2}] [expr {$msw_y - 1.3}] [expr {[lindex $b 2] - 0.2}] [expr {$msw_y - 0.9}]
+plate 1 5 [expr {[lindex $b 0] + 0.1}] [expr {$msw_y - 1.4}] [expr {[lindex $b 2] - 0.1}] [expr {$msw_y - 0.8}]
+set msw_box $b
+
+# nsink from the bias block meets both gate lines on the east; en meets the
+# foot switch's gate line; reffoot leaves Mref on Metal4
+foreach y $sink_rows {
+    stack 121.0 [expr {$y + 5.55 - 0.15}] 0.4 0.4 1 5
+}
+stack 119.0 [expr {[lindex $sink_rows 1] + 2.75 - 0.095}] 0.4 0.4 4 5
+rect metal5 120.8 [expr {[lindex $sink_rows 1] + 5.4}] 121.2 [expr {[lindex $sink_rows 0] + 5.4}]
+rect metal4 118.7 [expr {[lindex $sink_rows 1] + 2.3}] 119.3 [expr {[lindex $sink_rows 0] + 3.2}]
+
+# vss plane on TopMetal1 over the sink and under Q1, with an arm west to C1
+# TopMetal1 wider than 30 um needs slits, so the plane is drawn as stripes
+# joined at both ends
+rect metal6 -3.35 -20.5 117.9 -11.0
+rect metal6 -3.35 -38.0 117.9 -22.5
+rect metal6 -3.35 -38.0 6.65 -9.0
+rect metal6 104.0 -38.0 116.0 -11.0
+rect metal6 -30.0 -38.0 -3.35 -27.0
+
+# ------------------------------------------------------------------------------
+# Input and output
+# ------------------------------------------------------------------------------
+
+# Cb west of Q1: top plate (base) east to the base bus, bottom plate (rfb)
+# west to the pin
+set b [draw Cb $cb_x -25.6]
+lassign $b x1 y1 x2 y2
+rect metal6 [expr {$x2 - 1.6}] -6.5 [expr {$x2 + 3.6}] -4.1
+rect via5 [expr {$x2 + 2.2}] -5.8 [expr {$x2 + 3.2}] -4.8
+rect metal5 [expr {$x2 + 1.8}] -6.0 [expr {$x2 + 3.6}] -4.6
+stack [expr {$x2 + 2.7}] -5.3 0.6 0.6 1 5
+rect metal1 [expr {$x2 + 2.2}] -5.6 -7.0 -5.0
+rect metal5 [expr {$x1 - 1.5}] -6.0 [expr {$x1 + 0.7}] -4.0
+set rfb_pin [list [expr {$x1 - 1.4}] -5.0]
+
+# C1 at the rfin pin, south of Cb
+set b [draw C1 $cb_x -50.0]
+lassign $b x1 y1 x2 y2
+rect metal6 [expr {$x1 - 1.5}] -41.2 [expr {$x1 + 1.6}] -39.2
+set rfin_pin [list [expr {$x1 - 1.4}] -40.2]
+rect metal5 [expr {$x2 - 0.7}] -36.5 -28.0 -33.5
+plate 5 6 -30.0 -36.5 -28.0 -33.5
+
+# RB beside the base bus, lying in the direction of its replica
+set b [draw RB -6.2 -8.6]
+lassign [label_at RB R1] bias_x bias_y
+lassign [label_at RB R2] rb_base_x rb_base_y
+rect metal1 [expr {$rb_base_x - 0.2}] $rb_base_y [expr {$rb_base_x + 0.2}] [lindex $base_bus 0]
+rect metal2 [expr {$bias_x - 0.3}] -40.0 [expr {$bias_x + 0.3}] [expr {$bias_y + 0.2}]
+
+# Qref's collector and base run south on Metal2 to the bias block
+rect via1 [expr {$qref_x - 0.8}] 1.03 [expr {$qref_x + 0.8}] 1.23
+rect metal2 [expr {$qref_x - 0.925}] 1.02 [expr {$qref_x + 2.05}] 1.25
+rect metal2 [expr {$qref_x + 1.25}] -40.0 [expr {$qref_x + 2.05}] 1.25
+rect via1 [expr {$qref_x - 0.9}] -1.24 [expr {$qref_x - 0.35}] -1.04
+rect metal2 [expr {$qref_x - 1.35}] -1.26 [expr {$qref_x - 0.35}] -1.02
+rect metal2 [expr {$qref_x - 2.05}] -40.0 [expr {$qref_x - 1.45}] -1.02
+rect metal2 [expr {$qref_x - 2.05}] -1.26 [expr {$qref_x - 1.35}] -1.02
+
+# Cout east of the follower: emitter plate up to TopMetal1 and into the top
+# plate, bottom plate (rfout) east to the pin and down to Rout
+set b [draw Cout $cout_x -50.0]
+lassign $b x1 y1 x2 y2
+plate 3 6 122.0 -3.4 127.9 0.77
+rect metal6 127.9 -3.4 [expr {$x1 + 1.6}] 0.77
+rect metal5 [expr {$x2 - 0.7}] -21.0 [expr {$x2 + 1.5}] -19.0
+set rfout_pin [list [expr {$x2 + 1.4}] -20.0]
+set b [draw Rout 124.6 -49.0]
+lassign [label_at Rout R1] x y
+stack $x $y 0.4 0.4 2 5
+rect metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x1 + 0.7}] [expr {$y + 0.3}]
+lassign [label_at Rout R2] x y
+rect metal2 113.5 [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+plate 2 6 113.5 [expr {$y - 1.0}] 115.5 [expr {$y + 1.0}]
+
+# ------------------------------------------------------------------------------
+# Local blocks and their links
+# ------------------------------------------------------------------------------
+
+# Cfilter in the west column under C1; its top plate meets the bias strap
+set b [draw Cfilter $cb_x -95.0]
+lassign $b x1 y1 x2 y2
+rect metal6 [expr {$x2 - 1.6}] -81.2 [expr {$x2 + 3.6}] -78.8
+rect via5 [expr {$x2 + 2.2}] -80.5 [expr {$x2 + 3.2}] -79.5
+rect metal5 [expr {$x2 + 1.8}] -80.6 -7.6 -79.4
+rect metal5 [expr {$x2 - 0.7}] -94.0 [expr {$x2 + 3.5}] -92.0
+plate 5 6 [expr {$x2 + 1.5}] -94.0 [expr {$x2 + 3.5}] -92.0
+
+set north [block north $north_x $north_y $north_groups $north_strip $north_caps $north_tracks \
+    [list base -7.2 -5.3 1 0.4  col 21.0 5.2 2 0.4  nsink 53.8 -5.1 1 0.3  lowgain -40.0 {} 0 0]]
+set south [block south $south_x $south_y $south_groups $south_strip $south_caps $south_tracks \
+    [list refcol [expr {$qref_x + 1.65}] -40.0 2 0.6  refbase [expr {$qref_x - 1.75}] -40.0 2 0.4 \
+          bias $bias_x -40.0 2 0.4  bias -8.0 -80.0 5 0.4  reffoot 119.0 -7.8 4 0.4 \
+          nsink 121.0 -15.6 5 0.4  en 123.0 -26.6 1 0.4  iref -6.0 {} 0 0]]
+
+# en from its strap up to the foot switch's gate line
+stack 123.0 -26.6 0.4 0.4 1 5
+
+# north block supplies: its vdd rail meets the main vdd rail; its vss rail
+# reaches the Q1 vss stack on Metal4
+lassign [dict get $north rail vss] rx1 ry1 rx2 ry2
+rect metal4 14.0 0.0 17.0 [expr {$ry2 - 0.2}]
+plate 4 6 14.0 [expr {$ry1 + 0.2}] 17.0 [expr {$ry2 - 0.2}]
+rect metal6 14.0 $ry1 $rx1 $ry2
+
+# south block supplies: vss up the east side to the vss plane, vdd on Metal4
+# up to the vdd rail
+lassign [dict get $south rail vss] rx1 ry1 rx2 ry2
+rect metal6 -12.3 $ry1 116.0 $ry2
+rect metal6 -12.3 $ry1 -10.3 -92.0
+rect metal6 104.0 $ry1 116.0 -38.0
+lassign [dict get $south rail vdd] rx1 ry1 rx2 ry2
+rect metal6 $rx1 $ry1 131.5 $ry2
+plate 4 6 128.5 [expr {$ry1 + 0.2}] 131.5 [expr {$ry2 - 0.2}]
+rect metal4 129.0 [expr {$ry1 + 0.2}] 131.0 17.4
+plate 4 6 128.5 12.1 131.5 17.4
+rect metal6 128.0 11.6 131.5 17.6
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
 set port_index 0
-foreach net {rfin rfb rfout vdd vss en lowgain iref} {
-    lassign $span($net) lo hi
-    lassign $track($net) ty tw
-    box [expr {$lo - 0.3}] [expr {$ty - 0.1}] [expr {$lo - 0.1}] [expr {$ty + 0.1}]
-    label $net c metal4
+proc port_label {net layer x y} {
+    global port_index
+    box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c $layer
     port make [incr port_index]
 }
+
+port_label rfin   metal6 {*}$rfin_pin
+port_label rfb    metal5 {*}$rfb_pin
+port_label rfout  metal5 {*}$rfout_pin
+port_label vdd    metal6 0.0 14.6
+port_label vss    metal6 0.0 -20.0
+foreach {blockname net} {south en north lowgain south iref} {
+    set ends [dict get [set $blockname] ends $net]
+    port_label $net metal4 {*}$ends
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+set out [open lna_core_terminals.txt w]
+puts $out "# terminal boxes of lna_core: name, layer, x1 y1 x2 y2 in um"
+foreach line $terminals {
+    puts $out $line
+}
+close $out
 
 select top cell
 puts "lna_core: [box values]"
