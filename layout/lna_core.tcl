@@ -135,39 +135,42 @@ set south_y    -98.0
 # their group's tap strip, which joins the block's rails below it.
 
 set north_groups {
+    load    n {RLS MLS}
+    switch  n {RBC RFB MFB}
     step_p  p {MP1 MP2}
     step_n  n {MN1 MN2 MCLB MFD MFP MFG}
-    switch  n {MLS RBC RFB MFB RLS}
 }
 set north_strip {
-    RBL   20.0  0
-    RBB   62.0  0
-    RF    -2.0  1
+    RF    -20.0 0
+    RBB    24.0 0
+    RBL    30.0 1
 }
 set north_caps {
-    CF    -22.0
-    CSB   -8.0
-    CSC   13.0
-    CLS   50.0
-    CSW   93.0
-    CFG   116.0
+    CSB   -26.0
+    CF    -4.5
+    CLS    10.0
+    CSC    53.0
+    CFG    89.5
+    CSW   106.5
 }
+# base-side nets at the bottom and collector-side nets at the top, with the
+# supplies and the control nets between them
 set north_tracks {
-    base                0.6
-    col                 0.6
+    base                0.4
     fbbase              0.4
     fbmid               0.4
-    fbcol               0.4
-    fbsw                0.4
-    loadmid             0.4
-    loadsw              0.4
-    switch              0.4
-    fbgate              0.4
-    lowgainb            0.4
-    lowgain             0.4
-    nsink               0.4
-    vdd                 0.8
     vss                 0.8
+    fbgate              0.4
+    lowgain             0.4
+    lowgainb            0.4
+    nsink               0.4
+    switch              0.4
+    vdd                 0.8
+    loadsw              0.4
+    fbsw                0.4
+    fbcol               0.4
+    loadmid             0.4
+    col                 0.4
 }
 # nets carried to a hand strap: net, x of the strap
 set north_exits {
@@ -859,7 +862,7 @@ foreach inst {Q1a Q1b} ox [list $q1a_x $q1b_x] rl {RLa RLb} {
     rect metal2 [expr {$x - 5.0}] [expr {$y - 0.3}] [expr {$x + 5.0}] [expr {$y + 3.6}]
     plate 2 6 [expr {$x - 5.0}] [expr {$y + 0.4}] [expr {$x + 5.0}] [expr {$y + 3.6}]
 }
-rect metal2 -0.925 4.4 55.0 6.0
+rect metal2 -0.925 5.2 55.0 6.0
 
 # col down to the follower's bases, which one Metal1 line joins
 rect metal2 53.5 -1.45 55.0 6.0
@@ -883,8 +886,12 @@ rect metal6 54.65 6.0 128.0 17.6
 foreach ox $q2_x {
     rect via2 [expr {$ox - 0.865}] -0.725 [expr {$ox + 17.515}] 0.71
 }
+# the plate covers the sink rows but not their foot bars
 rect metal3 54.65 -3.4 127.9 0.77
-rect metal3 54.65 -20.5 117.9 -3.4
+rect metal3 54.65 -10.7 117.9 -3.4
+rect metal3 54.65 -20.5 112.9 -15.3
+rect metal3 56.0 -15.3 58.0 -10.7
+rect metal3 109.0 -15.3 111.0 -10.7
 
 # ------------------------------------------------------------------------------
 # Sink
