@@ -845,8 +845,8 @@ rect metal1 -7.5 {*}[lrange $base_bus 0 0] 50.875 [lindex $base_bus 1]
 # and a bridge over Qref that carries col to the follower
 foreach inst {Q1a Q1b} ox [list $q1a_x $q1b_x] rl {RLa RLb} {
     rect via1 [expr {$ox - 0.865}] 1.02 [expr {$ox + 17.515}] 1.46
-    rect metal2 [expr {$ox - 0.925}] 1.02 [expr {$ox + 17.575}] 7.6
-    set b [draw $rl [expr {$ox + 8.325 - 5.2}] 6.9]
+    set b [draw $rl [expr {$ox + 8.325 - 5.2}] 5.0]
+    rect metal2 [expr {$ox - 0.925}] 1.02 [expr {$ox + 17.575}] [expr {[lindex $b 1] + 0.6}]
     # the cell's Via1 row on each end is joined by two more rows beyond the
     # body, on Metal1 widened there
     lassign [label_at $rl R2] x y
@@ -862,10 +862,10 @@ foreach inst {Q1a Q1b} ox [list $q1a_x $q1b_x] rl {RLa RLb} {
     rect metal2 [expr {$x - 5.0}] [expr {$y - 0.3}] [expr {$x + 5.0}] [expr {$y + 3.6}]
     plate 2 6 [expr {$x - 5.0}] [expr {$y + 0.4}] [expr {$x + 5.0}] [expr {$y + 3.6}]
 }
-rect metal2 -0.925 5.2 55.0 6.0
+rect metal2 -0.925 3.0 55.0 3.6
 
 # col down to the follower's bases, which one Metal1 line joins
-rect metal2 53.5 -1.45 55.0 6.0
+rect metal2 53.5 -1.45 55.0 3.6
 rect via1 53.6 -1.39 54.9 -1.08
 rect metal1 53.5 -1.45 56.8 -1.02
 rect metal1 56.8 -1.26 [expr {[lindex $q2_x end] + 17.625}] -1.02
@@ -1071,7 +1071,7 @@ rect metal5 [expr {$x2 - 0.7}] -94.0 [expr {$x2 + 3.5}] -92.0
 plate 5 6 [expr {$x2 + 1.5}] -94.0 [expr {$x2 + 3.5}] -92.0
 
 set north [block north $north_x $north_y $north_groups $north_strip $north_caps $north_tracks \
-    [list base -7.2 -5.3 1 0.4  col 21.0 5.2 2 0.4  nsink 53.8 -5.1 1 0.3  lowgain -40.0 {} 0 0]]
+    [list base -7.2 -5.3 1 0.4  col 21.0 3.3 2 0.4  nsink 53.8 -5.1 1 0.3  lowgain -40.0 {} 0 0]]
 set south [block south $south_x $south_y $south_groups $south_strip $south_caps $south_tracks \
     [list refcol [expr {$qref_x + 1.65}] -40.0 2 0.6  refbase [expr {$qref_x - 1.75}] -40.0 2 0.4 \
           bias $bias_x -40.0 2 0.4  bias -8.0 -80.0 5 0.4  reffoot 119.0 -7.8 4 0.4 \
