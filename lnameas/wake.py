@@ -45,8 +45,11 @@ def figures(folder):
     results = {}
     for mode in MODES:
         settled = settled_amplitude(*read_output(folder / f"settled_{mode}.txt"))
-        results[f"settle_{mode}_ns"] = settle_ns(*read_output(folder / f"wake_{mode}.txt"), settled)
-        results[f"gain_{mode}_db"] = 20 * np.log10(settled / available_amplitude(SOURCE_DBM))
+        wake = read_output(folder / f"wake_{mode}.txt")
+        results[f"settle_{mode}_ns"] = settle_ns(*wake, settled)
+
+        # gain at the end of the run that starts at the enable edge
+        results[f"gain_{mode}_db"] = 20 * np.log10(settled_amplitude(*wake) / available_amplitude(SOURCE_DBM))
 
         # lowgain toggled at ENABLE_S from the other mode, judged against this one
         results[f"switch_to_{mode}_ns"] = settle_ns(*read_output(folder / f"switch_{mode}.txt"), settled)

@@ -115,6 +115,22 @@ def test_wake_settled_value_comes_from_the_second_run(tmp_path):
         figures(tmp_path)
 
 
+def test_wake_gain_comes_from_the_end_of_the_enable_run(tmp_path):
+    # the enable run ends 0.5 dB below the settled run in high gain and
+    # 0.5 dB above it in low gain, both within the 1 dB window at 250 ns
+    reference = available_amplitude(-40)
+    write_mode(tmp_path, "hg", reference * 10 ** (16 / 20), 20e-9)
+    write_mode(tmp_path, "lg", reference * 10 ** (6 / 20), 20e-9)
+    write_switches(tmp_path, reference * 10 ** (16 / 20), reference * 10 ** (6 / 20))
+    for mode, gain, scale in (("hg", 16, 10 ** (-0.5 / 20)), ("lg", 6, 10 ** (0.5 / 20))):
+        time, signal = tone(lambda t: np.where(t > 5e-9, reference * 10 ** (gain / 20) * scale
+                                               * (1 - np.exp(-(t - 5e-9) / 20e-9)), 0), 250e-9)
+        write_table(tmp_path / f"wake_{mode}.txt", "time", time, {"v(rfout)": signal})
+    results = figures(tmp_path)
+    assert results["gain_hg_db"] == pytest.approx(15.5, abs=0.05)
+    assert results["gain_lg_db"] == pytest.approx(6.5, abs=0.05)
+
+
 def test_wake_fails_without_a_mode_change_record(tmp_path):
     reference = available_amplitude(-40)
     write_mode(tmp_path, "hg", reference * 10, 20e-9)
