@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout layout-png plots test signoff design rules currents budget touchstone twotone crossings lock clean
+.PHONY: all netlists layout layout-png plots test signoff design rules currents budget touchstone twotone rc crossings lock clean
 
 all: netlists
 
@@ -86,6 +86,10 @@ touchstone: netlists layout
 # two-tone IIP3 of the extracted core in low gain at tt against the model; not in CI
 twotone: netlists layout
 	signoff sim signoff/lna.toml twotone --corner tt
+
+# S-parameters of the core with resistance extraction at tt and slow_hot; not in CI
+rc: netlists layout
+	signoff sim variants/lna_core_rc.toml sp --corner tt,slow_hot
 
 # corners the specification's ranges allow beyond the five of sign-off; not in CI
 crossings: netlists layout
