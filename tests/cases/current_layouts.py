@@ -1,0 +1,139 @@
+# ==============================================================================
+# current_layouts.py: small GDS layouts, terminal files and path tables for
+# the current-check tests
+# ==============================================================================
+
+import klayout.db as db
+
+LAYERS = {
+    "Metal1":    (8,   0),
+    "Via1":      (19,  0),
+    "Metal2":    (10,  0),
+    "Via2":      (29,  0),
+    "Metal3":    (30,  0),
+    "Via3":      (49,  0),
+    "Metal4":    (50,  0),
+    "Via4":      (66,  0),
+    "Metal5":    (67,  0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2":   (133, 0),
+    "TopMetal2": (134, 0),
+}
+
+# via cut size and pitch of each level (um)
+CUTS = {
+    "Via1":    (0.19, 0.41),
+    "Via2":    (0.19, 0.41),
+    "Via3":    (0.19, 0.41),
+    "Via4":    (0.19, 0.41),
+    "TopVia1": (0.42, 0.84),
+    "TopVia2": (0.90, 1.96),
+}
+
+# metals below and above each via level
+LEVELS = {
+    "Via1":    ("Metal1",    "Metal2"),
+    "Via2":    ("Metal2",    "Metal3"),
+    "Via3":    ("Metal3",    "Metal4"),
+    "Via4":    ("Metal4",    "Metal5"),
+    "TopVia1": ("Metal5",    "TopMetal1"),
+    "TopVia2": ("TopMetal1", "TopMetal2"),
+}
+
+SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
+         "TopMetal1": 0.018, "TopMetal2": 0.011}
+CUT_OHM = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+
+
+def write(path, boxes, labels=(), cell="top", sub=None):
+    """Write (layer, x1, y1, x2, y2) boxes in um into one cell of a GDS, with
+    (text, layer, datatype, x, y) labels. With sub, the boxes go into a
+    subcell of that name placed at the origin, so that the check must flatten."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    target = top
+    if sub:
+        target = layout.create_cell(sub)
+        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(0.0, 0.0)))
+    for layer, x1, y1, x2, y2 in boxes:
+        index = layout.layer(*LAYERS[layer])
+        target.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+    for text, layer, datatype, x, y in labels:
+        index = layout.layer(LAYERS[layer][0], datatype)
+        top.shapes(index).insert(db.DText(text, db.DTrans(x, y)))
+    layout.write(str(path))
+    return path
+
+
+def write_terminals(path, terminals):
+    """terminals: [(name, layer, x1, y1, x2, y2)]"""
+    lines = ["# terminals of a test case"]
+    lines += [f"{name} {layer} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}" for name, layer, x1, y1, x2, y2 in terminals]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_paths(path, paths):
+    """paths: [dict(name, net, from, to, current_ma, budget_ohm)]"""
+    def value(item):
+        if isinstance(item, str):
+            return f'"{item}"'
+        if isinstance(item, list):
+            return "[" + ", ".join(value(part) for part in item) + "]"
+        return repr(item)
+
+    lines = []
+    for entry in paths:
+        lines.append("[[path]]")
+        lines += [f"{key:<10} = {value(item)}" for key, item in entry.items()]
+        lines.append("")
+    path.write_text("\n".join(lines))
+    return path
+
+
+def path(name="strap", net="n", sources=("a",), sink="b", current=1.0, budget=10.0):
+    return {"name": name, "net": net, "from": list(sources), "to": sink if isinstance(sink, str) else list(sink),
+            "current_ma": current, "budget_ohm": budget}
+
+
+def case(tmp_path, boxes, terminals, paths, labels=(), sub=None):
+    """Write the three files of a case; returns (gds, terminal file, path table)."""
+    return (write(tmp_path / "case.gds", boxes, labels, sub=sub),
+            write_terminals(tmp_path / "case_terminals.txt", terminals),
+            write_paths(tmp_path / "case_paths.toml", paths))
+
+
+# ==============================================================================
+# Shapes
+# ==============================================================================
+
+def strap(layer, length, width, y=0.0, end=0.05, a="a", b="b", x=0.0):
+    """A straight strap from x to x + length, with thin terminal strips of
+    width `end` at both ends: a at the left, b at the right."""
+    boxes = [(layer, x, y, x + length, y + width)]
+    terminals = [(a, layer, x, y, x + end, y + width),
+                 (b, layer, x + length - end, y, x + length, y + width)]
+    return boxes, terminals
+
+
+def array(via, x, y, columns, rows):
+    """A via array whose lower left cut sits at (x, y); returns the boxes and
+    the box that it fills, with the metal enclosure left to the caller."""
+    size, pitch = CUTS[via]
+    boxes = [(via, x + i * pitch, y + j * pitch, x + i * pitch + size, y + j * pitch + size)
+             for i in range(columns) for j in range(rows)]
+    return boxes, (x, y, x + (columns - 1) * pitch + size, y + (rows - 1) * pitch + size)
+
+
+def via_pad(via, columns, rows, enclosure=0.5):
+    """A via array between two equal pads of the metals below and above: the
+    current enters over the whole lower pad (terminal a) and leaves over the
+    whole upper pad (terminal b)."""
+    below, above = LEVELS[via]
+    cuts, (x1, y1, x2, y2) = array(via, 0.0, 0.0, columns, rows)
+    pad = (x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
+    boxes = cuts + [(below, *pad), (above, *pad)]
+    terminals = [("a", below, *pad), ("b", above, *pad)]
+    return boxes, terminals

@@ -1,0 +1,485 @@
+# ==============================================================================
+# test_current_check.py: known answers of the current-density and path-
+# resistance check
+# ==============================================================================
+
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+from cases import current_layouts as cases
+from lnameas import current_check as check
+
+LIMIT = 0.5
+
+
+def run(tmp_path, boxes, terminals, paths, labels=(), sub=None, **options):
+    files = cases.case(tmp_path, boxes, terminals, paths, labels, sub)
+    _, results = check.check(files[0], None, files[1], files[2], **options)
+    return results
+
+
+def checked(files, cell=None):
+    gds, terminals, paths = files
+    return check.check(gds, cell, terminals, paths)
+
+
+def one(tmp_path, boxes, terminals, path=None, labels=(), **options):
+    results = run(tmp_path, boxes, terminals, [path or cases.path()], labels, **options)
+    assert len(results) == 1
+    return results[0]
+
+
+def cli(*arguments):
+    return subprocess.run([sys.executable, "-m", "lnameas.current_check", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def fails(tmp_path, boxes, terminals, paths, message, labels=()):
+    with pytest.raises(check.CheckError, match=message):
+        run(tmp_path, boxes, terminals, paths, labels)
+
+
+# ==============================================================================
+# Resistance of straps
+# ==============================================================================
+
+METALS = [pytest.param(metal, id=metal) for metal in cases.SHEET]
+
+
+@pytest.mark.parametrize("metal", METALS)
+def test_strap_reads_sheet_resistance(tmp_path, metal):
+    length, width = 20.0, 2.5 if metal.startswith("Top") else 1.0
+    boxes, terminals = cases.strap(metal, length, width)
+    result = one(tmp_path, boxes, terminals, cases.path(current=0.1))
+    assert result.resistance == pytest.approx(cases.SHEET[metal] * length / width, rel=0.02)
+    assert not result.failures
+
+
+def test_strap_narrow_and_exact(tmp_path):
+    # a 0.21 um strap, not a multiple of the cell size, is resolved exactly
+    boxes, terminals = cases.strap("Metal2", 10.0, 0.21, end=0.01)
+    result = one(tmp_path, boxes, terminals, cases.path(current=0.05))
+    assert result.resistance == pytest.approx(0.088 * 10.0 / 0.21, rel=0.02)
+    assert result.worst == pytest.approx(0.05 / 0.21 / 2.0, rel=0.02)
+
+
+@pytest.mark.parametrize("length", [7.3, 25.0])
+def test_twice_as_long_reads_twice(tmp_path, length):
+    short = one(tmp_path, *cases.strap("Metal3", length, 1.2))
+    long = one(tmp_path, *cases.strap("Metal3", 2 * length, 1.2))
+    assert long.resistance / short.resistance == pytest.approx(2.0, rel=0.01)
+
+
+def test_subcell_is_flattened(tmp_path):
+    boxes, terminals = cases.strap("Metal2", 20.0, 1.0)
+    flat = run(tmp_path, boxes, terminals, [cases.path()])[0]
+    nested = run(tmp_path, boxes, terminals, [cases.path()], sub="leaf")[0]
+    assert nested.resistance == pytest.approx(flat.resistance, rel=1e-9)
+
+
+def test_window_can_only_raise_resistance(tmp_path):
+    # a strap and a detour beside it 30 um away, which a 5 um window drops
+    boxes, terminals = cases.strap("Metal2", 20.0, 1.0, y=0.0)
+    boxes += [("Metal2", 0.0, 1.0, 1.0, 31.0), ("Metal2", 0.0, 30.0, 20.0, 31.0), ("Metal2", 19.0, 1.0, 20.0, 31.0)]
+    near = one(tmp_path, boxes, terminals, margin=5.0)
+    wide = one(tmp_path, boxes, terminals, margin=40.0)
+    assert near.resistance == pytest.approx(0.088 * 20.0, rel=0.02)
+    # the detour, 80 squares, in parallel
+    detour = 0.088 * 80.0
+    assert wide.resistance == pytest.approx(1 / (1 / near.resistance + 1 / detour), rel=0.05)
+
+
+# ==============================================================================
+# Via cuts
+# ==============================================================================
+
+VIAS = [pytest.param(via, id=via) for via in cases.CUTS]
+
+
+@pytest.mark.parametrize("via", VIAS)
+def test_single_cut_fails(tmp_path, via):
+    current = 0.75 * check.RATING[via]
+    result = one(tmp_path, *cases.via_pad(via, 1, 1), cases.path(current=current))
+    assert result.failures == ["rating"]
+    assert result.worst_layer == via
+    assert result.worst == pytest.approx(0.75, rel=1e-6)
+    assert result.cuts[via] == 1
+    assert result.resistance == pytest.approx(cases.CUT_OHM[via], rel=0.05)
+
+
+@pytest.mark.parametrize("via", VIAS)
+def test_via_array_passes(tmp_path, via):
+    current = 0.75 * check.RATING[via]
+    result = one(tmp_path, *cases.via_pad(via, 4, 3), cases.path(current=current))
+    assert not result.failures
+    assert result.cuts[via] == 12
+    assert result.worst < LIMIT
+    assert result.resistance == pytest.approx(cases.CUT_OHM[via] / 12, rel=0.05)
+
+
+def stack(arrays):
+    """Pads of every metal on one 4 x 4 um footprint, with an array of
+    (columns, rows) cuts of each level centred on it."""
+    boxes = [(metal, 0.0, 0.0, 4.0, 4.0) for metal in cases.SHEET]
+    for via, (columns, rows) in arrays.items():
+        size, pitch = cases.CUTS[via]
+        x = 2.0 - ((columns - 1) * pitch + size) / 2
+        y = 2.0 - ((rows - 1) * pitch + size) / 2
+        boxes += cases.array(via, round(x, 3), round(y, 3), columns, rows)[0]
+    terminals = [("a", "Metal1", 0.0, 0.0, 4.0, 4.0), ("b", "TopMetal2", 0.0, 0.0, 4.0, 4.0)]
+    return boxes, terminals
+
+
+def test_stack_of_single_cuts_fails(tmp_path):
+    result = one(tmp_path, *stack({via: (1, 1) for via in cases.CUTS}), cases.path(current=1.0, budget=100.0))
+    assert result.failures == ["rating"]
+    assert result.worst_layer in ("Via1", "Via2", "Via3", "Via4")
+    assert result.worst == pytest.approx(1.0 / 0.4, rel=1e-3)
+    assert result.resistance == pytest.approx(sum(cases.CUT_OHM.values()), rel=0.05)
+
+
+def test_stack_of_arrays_passes(tmp_path):
+    arrays = {"Via1": (4, 4), "Via2": (4, 4), "Via3": (4, 4), "Via4": (4, 4), "TopVia1": (3, 3), "TopVia2": (2, 2)}
+    result = one(tmp_path, *stack(arrays), cases.path(current=1.0, budget=3.0))
+    assert not result.failures
+    assert result.cuts == {"Via1": 16, "Via2": 16, "Via3": 16, "Via4": 16, "TopVia1": 9, "TopVia2": 4}
+    expected = sum(cases.CUT_OHM[via] / (columns * rows) for via, (columns, rows) in arrays.items())
+    assert result.resistance == pytest.approx(expected, rel=0.05)
+
+
+def test_over_budget(tmp_path):
+    result = one(tmp_path, *cases.via_pad("Via1", 2, 2), cases.path(current=0.1, budget=2.0))
+    assert result.failures == ["budget"]
+    assert result.resistance == pytest.approx(9.0 / 4, rel=0.05)
+
+
+# ==============================================================================
+# Current density
+# ==============================================================================
+
+def necked(width, neck, neck_length, y=0.0, length=20.0):
+    """A Metal2 strap of `width` with a centred neck, as boxes."""
+    x1 = (length - neck_length) / 2
+    low = y + (width - neck) / 2
+    return [("Metal2", 0.0, y, x1, y + width), ("Metal2", x1, low, x1 + neck_length, low + neck),
+            ("Metal2", x1 + neck_length, y, length, y + width)]
+
+
+def test_narrowed_strap_fails(tmp_path):
+    boxes = necked(2.0, 0.5, 3.0)
+    terminals = [("a", "Metal2", 0.0, 0.0, 0.05, 2.0), ("b", "Metal2", 19.95, 0.0, 20.0, 2.0)]
+    result = one(tmp_path, boxes, terminals, cases.path(current=0.8))
+    assert result.failures == ["rating"]
+    assert result.worst_layer == "Metal2"
+    assert 8.5 <= result.worst_spot[0] <= 11.5
+    assert result.worst >= 0.8 / 0.5 / 2.0 * 0.98
+
+
+def test_wide_strap_passes(tmp_path):
+    boxes, terminals = cases.strap("Metal2", 20.0, 2.0)
+    result = one(tmp_path, boxes, terminals, cases.path(current=0.8))
+    assert not result.failures
+    assert result.worst == pytest.approx(0.8 / 2.0 / 2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("neck_first", [True, False], ids=["neck_below", "neck_above"])
+def test_worst_of_two_straps_in_parallel(tmp_path, neck_first):
+    # two 1 um straps between common end pads, one with a 0.3 um neck
+    lower = necked(1.0, 0.3, 1.0, y=1.0) if neck_first else [("Metal2", 0.0, 1.0, 20.0, 2.0)]
+    upper = [("Metal2", 0.0, 6.0, 20.0, 7.0)] if neck_first else necked(1.0, 0.3, 1.0, y=6.0)
+    pads = [("Metal2", -2.0, 0.0, 0.0, 8.0), ("Metal2", 20.0, 0.0, 22.0, 8.0)]
+    terminals = [("a", "Metal2", -2.0, 0.0, 0.0, 8.0), ("b", "Metal2", 20.0, 0.0, 22.0, 8.0)]
+    result = one(tmp_path, pads + lower + upper, terminals, cases.path(current=1.0))
+    assert result.worst_layer == "Metal2"
+    assert 9.0 <= result.worst_spot[0] <= 11.0
+    assert (1.0 <= result.worst_spot[1] <= 2.0) == neck_first
+    assert (6.0 <= result.worst_spot[1] <= 7.0) == (not neck_first)
+    assert result.failures == ["rating"]
+
+
+def two_feeds(narrow_first):
+    """Two 2 x 2 um source pads, each on its own strap to a common sink pad:
+    a 0.5 um strap at y 0 and a 1.5 um strap at y 10."""
+    boxes = [("Metal2", 0.0, 0.0, 2.0, 2.0), ("Metal2", 2.0, 0.0, 20.0, 0.5),
+             ("Metal2", 0.0, 10.0, 2.0, 12.0), ("Metal2", 2.0, 10.0, 20.0, 11.5),
+             ("Metal2", 20.0, 0.0, 22.0, 12.0)]
+    terminals = [("narrow", "Metal2", 0.0, 0.0, 2.0, 2.0), ("wide", "Metal2", 0.0, 10.0, 2.0, 12.0),
+                 ("b", "Metal2", 20.0, 0.0, 22.0, 12.0)]
+    sources = ["narrow", "wide"] if narrow_first else ["wide", "narrow"]
+    return boxes, terminals, sources
+
+
+@pytest.mark.parametrize("narrow_first", [True, False], ids=["narrow_listed_first", "wide_listed_first"])
+def test_worst_of_two_feeds(tmp_path, narrow_first):
+    boxes, terminals, sources = two_feeds(narrow_first)
+    result = one(tmp_path, boxes, terminals, cases.path(sources=sources, current=1.2))
+    # each pad gets half the current, by area
+    assert result.worst_layer == "Metal2"
+    assert result.worst_spot[1] <= 2.0
+    assert result.worst >= 0.6 / 0.5 / 2.0 * 0.98
+    assert result.failures == ["rating"]
+
+
+@pytest.mark.parametrize("bad_first", [True, False], ids=["bad_listed_first", "bad_listed_second"])
+def test_worst_of_two_paths(tmp_path, bad_first):
+    boxes, terminals = cases.strap("Metal2", 20.0, 1.0, y=0.0)
+    more, others = cases.strap("Metal2", 20.0, 1.0, y=10.0, a="c", b="d")
+    good = cases.path(name="good", current=0.5)
+    bad = cases.path(name="bad", sources=("c",), sink="d", current=1.5)
+    results = run(tmp_path, boxes + more, terminals + others, [bad, good] if bad_first else [good, bad])
+    verdicts = {result.spec.name: result.failures for result in results}
+    assert verdicts == {"good": [], "bad": ["rating"]}
+    assert [result.spec.name for result in results] == (["bad", "good"] if bad_first else ["good", "bad"])
+    worst = {result.spec.name: result.worst for result in results}
+    assert worst["bad"] == pytest.approx(0.75, rel=0.01)
+    assert worst["good"] == pytest.approx(0.25, rel=0.01)
+
+
+def test_to_several_terminals(tmp_path):
+    # the current leaves at both ends of a strap fed in the middle
+    boxes = [("Metal2", 0.0, 0.0, 20.0, 1.0)]
+    terminals = [("m", "Metal2", 9.975, 0.0, 10.025, 1.0), ("l", "Metal2", 0.0, 0.0, 0.05, 1.0),
+                 ("r", "Metal2", 19.95, 0.0, 20.0, 1.0)]
+    result = one(tmp_path, boxes, terminals, cases.path(sources=("m",), sink=("l", "r"), current=1.0))
+    assert result.resistance == pytest.approx(0.088 * 10.0 / 2, rel=0.02)
+
+
+def test_not_connected(tmp_path):
+    boxes, terminals = cases.strap("Metal2", 20.0, 1.0)
+    boxes = [("Metal2", 0.0, 0.0, 9.0, 1.0), ("Metal2", 11.0, 0.0, 20.0, 1.0)]
+    result = one(tmp_path, boxes, terminals)
+    assert result.failures == ["not connected (a)"]
+    assert result.resistance is None
+
+
+def test_one_source_not_connected(tmp_path):
+    boxes, terminals, sources = two_feeds(True)
+    boxes = [box for box in boxes if box[1:] != (2.0, 10.0, 20.0, 11.5)]
+    result = one(tmp_path, boxes, terminals, cases.path(sources=sources, current=0.1))
+    assert result.failures == ["not connected (wide)"]
+
+
+# ==============================================================================
+# Pins
+# ==============================================================================
+
+def pin_case():
+    """A Metal2 strap whose far end goes up a 4 x 4 array of Via2 and Via3
+    to a Metal4 pad that carries the port label."""
+    boxes, terminals = cases.strap("Metal2", 20.0, 2.0)
+    terminals = [terminal for terminal in terminals if terminal[0] == "a"]
+    for via in ("Via2", "Via3"):
+        boxes += cases.array(via, 18.2, 0.2, 4, 4)[0]
+    boxes += [("Metal3", 18.0, 0.0, 20.0, 2.0), ("Metal4", 18.0, 0.0, 20.0, 2.0)]
+    return boxes, terminals
+
+
+@pytest.mark.parametrize("datatype", [25, 2])
+def test_pin_label(tmp_path, datatype):
+    boxes, terminals = pin_case()
+    result = one(tmp_path, boxes, terminals, cases.path(net="vss", sink="pin", current=1.0),
+                 labels=[("vss", "Metal4", datatype, 19.0, 1.0)])
+    assert not result.failures
+    assert result.cuts == {"Via1": 0, "Via2": 16, "Via3": 16, "Via4": 0, "TopVia1": 0, "TopVia2": 0}
+    # the strap to the array and the two arrays, the metal above them at 0 V
+    expected = 0.088 * 19.0 / 2.0 + 2 * 9.0 / 16
+    assert result.resistance == pytest.approx(expected, rel=0.05)
+
+
+def test_pin_label_of_another_net(tmp_path):
+    boxes, terminals = pin_case()
+    fails(tmp_path, boxes, terminals, [cases.path(net="vss", sink="pin")], "no port label vss",
+          labels=[("vdd", "Metal4", 25, 19.0, 1.0)])
+
+
+def test_pin_label_in_a_subcell_is_no_port(tmp_path):
+    boxes, terminals = pin_case()
+    files = cases.case(tmp_path, boxes, terminals, [cases.path(net="vss", sink="pin")])
+    # the label goes into the subcell with the shapes
+    cases.write(files[0], boxes, cell="top", sub="leaf")
+    layout = db.Layout()
+    layout.read(str(files[0]))
+    layout.cell("leaf").shapes(layout.layer(50, 25)).insert(db.DText("vss", db.DTrans(19.0, 1.0)))
+    layout.write(str(files[0]))
+    with pytest.raises(check.CheckError, match="no port label vss"):
+        check.check(files[0], "top", files[1], files[2])
+
+
+def test_pin_label_off_metal(tmp_path):
+    boxes, terminals = pin_case()
+    fails(tmp_path, boxes, terminals, [cases.path(net="vss", sink="pin")], "is on no Metal4",
+          labels=[("vss", "Metal4", 25, 30.0, 1.0)])
+
+
+# ==============================================================================
+# Bad input
+# ==============================================================================
+
+def test_missing_terminal_layer(tmp_path):
+    boxes, terminals = cases.strap("Metal3", 20.0, 1.0)
+    boxes = [("Metal2", *box[1:]) for box in boxes]
+    fails(tmp_path, boxes, terminals, [cases.path()], r"has no Metal3 \(30/0\), needed by path strap")
+
+
+def test_missing_via_layer(tmp_path):
+    boxes, terminals = stack({"Via1": (1, 1), "Via3": (1, 1), "Via4": (1, 1), "TopVia1": (1, 1), "TopVia2": (1, 1)})
+    fails(tmp_path, boxes, terminals, [cases.path()], r"has no Via2 \(29/0\)")
+
+
+def test_missing_terminal(tmp_path):
+    boxes, terminals = cases.strap("Metal2", 20.0, 1.0)
+    fails(tmp_path, boxes, terminals, [cases.path(sources=("a", "Q1a.e"))], "terminal Q1a.e is not in the terminal file")
+
+
+def test_terminal_off_metal(tmp_path):
+    boxes, terminals = cases.strap("Metal2", 20.0, 1.0)
+    terminals[0] = ("a", "Metal2", -0.5, 0.0, 0.05, 1.0)
+    fails(tmp_path, boxes, terminals, [cases.path()], "terminal a box on Metal2 .* is not on Metal2")
+
+
+def test_missing_cell(tmp_path):
+    files = cases.case(tmp_path, *cases.strap("Metal2", 20.0, 1.0), [cases.path()])
+    with pytest.raises(check.CheckError, match="no cell lna_core"):
+        check.check(files[0], "lna_core", files[1], files[2])
+
+
+@pytest.mark.parametrize("line, message", [
+    ("a Metal2 0 0 1", "expected NAME LAYER X1 Y1 X2 Y2"),
+    ("a Metal2 0 0 1 1 # comment", "expected NAME LAYER X1 Y1 X2 Y2"),
+    ("a Metal9 0 0 1 1", "layer Metal9 is none of"),
+    ("a Metal2 0 0 one 1", "coordinates are not numbers"),
+    ("a Metal2 0 0 nan 1", "coordinates are not finite"),
+    ("a Metal2 0 0 0 1", "box of a has no area"),
+])
+def test_garbled_terminal_file(tmp_path, line, message):
+    files = cases.case(tmp_path, *cases.strap("Metal2", 20.0, 1.0), [cases.path()])
+    files[1].write_text(files[1].read_text() + line + "\n")
+    with pytest.raises(check.CheckError, match=f"case_terminals.txt:4: {message}"):
+        checked(files)
+
+
+def test_terminal_file_comments_and_blank_lines(tmp_path):
+    files = cases.case(tmp_path, *cases.strap("Metal2", 20.0, 1.0), [cases.path()])
+    files[1].write_text("\n  # indented comment\n" + files[1].read_text() + "\n")
+    _, results = checked(files)
+    assert results[0].resistance == pytest.approx(0.088 * 20.0, rel=0.02)
+
+
+def table(entry):
+    return "[[path]]\n" + "\n".join(f"{key} = {value}" for key, value in entry.items()) + "\n"
+
+
+GOOD = {"name": '"strap"', "net": '"n"', "from": '["a"]', "to": '"b"', "current_ma": "1.0", "budget_ohm": "1.0"}
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"current_ma": "-1.0"}, "current_ma must be a positive number"),
+    ({"budget_ohm": '"low"'}, "budget_ohm must be a positive number"),
+    ({"from": "[]"}, "from must be a terminal name"),
+    ({"to": '["b", "pin"]'}, 'to is either "pin" or terminal names'),
+    ({"to": '["a"]'}, "a terminal is both in from and in to"),
+    ({"name": '"two words"'}, "name must be one word"),
+    ({"budget_ohm": None}, "no budget_ohm"),
+    ({"width": "1.0"}, "unknown key width"),
+    ({"name": "strap"}, "malformed path table"),
+])
+def test_malformed_table(tmp_path, change, message):
+    files = cases.case(tmp_path, *cases.strap("Metal2", 20.0, 1.0), [cases.path()])
+    entry = {key: value for key, value in {**GOOD, **change}.items() if value is not None}
+    files[2].write_text(table(entry))
+    with pytest.raises(check.CheckError, match=message):
+        checked(files)
+
+
+def test_table_twice_the_same_path(tmp_path):
+    files = cases.case(tmp_path, *cases.strap("Metal2", 20.0, 1.0), [cases.path(), cases.path()])
+    with pytest.raises(check.CheckError, match="path strap listed twice"):
+        checked(files)
+
+
+def test_committed_table():
+    paths = check.read_paths(ROOT / "layout" / "current_paths.toml")
+    assert [path.name for path in paths] == ["q1_emitter", "q1_collector", "rl_supply", "q2_collector",
+                                            "q2_emitter", "sink_foot", "sink_return", "bias_reference"]
+    by_name = {path.name: path for path in paths}
+    assert by_name["q1_emitter"].budget == 0.1
+    assert by_name["q2_emitter"].sinks == ["Msink1.d", "Msink2.d", "Msink3.d", "Msink4.d"]
+    assert by_name["sink_return"].sinks is None
+
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+
+def command_case(tmp_path, current=0.5):
+    boxes, terminals = pin_case()
+    paths = [cases.path(name="return", net="vss", sink="pin", current=current),
+             cases.path(name="straight", sources=("c",), sink="d", current=0.5)]
+    more, others = cases.strap("Metal2", 20.0, 1.0, y=10.0, a="c", b="d")
+    return cases.case(tmp_path, boxes + more, terminals + others, paths, [("vss", "Metal4", 25, 19.0, 1.0)])
+
+
+def test_command_passes(tmp_path):
+    gds, terminals, paths = command_case(tmp_path)
+    run = cli(gds, "--cell", "top", "--terminals", terminals, "--paths", paths)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert len(lines) == 1 + 2 + 1
+    assert lines[1].startswith("return ") and lines[1].endswith("ok")
+    assert "cuts via2 16 via3 16" in lines[1]
+    assert lines[-1] == "current check: 2 paths, 0 violations"
+
+
+def test_command_fails_on_violation(tmp_path):
+    gds, terminals, paths = command_case(tmp_path, current=3.0)
+    run = cli(gds, "--cell", "top", "--terminals", terminals, "--paths", paths)
+    assert run.returncode == 1, run.stderr
+    assert "FAIL rating" in run.stdout.splitlines()[1]
+    assert run.stdout.splitlines()[-1] == "current check: 2 paths, 1 violations"
+
+
+def test_command_garbled_gds(tmp_path):
+    gds, terminals, paths = command_case(tmp_path)
+    gds.write_text("this is not a stream file\n")
+    run = cli(gds, "--terminals", terminals, "--paths", paths)
+    assert run.returncode == 2
+    assert "not a GDS stream" in run.stderr
+
+
+def test_command_truncated_gds_and_missing_files(tmp_path):
+    gds, terminals, paths = command_case(tmp_path)
+    whole = gds.read_bytes()
+    gds.write_bytes(whole[: len(whole) // 2])
+    run = cli(gds, "--terminals", terminals, "--paths", paths)
+    assert run.returncode == 2
+    assert "unreadable GDS" in run.stderr
+    run = cli(tmp_path / "absent.gds", "--terminals", terminals, "--paths", paths)
+    assert run.returncode == 2
+    assert "no such GDS file" in run.stderr
+    run = cli(gds, "--terminals", tmp_path / "absent.txt", "--paths", paths)
+    assert run.returncode == 2
+    assert "unreadable terminal file" in run.stderr
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("terminal_line", "case_terminals.txt:5: expected NAME LAYER X1 Y1 X2 Y2"),
+    ("label", "path return: cell top has no port label vss"),
+    ("layer", r"cell top has no Metal3 (30/0), needed by path return"),
+])
+def test_command_bad_input(tmp_path, fault, message):
+    gds, terminals, paths = command_case(tmp_path)
+    if fault == "terminal_line":
+        terminals.write_text(terminals.read_text() + "Q1a.e Metal1 0 0 1\n")
+    elif fault == "label":
+        cases.write(gds, pin_case()[0])
+    else:
+        boxes = [box for box in pin_case()[0] if box[0] != "Metal3"]
+        cases.write(gds, boxes, [("vss", "Metal4", 25, 19.0, 1.0)])
+    run = cli(gds, "--cell", "top", "--terminals", terminals, "--paths", paths)
+    assert run.returncode == 2
+    assert message in run.stderr
+    assert run.stdout == ""

@@ -200,7 +200,7 @@ The tests alone, after the netlists are built:
 | `make layout` | draws the core with Magic into build/layout/lna_core.gds |
 | `make layout-png` | regenerates doc/lna_core_layout.png |
 | `make plots` | regenerates the datasheet plots doc/datasheet_*.png from build/signoff/lna (after `make signoff`) |
-| `make rules` | the project's own LU.b and wide-line spacing check on the core's GDS |
+| `make rules` | the project's own LU.b and wide-line spacing check on the core's GDS, then its current-density and path-resistance check of the DC paths in layout/current_paths.toml (lnameas/current_check.py) |
 | `make design` | prints the sizes and NF from the design equations |
 | `make currents` | Q1 and Q2 currents at the five corners, schematic |
 | `make touchstone` | views/lna_hg.s2p and views/lna_lg.s2p, extracted core at tt |
