@@ -63,11 +63,13 @@ design:
 	$(PYTHON) -m design.lna_design
 
 # LU.b and wide-line spacing on the drawn core, beside the kit's DRC; then
-# current density and resistance of its DC paths (layout/current_paths.toml)
+# current density and resistance of its DC paths (layout/current_paths.toml),
+# in a window that spans the whole core
 rules:
 	$(PYTHON) -m lnameas.layout_rules build/layout/lna_core.gds --cell lna_core
 	$(PYTHON) -m lnameas.current_check build/layout/lna_core.gds --cell lna_core \
-	    --terminals build/layout/lna_core_terminals.txt --paths layout/current_paths.toml
+	    --terminals build/layout/lna_core_terminals.txt --paths layout/current_paths.toml \
+	    --margin 150
 
 # Q1 and Q2 collector currents at the five corners and 16 samples, schematic
 currents: netlists

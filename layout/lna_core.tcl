@@ -13,7 +13,9 @@
 # gets its gate contact lifted clear of the diffusion, because the generator
 # puts it too close to the contacts of a 0.15 um finger. A MOS with bare = 1
 # keeps its source and drain on Metal1 alone; under = d (or s) joins those
-# columns below the device. RL is drawn as two parallel halves, one over each
+# columns below the device; foot = 1 gives its sources on a supply cuts down
+# the column and a wide drop, for a foot that carries a reference current.
+# RL is drawn as two parallel halves, one over each
 # half of Q1, which LVS merges. A MIM's first terminal is its top plate.
 
 set devices {
@@ -79,7 +81,7 @@ set devices {
     Mtail      nmos  {w 2    l 0.13  ng 1}                 {d tailfoot g en       s vss}
     Mclamp     nmos  {w 4    l 0.13  ng 1}                 {d refcol   g refcol   s drive}
     Mcopy      nmos  {w 20   l 0.5   ng 4}                 {d copydrain g nsink   s reffoot}
-    Mrefsw     nmos  {w 12   l 0.13  ng 2}                 {d reffoot  g en       s vss}
+    Mrefsw     nmos  {w 12   l 0.13  ng 4 foot 1}          {d reffoot  g en       s vss}
     Mcascode   nmos  {w 20   l 0.5   ng 4}                 {d pgate    g cbias    s copydrain}
     Mpdiode    pmos  {w 40   l 0.5   ng 8}                 {d pgate    g pgate    s vdd}
     Mpcopy     pmos  {w 56.6 l 0.5   ng 8}                 {d refcol   g pgate    s vdd}
@@ -408,12 +410,13 @@ proc mos_columns {inst b} {
 # ------------------------------------------------------------------------------
 # Pins of each kind for the local blocks
 # ------------------------------------------------------------------------------
-# pins: list of {net level x y width}; level 1 Metal1, 2 Metal2, 5 Metal5
+# pins: list of {net level x y width low}; level 1 Metal1, 2 Metal2, 5
+# Metal5; low is the foot of a MOS column, or empty
 
 set pins {}
-proc pin {net level x y width} {
+proc pin {net level x y width {low {}}} {
     global pins
-    lappend pins [list $net $level $x $y $width]
+    lappend pins [list $net $level $x $y $width $low]
 }
 
 proc mos_pins {name b} {
@@ -424,10 +427,16 @@ proc mos_pins {name b} {
     set p $size($base)
     lassign [mos_columns $name $b] columns low high
     set y [lindex [label_at $inst [expr {[label_at $inst D] ne {} ? "D" : "D0"}]] 1]
+    # terminal boxes around each column's label, on Metal1 in every kind of cell
     foreach column $columns {
         lassign $column x net
         set side [expr {$net eq [dict get $terms d] ? "d" : "s"}]
-        terminal $base.$side Metal1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+        if {[dict exists $p foot] && $side eq "s"} {
+            # the foot's sources take their current along the whole finger
+            terminal $base.$side Metal1 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+        } else {
+            terminal $base.$side Metal1 [expr {$x - 0.1}] [expr {$y - 0.3}] [expr {$x + 0.1}] [expr {$y + 0.3}]
+        }
     }
     set finger [expr {[dict get $p w] / [dict get $p ng]}]
     set strap [expr {[lindex $b 1] - 0.5}]
@@ -447,7 +456,8 @@ proc mos_pins {name b} {
             lappend under $x
             continue
         }
-        pin $net [expr {[dict exists $p bare] ? 1 : 2}] $x $y $drop_mos
+        pin $net [expr {[dict exists $p bare] ? 1 : 2}] $x $y $drop_mos \
+            [expr {[dict exists $p foot] ? $low : {}}]
     }
     if {[info exists under]} {
         set net [dict get $terms [dict get $p under]]
@@ -634,7 +644,8 @@ proc block {name x0 y0 groups strip caps tracks exits} {
             }
         }
         foreach p $pins {
-            lappend pins_a [concat $p [list $tap($group) [expr {$strip_y + 0.5}]]]
+            lassign $p net level x y w low
+            lappend pins_a [list $net $level $x $y $w $tap($group) [expr {$strip_y + 0.5}] $low]
         }
     }
 
@@ -661,7 +672,7 @@ proc block {name x0 y0 groups strip caps tracks exits} {
     }
     set pins_b {}
     foreach p $pins {
-        lappend pins_b [concat $p [list none 0]]
+        lappend pins_b [concat [lrange $p 0 4] [list none 0]]
     }
 
     # a hand strap that ends at (x, y) on its level joins the block as a pin:
@@ -736,9 +747,21 @@ proc block {name x0 y0 groups strip caps tracks exits} {
 
     # drops: row A on Metal3, row B on Metal5, onto the straps with a via
     foreach p $pins_a {
-        lassign $p net level x y w local ty
+        lassign $p net level x y w local ty low
         if {$net ne $local} {
             set ty [lindex $track($net) 0]
+        }
+        if {$net eq $local && $low ne {}} {
+            # a foot that carries a reference current (size key foot): one
+            # cut a level every 0.5 um down the column below the pin, a
+            # 0.6 um drop from there and four cuts a level onto the strip;
+            # other nets' drops start 0.16 um below their pins
+            set top [expr {$y - 0.45}]
+            rect metal3 [expr {$x - 0.3}] $ty [expr {$x + 0.3}] $top
+            for {set yc [expr {$top - 0.16}]} {$yc >= $low + 0.45} {set yc [expr {$yc - 0.5}]} {
+                stack $x $yc 0.2 0.32 $level 3
+            }
+            stack $x $ty 1.8 0.32 1 3
         }
         stack $x $y $w 0.32 $level 3
         if {$level == 1 && $w >= 0.3} {
@@ -755,8 +778,8 @@ proc block {name x0 y0 groups strip caps tracks exits} {
     foreach p $pins_b {
         lassign $p net level x y w
         set ty [lindex $track($net) 0]
-        # two cuts a level where the strap carries current
-        set h [expr {$w >= 0.6 ? 0.9 : 0.4}]
+        # three cuts a level where the strap carries current
+        set h [expr {$w >= 0.6 ? 1.3 : 0.4}]
         set w [expr {max($w, 0.4)}]
         if {$level < 5} {
             stack $x $y 0.4 $h $level 5
@@ -890,8 +913,10 @@ foreach ox $q2_x {
 rect metal3 54.65 -3.4 127.9 0.77
 rect metal3 54.65 -10.7 117.9 -3.4
 rect metal3 54.65 -20.5 112.9 -15.3
-rect metal3 56.0 -15.3 58.0 -10.7
-rect metal3 109.0 -15.3 111.0 -10.7
+# two links over the upper foot bar carry the lower row's half of the
+# current, 1.8 mA each: 3.5 um keeps Metal3 under a third of its rating
+rect metal3 56.0 -15.3 59.5 -10.7
+rect metal3 107.5 -15.3 111.0 -10.7
 
 # ------------------------------------------------------------------------------
 # Sink
@@ -921,7 +946,9 @@ foreach row $rows y $sink_rows bar $foot_bars {
                     rect via2 $x1 [expr {$low + 0.12}] $x2 [expr {$high - 0.12}]
                 }
                 sinkfoot {
-                    rect metal2 $x1 $bar_hi $x2 $high
+                    # wider than the column, since each source stripe
+                    # carries its share down to the foot bar
+                    rect metal2 [expr {$cx - 0.25}] $bar_hi [expr {$cx + 0.25}] $high
                 }
                 nsink {
                     # Mref's drain meets its gate on Metal1
@@ -947,6 +974,11 @@ foreach row $rows y $sink_rows bar $foot_bars {
     rect metal1 53.65 [expr {$y + 5.55 - 0.23}] 121.3 [expr {$y + 5.55 - 0.07}]
     rect metal2 [expr {[lindex $sink_x 0] - 4.5}] $bar_lo 117.5 $bar_hi
 }
+# the lower bar feeds the foot switch, so it is doubled on Metal3
+lassign [lindex $foot_bars end] bar_lo bar_hi
+rect metal3 [expr {[lindex $sink_x 0] - 4.5}] $bar_lo 117.5 $bar_hi
+rect via2 [expr {[lindex $sink_x 0] - 4.44}] [expr {$bar_lo + 0.06}] 117.44 [expr {$bar_hi - 0.06}]
+
 # foot bars joined at both ends
 rect metal2 50.5 [lindex [lindex $foot_bars end] 0] 54.5 [lindex [lindex $foot_bars 0] 1]
 rect metal2 113.5 [lindex [lindex $foot_bars end] 0] 117.5 [lindex [lindex $foot_bars 0] 1]
@@ -963,7 +995,21 @@ foreach column $columns {
     rect metal2 $x1 $low $x2 $high
     rect via1 $x1 [expr {$low + 0.06}] $x2 [expr {$high - 0.06}]
     if {$net eq "sinkfoot"} {
+        # Metal2 and Metal3 in parallel up to the lower foot bar; the end
+        # stripes, which the bar feeds first, are widened outward
+        if {$cx == [lindex $columns 0 0]} {
+            set x1 [expr {$x1 - 0.8}]
+        }
+        if {$cx == [lindex $columns end 0]} {
+            set x2 [expr {$x2 + 0.8}]
+        }
+        rect metal2 $x1 [expr {$high - 0.3}] $x2 $bar_lo
+        rect metal3 $x1 [expr {$high - 0.3}] $x2 $bar_lo
+        set x1 [expr {$cx - 0.13}]
+        set x2 [expr {$cx + 0.13}]
         rect metal2 $x1 $low $x2 $bar_lo
+        rect metal3 $x1 $low $x2 $bar_lo
+        rect via2 $x1 [expr {$low + 0.12}] $x2 [expr {$high - 0.12}]
     } else {
         rect metal2 $x1 $low $x2 $high
         for {set level 2} {$level <= 4} {incr level} {
@@ -1034,7 +1080,7 @@ rect metal2 [expr {$bias_x - 0.3}] -40.0 [expr {$bias_x + 0.3}] [expr {$bias_y +
 
 # Qref's collector and base run south on Metal2 to the bias block
 rect via1 [expr {$qref_x - 0.8}] 1.03 [expr {$qref_x + 0.8}] 1.23
-rect metal2 [expr {$qref_x - 0.925}] 1.02 [expr {$qref_x + 2.05}] 1.25
+rect metal2 [expr {$qref_x - 0.925}] 1.02 [expr {$qref_x + 2.05}] 1.8
 rect metal2 [expr {$qref_x + 1.25}] -40.0 [expr {$qref_x + 2.05}] 1.25
 rect via1 [expr {$qref_x - 0.9}] -1.24 [expr {$qref_x - 0.35}] -1.04
 rect metal2 [expr {$qref_x - 1.35}] -1.26 [expr {$qref_x - 0.35}] -1.02

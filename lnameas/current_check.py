@@ -5,7 +5,8 @@
 # wiring resistance. This check stands in for it on the DC paths that
 # layout/current_paths.toml lists: for each path it takes the metal and via
 # cuts of the GDS that connect to the path's sink, injects the path current
-# over the source terminals, solves the resistive network and judges every
+# over the source terminals, draws it out at the sink, solves the resistive
+# network and judges every
 # via cut and every metal cell against the SG13G2 current-density ratings
 # with the project's margin, and the path's resistance against its budget.
 #
@@ -25,7 +26,9 @@
 # under it on both metals by 2 / Rcut each side, shared by area, so that it
 # reads Rcut. Cells that do not reach the sink are dropped. The sheet current
 # of a cell is the mean of the currents through its two faces in x and in y,
-# each over the face length.
+# each over the face length, then averaged across the flow over at most 1 um
+# of the strap's width (section 2.15 rates a line by its width). Device
+# terminals feed and draw the current evenly by area; a pin is held at 0 V.
 
 import argparse
 import math
@@ -92,8 +95,15 @@ TILE = 10.0
 DIRECT_LIMIT = 100000
 # a ratio or a resistance this close to its limit still passes
 TOLERANCE = 1e-6
-# a cut counts as carrying the path's current above this fraction of it
+# a level carries the path's current when its cuts together carry more than
+# this fraction of it; a cut of such a level counts when it carries more than
+# CUT_SHARE of the level's heaviest cut, so that a via plate under a strap
+# counts the cuts that share the current, not every cut drawn
 CUT_FRACTION = 1e-3
+CUT_SHARE = 0.1
+# the ratings are per width of line; a strap's current is judged over
+# sections of its width no wider than this (um), or its whole width
+SECTION = 1.0
 
 PIN = "pin"
 PATH_KEYS = ("name", "net", "from", "to", "current_ma", "budget_ohm")
@@ -432,9 +442,11 @@ class Network:
     rectangle of metal and a node per via cut."""
 
     def __init__(self, geometry, spec, sources, sinks, pin_region, frame, nets, margin, cell):
-        """sources: {terminal: [(layer, box)]}; sinks: [(layer, box)] of sink
-        terminals, held at 0 V; pin_region: {layer: Region} of pin metal, held
-        at 0 V; frame: boxes that the window spans; nets: the sink's nets."""
+        """sources: {terminal: [(layer, box)]}; sinks: {terminal: [(layer, box)]}
+        of sink terminals, which draw the current out evenly by area, as the
+        fingers of a device do; pin_region: {layer: Region} of pin metal,
+        held at 0 V; frame: boxes that the window spans; nets: the sink's
+        nets."""
         self.spec = spec
         self.dbu = dbu = geometry.dbu
 
@@ -457,7 +469,7 @@ class Network:
 
         # grid features of each metal: terminal boxes and the cuts above and below
         features = {name: [] for name in METAL_NAMES}
-        for layer, box in [item for boxes in sources.values() for item in boxes] + sinks:
+        for layer, box in [item for terminal in (sources, sinks) for boxes in terminal.values() for item in boxes]:
             features[layer].append((box.left, box.bottom, box.right, box.top))
         for via, _, _, below, above, *_ in VIAS:
             features[below].append(cuts[via].boxes)
@@ -551,12 +563,22 @@ class Network:
         self.size = node
 
         # sources and sink
-        fixed = [self.mark(sinks)] + [np.arange(tile.first, tile.first + tile.count) for tile in self.pin_tiles]
-        self.fixed = np.unique(np.concatenate(fixed))
+        # A pin is held at 0 V. Device terminals at both ends feed and draw
+        # the current evenly by area, since the device, not the wiring, sets
+        # how its fingers share it; one cell of the sink is the 0 V reference.
         self.source_cells = {name: self.mark(boxes) for name, boxes in sources.items()}
+        self.sink_cells = {name: self.mark(boxes) for name, boxes in sinks.items()}
         self.injection = np.zeros(self.size)
+        self.extraction = np.zeros(self.size)
         every = np.unique(np.concatenate(list(self.source_cells.values())))
         self.injection[every] = self.width[every, 0] * self.width[every, 1]
+        if self.pin_tiles:
+            self.fixed = np.unique(np.concatenate([np.arange(tile.first, tile.first + tile.count)
+                                                   for tile in self.pin_tiles]))
+        else:
+            drawn = np.unique(np.concatenate([np.zeros(0, dtype=np.int64)] + list(self.sink_cells.values())))
+            self.fixed = drawn[:1]
+            self.extraction[drawn] = self.width[drawn, 0] * self.width[drawn, 1]
 
     def join_tiles(self):
         """Links between the cells of neighbouring tiles of one polygon, by
@@ -676,11 +698,17 @@ class Network:
             cells = self.source_cells[name]
             if not len(cells) or not kept[cells].all():
                 result.unconnected.append(name)
+        for name, cells in self.sink_cells.items():
+            if not len(cells) or not kept[cells].all():
+                result.unconnected.append(name)
         free = kept & ~fixed
         injection = np.where(free, self.injection, 0.0)
-        if injection.sum() <= 0:
+        if injection.sum() <= 0 or result.unconnected and self.extraction.any():
             return
         injection *= spec.current / injection.sum()
+        if self.extraction.any():
+            # the reference cell's share leaves through it
+            injection -= np.where(free, self.extraction, 0.0) * spec.current / self.extraction.sum()
 
         laplacian = sparse.coo_matrix(
             (np.concatenate([face_g, face_g, -face_g, -face_g]),
@@ -691,8 +719,9 @@ class Network:
         potential = np.zeros(n)
         potential[index] = self.linear_solve(system, injection[index], index)
 
-        # the power over the current squared, which is the mean potential of
-        # the sources over the current, as they are fed evenly by area
+        # the power over the current squared: the mean potential of the
+        # sources less that of the sink terminals, over the current, as both
+        # are fed evenly by area
         result.resistance = float(injection @ potential) / spec.current ** 2
 
         # cut currents, from the cells below into the cut node
@@ -702,7 +731,12 @@ class Network:
                                          weights=flow[self.link_below], minlength=len(self.cut_names)))
         cut_names = np.array(self.cut_names, dtype=object)
         for via, *_ in VIAS:
-            result.cuts[via] = int(((cut_names == via) & (cut_current > CUT_FRACTION * spec.current)).sum())
+            level = cut_names == via
+            if cut_current[level].sum() <= CUT_FRACTION * spec.current:
+                result.cuts[via] = 0
+                continue
+            heaviest = cut_current[level].max()
+            result.cuts[via] = int((level & (cut_current > CUT_SHARE * heaviest)).sum())
         if len(cut_current):
             ratio = cut_current / np.array([RATING[name] for name in self.cut_names])
             k = int(np.argmax(ratio))
@@ -723,6 +757,7 @@ class Network:
             sheet[:, axis] = (np.bincount(i, weights=current, minlength=m)
                               + np.bincount(j, weights=current, minlength=m))
         sheet /= 2 * self.width[:, ::-1]
+        sheet = self.sections(sheet)
         density = np.hypot(sheet[:, 0], sheet[:, 1])
         rating = np.array([RATING[name] for name in METAL_NAMES])[self.layer_of]
         ratio = np.where(free[:m], density / rating, 0.0)
@@ -731,6 +766,25 @@ class Network:
             if ratio[k] > result.worst:
                 result.worst, result.worst_layer = float(ratio[k]), METAL_NAMES[self.layer_of[k]]
                 result.worst_spot = tuple(self.centre[k])
+
+
+    def sections(self, sheet):
+        """Sheet current averaged across the flow over SECTION of the tile's
+        width, centred on each cell: the current of a line over its width,
+        as section 2.15 rates it, which keeps the corner of a strap that
+        turns from reading the unbounded density of a sharp corner."""
+        out = sheet.copy()
+        for tile in self.tiles:
+            ids = tile.first + np.arange(tile.count).reshape(tile.nx, tile.ny)
+            for axis, edges in ((1, tile.xs), (0, tile.ys)):
+                edges = edges * self.dbu
+                centre = (edges[:-1] + edges[1:]) / 2
+                weight = (np.abs(centre[None, :] - centre[:, None]) <= SECTION / 2 + 1e-9) * np.diff(edges)[None, :]
+                weight /= weight.sum(axis=1, keepdims=True)
+                values = sheet[ids, axis]
+                # the y current is averaged across x, the x current across y
+                out[ids, axis] = weight @ values if axis == 1 else values @ weight.T
+        return out
 
 
 class Multigrid:
@@ -822,7 +876,7 @@ def check_path(geometry, terminals, spec, margin=MARGIN, cell=CELL):
     pin_region = {}
     if spec.sinks is None:
         labels = pin_labels(geometry, spec)
-        sinks = []
+        sinks = {}
         probes = []
         for layer, point in labels:
             found = geometry.metal[layer].interacting(db.Region(spot(point)))
@@ -835,10 +889,11 @@ def check_path(geometry, terminals, spec, margin=MARGIN, cell=CELL):
         frame = [spot(point) for _, point in labels]
         layers = {layer for layer, _ in labels}
     else:
-        sinks = [box for name in spec.sinks for box in terminal_boxes(geometry, terminals, spec, name)]
-        probes = [(layer, box.center()) for layer, box in sinks]
-        frame = [box for _, box in sinks]
-        layers = {layer for layer, _ in sinks}
+        sinks = {name: terminal_boxes(geometry, terminals, spec, name) for name in spec.sinks}
+        drawn = [item for boxes in sinks.values() for item in boxes]
+        probes = [(layer, box.center()) for layer, box in drawn]
+        frame = [box for _, box in drawn]
+        layers = {layer for layer, _ in drawn}
     frame += [box for boxes in sources.values() for _, box in boxes]
     layers |= {layer for boxes in sources.values() for layer, _ in boxes}
     needed_layers(geometry, spec, layers)
@@ -892,8 +947,8 @@ def main(argv=None):
         print(f"current_check: {error}", file=sys.stderr)
         return 2
 
-    print(f"current check: {name}, ratings with limit {LIMIT:g}, cuts counted above "
-          f"{100 * CUT_FRACTION:g} % of the path current, window margin {arguments.margin:g} um")
+    print(f"current check: {name}, ratings with limit {LIMIT:g} over sections of at most {SECTION:g} um, "
+          f"cuts counted above {100 * CUT_SHARE:g} % of the level's heaviest cut, window margin {arguments.margin:g} um")
     for result in results:
         print(result.line())
     failed = [result for result in results if result.failures]

@@ -248,6 +248,50 @@ def test_to_several_terminals(tmp_path):
     assert result.resistance == pytest.approx(0.088 * 10.0 / 2, rel=0.02)
 
 
+@pytest.mark.parametrize("length", [4.0, 6.0])
+def test_device_terminals_feed_and_draw_evenly(tmp_path, length):
+    # source and sink terminals of `length` at the two ends of a 20 um strap:
+    # the current rises linearly over the one and falls over the other, so
+    # R = Rs (L - 4 a / 3) / w; a sink held at one potential would read
+    # Rs (L - 5 a / 3) / w
+    boxes = [("Metal2", 0.0, 0.0, 20.0, 1.0)]
+    terminals = [("a", "Metal2", 0.0, 0.0, length, 1.0), ("b", "Metal2", 20.0 - length, 0.0, 20.0, 1.0)]
+    result = one(tmp_path, boxes, terminals, cases.path(current=1.0))
+    assert result.resistance == pytest.approx(0.088 * (20.0 - 4 * length / 3), rel=0.01)
+
+
+@pytest.mark.parametrize("near_first", [True, False], ids=["near_sink_listed_first", "far_sink_listed_first"])
+def test_sink_terminals_draw_equal_shares(tmp_path, near_first):
+    # fed at x 5 of a 20 um strap, equal sink terminals at both ends each
+    # draw half the current: R = Rs (5 + 15) / 4 / w, against 5 x 15 / 20 for
+    # ends held at one potential
+    boxes = [("Metal2", 0.0, 0.0, 20.0, 1.0)]
+    terminals = [("m", "Metal2", 4.975, 0.0, 5.025, 1.0), ("near", "Metal2", 0.0, 0.0, 0.05, 1.0),
+                 ("far", "Metal2", 19.95, 0.0, 20.0, 1.0)]
+    sinks = ("near", "far") if near_first else ("far", "near")
+    result = one(tmp_path, boxes, terminals, cases.path(sources=("m",), sink=sinks, current=1.0))
+    assert result.resistance == pytest.approx(0.088 * 20.0 / 4, rel=0.02)
+
+
+def test_sink_terminal_not_connected(tmp_path):
+    boxes = [("Metal2", 0.0, 0.0, 9.0, 1.0), ("Metal2", 11.0, 0.0, 20.0, 1.0)]
+    terminals = [("a", "Metal2", 0.0, 0.0, 0.05, 1.0), ("b", "Metal2", 8.95, 0.0, 9.0, 1.0),
+                 ("c", "Metal2", 19.95, 0.0, 20.0, 1.0)]
+    result = one(tmp_path, boxes, terminals, cases.path(sink=("b", "c")))
+    assert result.failures == ["not connected (c)"]
+    assert result.resistance is None
+
+
+@pytest.mark.parametrize("width", [0.5, 1.0])
+def test_corner_reads_the_line_current(tmp_path, width):
+    # an L of one width: the sharp inner corner is judged by the current of
+    # the line over its width, not by the unbounded density at the corner
+    boxes = [("Metal2", 0.0, 0.0, 10.0, width), ("Metal2", 10.0 - width, width, 10.0, 10.0)]
+    terminals = [("a", "Metal2", 0.0, 0.0, 0.05, width), ("b", "Metal2", 10.0 - width, 9.95, 10.0, 10.0)]
+    result = one(tmp_path, boxes, terminals, cases.path(current=0.5 * width))
+    assert 0.25 * 0.95 <= result.worst <= 0.25 * 1.25
+
+
 def test_not_connected(tmp_path):
     boxes, terminals = cases.strap("Metal2", 20.0, 1.0)
     boxes = [("Metal2", 0.0, 0.0, 9.0, 1.0), ("Metal2", 11.0, 0.0, 20.0, 1.0)]
@@ -404,9 +448,11 @@ def test_table_twice_the_same_path(tmp_path):
 def test_committed_table():
     paths = check.read_paths(ROOT / "layout" / "current_paths.toml")
     assert [path.name for path in paths] == ["q1_emitter", "q1_collector", "rl_supply", "q2_collector",
-                                            "q2_emitter", "sink_foot", "sink_return", "bias_reference"]
+                                            "q2_emitter", "sink_foot", "sink_return", "bias_reference",
+                                            "bias_supply", "bias_reffoot", "bias_feet"]
     by_name = {path.name: path for path in paths}
-    assert by_name["q1_emitter"].budget == 0.1
+    assert by_name["q1_emitter"].budget == 0.05
+    assert by_name["q1_collector"].sinks == ["RLa.m", "RLb.m"]
     assert by_name["q2_emitter"].sinks == ["Msink1.d", "Msink2.d", "Msink3.d", "Msink4.d"]
     assert by_name["sink_return"].sinks is None
 
