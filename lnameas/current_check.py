@@ -1,34 +1,11 @@
 # ==============================================================================
 # current_check.py: current density and path resistance of the DC paths
 # ==============================================================================
-# The core is signed off on a capacitance-only extraction, which drops every
-# wiring resistance. This check stands in for it on the DC paths that
-# layout/current_paths.toml lists: for each path it takes the metal and via
-# cuts of the GDS that connect to the path's sink, injects the path current
-# over the source terminals, draws it out at the sink, solves the resistive
-# network and judges every
-# via cut and every metal cell against the SG13G2 current-density ratings
-# with the project's margin, and the path's resistance against its budget.
-#
-# Terminals come from the file that the layout script writes beside the GDS:
-# one box a line, NAME LAYER X1 Y1 X2 Y2 in um in the checked cell's frame.
-#
-# Discretisation. The cell is flattened and the metal of the sink's net kept
-# (the kit's layer stack connected by the klayout module), inside a window
-# around the path's terminals. Each metal polygon is cut into rectangles (its
-# horizontal trapezoids) and those into tiles no longer than 10 um; each tile
-# gets its own rectilinear grid, whose lines include its edges and every edge
-# of a via cut of the levels above and below and of a terminal box that lies
-# on it, so that narrow straps and single cuts are resolved exactly; intervals
-# longer than the cell size (0.5 um) are split evenly. Neighbouring cells are
-# joined by G = dy / (Rs (dx1 + dx2) / 2), across a tile border by the length
-# over which their faces meet. Each via cut is a node joined to the cells
-# under it on both metals by 2 / Rcut each side, shared by area, so that it
-# reads Rcut. Cells that do not reach the sink are dropped. The sheet current
-# of a cell is the mean of the currents through its two faces in x and in y,
-# each over the face length, then averaged across the flow over at most 1 um
-# of the strap's width (section 2.15 rates a line by its width). Device
-# terminals feed and draw the current evenly by area; a pin is held at 0 V.
+# The sign-off extraction holds capacitance only, so this check stands in for
+# the wiring resistance of the paths in layout/current_paths.toml. Each path's
+# metal is cut into grid cells, the network is solved with the path current
+# fed evenly over the device terminals, and every cut and line is judged
+# against section 2.15 of the SG13G2 Process Specification and its budget.
 
 import argparse
 import math
@@ -85,25 +62,23 @@ RATING.update({via[0]: via[6] for via in VIAS})
 # port labels are texts on these datatypes of a metal layer
 LABEL_DATATYPES = (25, 2)
 
-# the project wants at least two times margin on every rating
-LIMIT = 0.5
-MARGIN = 20.0
-CELL = 0.5
-# metal is cut into tiles no longer than this (um), each with its own grid
-TILE = 10.0
-# networks above this many nodes are solved iteratively
-DIRECT_LIMIT = 100000
-# a ratio or a resistance this close to its limit still passes
-TOLERANCE = 1e-6
-# a level carries the path's current when its cuts together carry more than
-# this fraction of it; a cut of such a level counts when it carries more than
-# CUT_SHARE of the level's heaviest cut, so that a via plate under a strap
-# counts the cuts that share the current, not every cut drawn
+# grid and solver
+LIMIT        = 0.5       # ratio to a rating, two times margin
+MARGIN       = 20.0      # window beyond the terminals (um)
+CELL         = 0.5       # largest grid interval (um)
+TILE         = 10.0      # longest tile, each with its own grid (um)
+DIRECT_LIMIT = 100000    # nodes above which the solve is iterative
+TOLERANCE    = 1e-6
+
+# A via plate under a strap counts only the cuts that share the current: a
+# level counts when its cuts carry more than CUT_FRACTION of the path
+# current, and a cut when it carries more than CUT_SHARE of the level's
+# heaviest cut.
 CUT_FRACTION = 1e-3
-CUT_SHARE = 0.1
-# the ratings are per width of line; a strap's current is judged over
-# sections of its width no wider than this (um), or its whole width
-SECTION = 1.0
+CUT_SHARE    = 0.1
+
+# lines are rated by width, so sheet current is averaged over this (um)
+SECTION      = 1.0
 
 PIN = "pin"
 PATH_KEYS = ("name", "net", "from", "to", "current_ma", "budget_ohm")
@@ -450,14 +425,9 @@ class Network:
         self.spec = spec
         self.dbu = dbu = geometry.dbu
 
-        # Window: the bounding box of the terminals plus a margin. Metal
-        # outside it is dropped, which can only raise the path resistance
-        # (Rayleigh's monotonicity law), and which moves the share of the
-        # current that the dropped metal carried in parallel into the metal
-        # kept, raising the current density there. (That is no strict bound
-        # on every spot: a bridge can carry less once a branch goes.) A path
-        # whose only way leaves the window reads as not connected: widen
-        # --margin.
+        # Metal outside the window is dropped, which can only raise the path
+        # resistance. A path whose only way leaves the window reads as not
+        # connected, so widen --margin.
         span = db.Box()
         for box in frame:
             span += box

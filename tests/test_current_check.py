@@ -1,6 +1,5 @@
 # ==============================================================================
-# test_current_check.py: known answers of the current-density and path-
-# resistance check
+# test_current_check.py: known answers of the current check
 # ==============================================================================
 
 import subprocess

@@ -1,6 +1,5 @@
 # ==============================================================================
-# current_layouts.py: small GDS layouts, terminal files and path tables for
-# the current-check tests
+# current_layouts.py: small layouts for the current check
 # ==============================================================================
 
 import klayout.db as db
