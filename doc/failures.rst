@@ -443,3 +443,89 @@ five. Magic kept only the first line of Python's report, so lna_core.tcl now
 catches the failure and writes the whole of it to the log, which the Makefile
 prints. .ci/run sets PYTHON_EXE to the Python it installs klayout into, so the
 fault builds use the same one as the main build.
+
+8 Drawn core for current
+========================
+
+8.1 One via cut on every supply path
+------------------------------------
+
+The first drawn core passed DRC, LVS and every row, yet Q1's 6 mA returned to
+vss through one 0.19 um cut a level, about 27 to 34 ohm and 15 to 18 times
+the cut's rating (SG13G2 Process Specification, section 2.15). Magic writes
+each 0.4 x 0.32 um via box as one cut, and every supply pin met its Metal4
+track through one such drop. The capacitance-only extraction of the sign-off
+carries no wiring resistance, so no row could see it. The core was redrawn as
+an RF floorplan with via arrays under every strap, and ``make rules`` now runs
+lnameas/current_check.py, which judges every cut and line of the DC paths in
+layout/current_paths.toml at fast_hot currents and sums each path's
+resistance against its budget.
+
+8.2 Base and collector tracks side by side
+------------------------------------------
+
+In the first RF floorplan the tracks of the north block (step network and
+feedback) ran base-side and collector-side nets next to each other. Their
+coupling is Miller-multiplied across Q1 and cost about 0.8 dB of S21 on the
+extraction. The tracks are now ordered from the base side at the bottom to
+the collector side at the top, with the supplies and control nets between
+them.
+
+8.3 Kit cell box inside its outline
+-----------------------------------
+
+Straps drawn from the npn13G2 cell's outline missed its bars, because Magic's
+box of the kit cell lies 0.07 um inside the outline on every side. The cell
+is now placed by that box, and its terminals are taken from it.
+
+8.4 Current crowding read at corners and at an equipotential sink
+-----------------------------------------------------------------
+
+The first version of the current check held each sink terminal at one
+potential and judged single grid cells. The sink foot then read above its
+limit where the current turned into the terminal, and sharp inside corners of
+straps read an unbounded density. A device draws its current evenly over its
+fingers, so the check now feeds and draws device-terminal currents evenly by
+area, and it averages the sheet current across the flow over 1 um of a line's
+width, since section 2.15 rates a line by its width. Known-answer tests hold
+both (R = Rs (L - 4a/3) / w for terminals of length a at the two ends of a
+strap, and equal sink shares in either order).
+
+8.5 Bias reference switch through one source column
+---------------------------------------------------
+
+Mrefsw's source met vss through a single column, which the check read at
+1.25 times the rating of its cut for the 0.5 mA bound of the reference
+branch. Mrefsw was split into four fingers (w 12, l 0.13, ng 4), and every
+source column drops to the foot strip through Metal3 with a four-cut landing,
+which brings the path to 0.32 of its rating.
+
+8.6 Emitter links over the foot bars
+------------------------------------
+
+The two links that join Q1's emitter plate over the upper foot bar read 0.52
+of their rating at 7.4 mA, above the limit of 0.5. They were widened to
+3.5 um, and the path now reads 0.07 of its worst rating and 0.026 ohm.
+
+8.7 Resistance extraction of the redrawn core
+---------------------------------------------
+
+Magic's resistance extraction (``make rc``) was tried again on the redrawn
+core. It joins pieces of the vss plates by 3e8 to 6e10 ohm, puts 24 kohm
+inside the follower's emitter plate, 53 kohm inside the vdd rail and 38 ohm
+inside rfout's Metal5 plate, and gives S21 of 13.34 dB at tt. Every one of
+these straps is solid metal with via arrays, so the figures are artefacts of
+the extraction. The sign-off stays on the capacitance extraction, the own
+current check stands in, and the extraction is a 'tool:' row of
+signoff/pending.
+
+8.8 Fault patches read as new files
+-----------------------------------
+
+After the redraw the fault patches were rewritten by hand with a zero blob
+index (``index 0000000..0000000``). git apply takes such a patch, but GNU
+patch, which the sign-off uses, reads it as the creation of
+layout/lna_core.tcl, skips the hunk, and the fault build fails ("1 out of 1
+hunk ignored" in the faults check of ``signoff run signoff/lna_core.toml`` on
+commit d0a5a30). The patches were made again with git diff, which writes the
+real indexes, and tests/test_faults.py now applies each with patch.

@@ -34,7 +34,12 @@ def main():
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, int(os.environ.get("PLOT_W", 1200)), int(os.environ.get("PLOT_H", 320)))
+
+    # image height follows the core's aspect
+    box = view.active_cellview().cell.dbbox()
+    width = int(os.environ.get("PLOT_W", 900))
+    height = max(100, round(width * box.height() / box.width()))
+    view.save_image(target, width, height)
     print(f"plot_layout.py: wrote {target}")
 
 
