@@ -1012,6 +1012,10 @@ foreach column $columns {
         rect via2 $x1 [expr {$low + 0.12}] $x2 [expr {$high - 0.12}]
     } else {
         rect metal2 $x1 $low $x2 $high
+        # down to the plate over the ptap, whose arrays join every column
+        for {set level 1} {$level <= 4} {incr level} {
+            rect [dict get $metal_names $level] $x1 [expr {$msw_y - 0.3}] $x2 $low
+        }
         for {set level 2} {$level <= 4} {incr level} {
             rect [dict get $via_names $level] $x1 [expr {$low + 0.12}] $x2 [expr {$high - 0.12}]
             rect [dict get $metal_names [expr {$level + 1}]] $x1 $low $x2 $high
@@ -1026,7 +1030,7 @@ rect metal1 [lindex $b 0] [expr {[lindex $b 3] - 0.23}] [lindex $b 2] [expr {[li
 # ptap under the foot switch, which is too far from the HBT rings for LU.b
 rect psd [lindex $b 0] [expr {$msw_y - 1.6}] [lindex $b 2] [expr {$msw_y - 0.6}]
 rect psc [expr {[lindex $b 0] + 0.2}] [expr {$msw_y - 1.3}] [expr {[lindex $b 2] - 0.2}] [expr {$msw_y - 0.9}]
-plate 1 5 [expr {[lindex $b 0] + 0.1}] [expr {$msw_y - 1.4}] [expr {[lindex $b 2] - 0.1}] [expr {$msw_y - 0.8}]
+plate 1 5 [expr {[lindex $b 0] + 0.1}] [expr {$msw_y - 1.4}] [expr {[lindex $b 2] - 0.1}] [expr {$msw_y - 0.25}]
 set msw_box $b
 
 # nsink from the bias block meets both gate lines on the east; en meets the
@@ -1044,6 +1048,7 @@ rect metal4 118.7 [expr {[lindex $sink_rows 1] + 2.3}] 119.3 [expr {[lindex $sin
 rect metal6 -3.35 -20.5 117.9 -11.0
 rect metal6 -3.35 -38.0 117.9 -22.5
 rect metal6 -3.35 -38.0 6.65 -9.0
+rect metal6 6.65 -11.0 53.25 -9.0
 rect metal6 104.0 -38.0 116.0 -11.0
 rect metal6 -30.0 -38.0 -3.35 -27.0
 
@@ -1133,16 +1138,17 @@ rect metal4 14.0 0.0 17.0 [expr {$ry2 - 0.2}]
 plate 4 6 14.0 [expr {$ry1 + 0.2}] 17.0 [expr {$ry2 - 0.2}]
 rect metal6 14.0 $ry1 $rx1 $ry2
 
-# south block supplies: vss up the east side to the vss plane, vdd on Metal4
-# up to the vdd rail
+# south block supplies: vss up the east side to the vss plane, vdd on
+# TopMetal1 up to Cout and on Metal4 under Cout to the vdd rail
 lassign [dict get $south rail vss] rx1 ry1 rx2 ry2
 rect metal6 -12.3 $ry1 116.0 $ry2
 rect metal6 -12.3 $ry1 -10.3 -92.0
 rect metal6 104.0 $ry1 116.0 -38.0
 lassign [dict get $south rail vdd] rx1 ry1 rx2 ry2
 rect metal6 $rx1 $ry1 131.5 $ry2
-plate 4 6 128.5 [expr {$ry1 + 0.2}] 131.5 [expr {$ry2 - 0.2}]
-rect metal4 129.0 [expr {$ry1 + 0.2}] 131.0 17.4
+rect metal6 128.0 $ry1 131.5 -51.0
+plate 4 6 128.5 -60.0 131.5 -51.5
+rect metal4 129.0 -60.0 131.0 17.4
 plate 4 6 128.5 12.1 131.5 17.4
 rect metal6 128.0 11.6 131.5 17.6
 
@@ -1161,8 +1167,10 @@ proc port_label {net layer x y} {
 port_label rfin   metal6 {*}$rfin_pin
 port_label rfb    metal5 {*}$rfb_pin
 port_label rfout  metal5 {*}$rfout_pin
-port_label vdd    metal6 0.0 14.6
-port_label vss    metal6 0.0 -20.0
+# vss is taken at Q1's emitter strap and vdd between RL and Q2, so that the
+# outside connection meets each rail where its heaviest current enters
+port_label vdd    metal6 50.0 14.6
+port_label vss    metal6 25.0 -10.0
 foreach {blockname net} {south en north lowgain south iref} {
     set ends [dict get [set $blockname] ends $net]
     port_label $net metal4 {*}$ends

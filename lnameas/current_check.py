@@ -27,20 +27,22 @@ from lnameas import layout_rules
 # Sheet resistance of Metal1, TopMetal1 and TopMetal2 from the kit's ITF
 # (TECHNOLOGY = sg13g2, typical): 0.110, 0.018 and 0.011 ohm/sq; Metal2 to
 # Metal5 0.088 ohm/sq and the cut resistances from the same file.
+# Temperature coefficients: SG13G2 Process Specification, section 2.13; it
+# gives none for the cuts, which stay at their typical value.
 # Ratings: SG13G2 Process Specification, section 2.15, 11 years at 105 C.
 # Metal2 to Metal5 lines up to 0.3 um wide are rated 0.6 mA a line, which is
 # more than 2 mA/um of their width, so judging their sheet current against
 # 2 mA/um is conservative.
 
-# name, layer, datatype, sheet ohm/sq, rating mA/um
+# name, layer, datatype, sheet ohm/sq at 27 C, rating mA/um, ppm/K
 METALS = [
-    ("Metal1",    8,   0, 0.110, 1.0),
-    ("Metal2",    10,  0, 0.088, 2.0),
-    ("Metal3",    30,  0, 0.088, 2.0),
-    ("Metal4",    50,  0, 0.088, 2.0),
-    ("Metal5",    67,  0, 0.088, 2.0),
-    ("TopMetal1", 126, 0, 0.018, 15.0),
-    ("TopMetal2", 134, 0, 0.011, 16.0),
+    ("Metal1",    8,   0, 0.110, 1.0,  3400),
+    ("Metal2",    10,  0, 0.088, 2.0,  3500),
+    ("Metal3",    30,  0, 0.088, 2.0,  3500),
+    ("Metal4",    50,  0, 0.088, 2.0,  3500),
+    ("Metal5",    67,  0, 0.088, 2.0,  3500),
+    ("TopMetal1", 126, 0, 0.018, 15.0, 3700),
+    ("TopMetal2", 134, 0, 0.011, 16.0, 3800),
 ]
 
 # name, layer, datatype, metal below, metal above, ohm a cut, rating mA a cut
@@ -56,6 +58,7 @@ VIAS = [
 METAL_NAMES = [metal[0] for metal in METALS]
 LEVEL = {name: level for level, name in enumerate(METAL_NAMES)}
 SHEET = {metal[0]: metal[3] for metal in METALS}
+TC = {metal[0]: metal[5] * 1e-6 for metal in METALS}
 RATING = {metal[0]: metal[4] for metal in METALS}
 RATING.update({via[0]: via[6] for via in VIAS})
 
@@ -80,8 +83,19 @@ CUT_SHARE    = 0.1
 # lines are rated by width, so sheet current is averaged over this (um)
 SECTION      = 1.0
 
+# the outside connection of a port, a square centred on its label (um)
+PIN_SIZE     = 1.0
+
+# cuts of one level less than this apart form one cluster (um)
+CLUSTER_GAP  = 0.6
+
+# the resistances of the kit's ITF hold at this temperature (C)
+REFERENCE_C  = 27.0
+
 PIN = "pin"
 PATH_KEYS = ("name", "net", "from", "to", "current_ma", "budget_ohm")
+OPTIONAL_KEYS = ("min_cluster",)
+TABLE_KEYS = ("path", "temperature_c")
 
 
 class CheckError(Exception):
@@ -132,13 +146,15 @@ def read_terminals(path):
 
 
 class PathSpec:
-    def __init__(self, name, net, sources, sinks, current, budget):
+    def __init__(self, name, net, sources, sinks, current, budget, min_cluster=None, temperature=REFERENCE_C):
         self.name = name
         self.net = net
         self.sources = sources
         self.sinks = sinks          # None for the pin of the net
         self.current = current
         self.budget = budget
+        self.min_cluster = min_cluster
+        self.temperature = temperature
 
 
 def names(value, key, where):
@@ -168,9 +184,13 @@ def read_paths(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CheckError(f"{path}: malformed path table ({error})") from None
 
-    extra = sorted(set(table) - {"path"})
+    extra = sorted(set(table) - set(TABLE_KEYS))
     if extra:
-        raise CheckError(f"{path}: unknown key {extra[0]} (only [[path]] tables)")
+        raise CheckError(f"{path}: unknown key {extra[0]} (only temperature_c and [[path]] tables)")
+    temperature = table.get("temperature_c", REFERENCE_C)
+    if (isinstance(temperature, bool) or not isinstance(temperature, (int, float))
+            or not -60 <= temperature <= 200):
+        raise CheckError(f"{path}: temperature_c must be a number from -60 to 200")
     entries = table.get("path")
     if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
         raise CheckError(f"{path}: no [[path]] tables")
@@ -179,7 +199,7 @@ def read_paths(path):
     for number, entry in enumerate(entries, 1):
         where = f"{path}: path {number}"
         missing = [key for key in PATH_KEYS if key not in entry]
-        unknown = sorted(set(entry) - set(PATH_KEYS))
+        unknown = sorted(set(entry) - set(PATH_KEYS) - set(OPTIONAL_KEYS))
         if missing:
             raise CheckError(f"{where}: no {missing[0]}")
         if unknown:
@@ -199,9 +219,14 @@ def read_paths(path):
                 raise CheckError(f"{where}: a terminal is both in from and in to")
         if PIN in sources:
             raise CheckError(f"{where}: from takes terminal names, not \"pin\"")
+        min_cluster = entry.get("min_cluster")
+        if min_cluster is not None and (isinstance(min_cluster, bool) or not isinstance(min_cluster, int)
+                                        or min_cluster < 1):
+            raise CheckError(f"{where}: min_cluster must be a whole number of cuts, at least 1")
         paths.append(PathSpec(entry["name"], entry["net"], sources, sinks,
                               positive(entry["current_ma"], "current_ma", where),
-                              positive(entry["budget_ohm"], "budget_ohm", where)))
+                              positive(entry["budget_ohm"], "budget_ohm", where),
+                              min_cluster, float(temperature)))
 
     seen = set()
     for spec in paths:
@@ -294,6 +319,7 @@ class Result:
     def __init__(self, spec):
         self.spec = spec
         self.cuts = {}              # via name: cuts that carry current
+        self.clusters = {}          # via name: largest cluster of those cuts
         self.worst = 0.0            # largest ratio of current to rating
         self.worst_layer = None
         self.worst_spot = None
@@ -310,11 +336,17 @@ class Result:
             reasons.append("rating")
         if self.resistance is not None and self.resistance > self.spec.budget * (1 + TOLERANCE):
             reasons.append("budget")
+        small = [name for name, count in self.cuts.items()
+                 if count and self.spec.min_cluster and name in self.clusters
+                 and self.clusters[name] < self.spec.min_cluster]
+        if small:
+            reasons.append("cluster " + " ".join(name.lower() for name in small))
         return reasons
 
     def line(self):
         spec = self.spec
-        cuts = " ".join(f"{name.lower()} {count}" for name, count in self.cuts.items() if count) or "none"
+        cuts = " ".join(f"{name.lower()} {count}" + (f"/{self.clusters[name]}" if name in self.clusters else "")
+                        for name, count in self.cuts.items() if count) or "none"
         if self.worst_layer:
             x, y = self.worst_spot
             worst = f"worst {self.worst:.2f} of rating, limit {LIMIT:g} ({self.worst_layer} at {x:.2f}, {y:.2f})"
@@ -324,6 +356,7 @@ class Result:
         verdict = "FAIL " + ", ".join(self.failures) if self.failures else "ok"
         return (f"{spec.name:<14} {spec.net:<9} {spec.current:6.2f} mA   cuts {cuts}   {worst}   "
                 f"R {resistance} ohm   budget {spec.budget:.3f}   {verdict}")
+
 
 
 class Tile:
@@ -424,6 +457,7 @@ class Network:
         nets."""
         self.spec = spec
         self.dbu = dbu = geometry.dbu
+        self.sheet = {name: SHEET[name] * (1 + TC[name] * (spec.temperature - REFERENCE_C)) for name in METAL_NAMES}
 
         # Metal outside the window is dropped, which can only raise the path
         # resistance. A path whose only way leaves the window reads as not
@@ -439,7 +473,12 @@ class Network:
 
         # grid features of each metal: terminal boxes and the cuts above and below
         features = {name: [] for name in METAL_NAMES}
-        for layer, box in [item for terminal in (sources, sinks) for boxes in terminal.values() for item in boxes]:
+        pins = [(layer, box) for layer, region in pin_region.items() for box in region.each_merged()]
+        pins = [(layer, polygon.bbox()) for layer, polygon in pins]
+        ends = [layer for terminal in (sources, sinks) for boxes in terminal.values() for layer, _ in boxes]
+        ends += [layer for layer, _ in pins]
+        self.span = (min(LEVEL[layer] for layer in ends), max(LEVEL[layer] for layer in ends))
+        for layer, box in [item for terminal in (sources, sinks) for boxes in terminal.values() for item in boxes] + pins:
             features[layer].append((box.left, box.bottom, box.right, box.top))
         for via, _, _, below, above, *_ in VIAS:
             features[below].append(cuts[via].boxes)
@@ -452,11 +491,9 @@ class Network:
         tile_units = TILE / dbu
         self.tiles = []
         total = 0
-        self.pin_tiles = []
         for name in METAL_NAMES:
             near = features[name]
             for polygon in metal[name].each():
-                is_pin = name in pin_region and not db.Region(polygon).interacting(pin_region[name]).is_empty()
                 for x1, y1, x2, y2 in pieces(polygon):
                     for left, right in split(x1, x2, tile_units):
                         for bottom, top in split(y1, y2, tile_units):
@@ -466,8 +503,6 @@ class Network:
                             tile = Tile(name, (left, bottom, right, top), xs, ys, total)
                             total += tile.count
                             self.tiles.append(tile)
-                            if is_pin:
-                                self.pin_tiles.append(tile)
         self.cells = total
 
         # cells in um
@@ -484,7 +519,7 @@ class Network:
             self.centre[cells] = np.stack([xc.ravel(), yc.ravel()], axis=1) * dbu
             wx, wy = np.meshgrid(dx, dy, indexing="ij")
             self.width[cells] = np.stack([wx.ravel(), wy.ravel()], axis=1) * dbu
-            rs = SHEET[tile.metal]
+            rs = self.sheet[tile.metal]
             ids = np.arange(tile.first, tile.first + tile.count).reshape(tile.nx, tile.ny)
             g = dy[None, :] / (rs * (dx[:-1, None] + dx[1:, None]) / 2)
             self.faces.append((ids[:-1, :].ravel(), ids[1:, :].ravel(), g.ravel(), 0))
@@ -496,6 +531,7 @@ class Network:
         # 2 / Rcut shared by area, so that the cut reads Rcut between them
         self.cut_names = []
         self.cut_spots = []
+        cut_boxes = [np.zeros((0, 4))]
         links = []
         node = total
         for via, _, _, below, above, resistance, _ in VIAS:
@@ -523,8 +559,10 @@ class Network:
                             links.append(np.stack([node + k[ok], tile.ids(i, j), 2 * share / resistance,
                                                    np.full(len(i), side)], axis=1))
             self.cut_names += [via] * len(boxes)
+            cut_boxes.append(boxes * dbu)
             self.cut_spots += list(zip((boxes[:, 0] + boxes[:, 2]) / 2 * dbu, (boxes[:, 1] + boxes[:, 3]) / 2 * dbu))
             node += len(boxes)
+        self.cut_boxes = np.concatenate(cut_boxes)
         links = np.concatenate(links) if links else np.zeros((0, 4))
         self.link_cut = links[:, 0].astype(np.int64)
         self.link_cell = links[:, 1].astype(np.int64)
@@ -542,9 +580,8 @@ class Network:
         self.extraction = np.zeros(self.size)
         every = np.unique(np.concatenate(list(self.source_cells.values())))
         self.injection[every] = self.width[every, 0] * self.width[every, 1]
-        if self.pin_tiles:
-            self.fixed = np.unique(np.concatenate([np.arange(tile.first, tile.first + tile.count)
-                                                   for tile in self.pin_tiles]))
+        if pins:
+            self.fixed = self.mark(pins)
         else:
             drawn = np.unique(np.concatenate([np.zeros(0, dtype=np.int64)] + list(self.sink_cells.values())))
             self.fixed = drawn[:1]
@@ -586,7 +623,7 @@ class Network:
         else:
             cell_a, cell_b = a.ids(ka, a.ny - 1), b.ids(kb, 0)
             depth = (a.ys[-1] - a.ys[-2] + b.ys[1] - b.ys[0]) / 2
-        self.faces.append((cell_a, cell_b, length / (SHEET[a.metal] * depth), axis))
+        self.faces.append((cell_a, cell_b, length / (self.sheet[a.metal] * depth), axis))
 
     def mark(self, boxes):
         """Cells whose centre lies inside any of the (layer, box)."""
@@ -700,13 +737,17 @@ class Network:
         cut_current = np.abs(np.bincount(self.link_cut[self.link_below] - first,
                                          weights=flow[self.link_below], minlength=len(self.cut_names)))
         cut_names = np.array(self.cut_names, dtype=object)
-        for via, *_ in VIAS:
+        for via, _, _, below, above, *_ in VIAS:
             level = cut_names == via
             if cut_current[level].sum() <= CUT_FRACTION * spec.current:
                 result.cuts[via] = 0
                 continue
             heaviest = cut_current[level].max()
-            result.cuts[via] = int((level & (cut_current > CUT_SHARE * heaviest)).sum())
+            counted = level & (cut_current > CUT_SHARE * heaviest)
+            result.cuts[via] = int(counted.sum())
+            # cuts below the terminals, inside a device cell, are the device's
+            if self.span[0] <= LEVEL[below] and LEVEL[above] <= self.span[1]:
+                result.clusters[via] = largest_cluster(self.cut_boxes[counted])
         if len(cut_current):
             ratio = cut_current / np.array([RATING[name] for name in self.cut_names])
             k = int(np.argmax(ratio))
@@ -755,6 +796,23 @@ class Network:
                 # the y current is averaged across x, the x current across y
                 out[ids, axis] = weight @ values if axis == 1 else values @ weight.T
         return out
+
+
+def largest_cluster(boxes):
+    """Cuts in the largest group whose members lie less than CLUSTER_GAP
+    apart, boxes in um."""
+    if not len(boxes):
+        return 0
+    grown = Boxes(boxes + np.array([-1, -1, 1, 1]) * CLUSTER_GAP / 2)
+    rows, columns = [], []
+    for k, (left, bottom, right, top) in enumerate(grown.boxes):
+        near = grown.overlapping(left, bottom, right, top)
+        rows.append(np.full(len(near), k))
+        columns.append(near)
+    rows, columns = np.concatenate(rows), np.concatenate(columns)
+    graph = sparse.coo_matrix((np.ones(len(rows)), (rows, columns)), shape=(len(boxes), len(boxes)))
+    _, labels = connected_components(graph, directed=False)
+    return int(np.bincount(labels).max())
 
 
 class Multigrid:
@@ -850,7 +908,9 @@ def check_path(geometry, terminals, spec, margin=MARGIN, cell=CELL):
         probes = []
         for layer, point in labels:
             found = geometry.metal[layer].interacting(db.Region(spot(point)))
-            pin_region[layer] = pin_region.get(layer, db.Region()) + found
+            half = geometry.units(PIN_SIZE / 2)
+            square = db.Region(db.Box(point.x - half, point.y - half, point.x + half, point.y + half))
+            pin_region[layer] = pin_region.get(layer, db.Region()) + (found & square)
             # a point inside each polygon under the label finds its net
             for polygon in found.each():
                 x1, y1, x2, y2 = pieces(polygon)[0]
@@ -917,8 +977,11 @@ def main(argv=None):
         print(f"current_check: {error}", file=sys.stderr)
         return 2
 
-    print(f"current check: {name}, ratings with limit {LIMIT:g} over sections of at most {SECTION:g} um, "
-          f"cuts counted above {100 * CUT_SHARE:g} % of the level's heaviest cut, window margin {arguments.margin:g} um")
+    temperatures = sorted({result.spec.temperature for result in results})
+    print(f"current check: {name}, metal at {', '.join(f'{t:g}' for t in temperatures)} C, ratings with limit "
+          f"{LIMIT:g} over sections of at most {SECTION:g} um, cuts counted above {100 * CUT_SHARE:g} % of the "
+          f"level's heaviest cut (counted/largest cluster), pins {PIN_SIZE:g} um square, "
+          f"window margin {arguments.margin:g} um")
     for result in results:
         print(result.line())
     failed = [result for result in results if result.failures]

@@ -15,8 +15,8 @@ from lnameas import current_check as check
 LIMIT = 0.5
 
 
-def run(tmp_path, boxes, terminals, paths, labels=(), sub=None, **options):
-    files = cases.case(tmp_path, boxes, terminals, paths, labels, sub)
+def run(tmp_path, boxes, terminals, paths, labels=(), sub=None, temperature=None, **options):
+    files = cases.case(tmp_path, boxes, terminals, paths, labels, sub, temperature)
     _, results = check.check(files[0], None, files[1], files[2], **options)
     return results
 
@@ -26,8 +26,8 @@ def checked(files, cell=None):
     return check.check(gds, cell, terminals, paths)
 
 
-def one(tmp_path, boxes, terminals, path=None, labels=(), **options):
-    results = run(tmp_path, boxes, terminals, [path or cases.path()], labels, **options)
+def one(tmp_path, boxes, terminals, path=None, labels=(), temperature=None, **options):
+    results = run(tmp_path, boxes, terminals, [path or cases.path()], labels, temperature=temperature, **options)
     assert len(results) == 1
     return results[0]
 
@@ -154,6 +154,68 @@ def test_over_budget(tmp_path):
     result = one(tmp_path, *cases.via_pad("Via1", 2, 2), cases.path(current=0.1, budget=2.0))
     assert result.failures == ["budget"]
     assert result.resistance == pytest.approx(9.0 / 4, rel=0.05)
+
+
+def test_metal_at_temperature(tmp_path):
+    cold = one(tmp_path, *cases.strap("Metal2", 20.0, 1.0), cases.path(current=1.0))
+    hot = one(tmp_path, *cases.strap("Metal2", 20.0, 1.0), cases.path(current=1.0), temperature=85)
+    assert cold.resistance == pytest.approx(0.088 * 19.95, rel=0.01)
+    assert hot.resistance == pytest.approx(cold.resistance * (1 + 3500e-6 * 58), rel=1e-3)
+
+
+def test_cuts_stay_typical_when_hot(tmp_path):
+    cold = one(tmp_path, *cases.via_pad("Via2", 2, 2), cases.path(current=0.1))
+    hot = one(tmp_path, *cases.via_pad("Via2", 2, 2), cases.path(current=0.1), temperature=85)
+    assert cold.resistance == pytest.approx(9.0 / 4, rel=0.05)
+    assert hot.resistance == pytest.approx(cold.resistance, rel=0.02)
+
+
+@pytest.mark.parametrize("temperature", ['"hot"', "true", "400"])
+def test_garbled_temperature(tmp_path, temperature):
+    files = cases.case(tmp_path, *cases.strap("Metal2", 20.0, 1.0), [cases.path()])
+    files[2].write_text(f"temperature_c = {temperature}\n\n" + files[2].read_text())
+    with pytest.raises(check.CheckError, match="temperature_c must be a number"):
+        checked(files)
+
+
+def two_arrays(split):
+    """A Metal2 pad under a Metal3 pad joined by 24 Via2 cuts, as one 6 x 4
+    array or as two 3 x 4 arrays 3 um apart."""
+    if split:
+        boxes = cases.array("Via2", 0.0, 0.0, 3, 4)[0] + cases.array("Via2", 4.0, 0.0, 3, 4)[0]
+    else:
+        boxes = cases.array("Via2", 0.0, 0.0, 6, 4)[0]
+    pad = (-0.5, -0.5, 5.5, 2.0)
+    boxes += [("Metal2", *pad), ("Metal3", *pad)]
+    return boxes, [("a", "Metal2", *pad), ("b", "Metal3", *pad)]
+
+
+@pytest.mark.parametrize("split, largest", [(False, 24), (True, 12)], ids=["one_array", "two_arrays"])
+def test_largest_cluster(tmp_path, split, largest):
+    path = dict(cases.path(current=1.0), min_cluster=19)
+    result = one(tmp_path, *two_arrays(split), path)
+    assert result.cuts["Via2"] == 24
+    assert result.clusters["Via2"] == largest
+    assert result.failures == ([] if largest >= 19 else ["cluster via2"])
+
+
+def test_cuts_under_the_terminals_are_no_cluster(tmp_path):
+    # a Metal1 strap under the Metal2 strap, joined at each end by one Via1
+    # cut, carries a share of the current but lies below both terminals
+    boxes, terminals = cases.strap("Metal2", 20.0, 1.0)
+    boxes += [("Metal1", 0.0, 0.0, 20.0, 1.0), ("Via1", 0.4, 0.4, 0.59, 0.59), ("Via1", 19.41, 0.4, 19.6, 0.59)]
+    result = one(tmp_path, boxes, terminals, dict(cases.path(current=0.1), min_cluster=19))
+    assert result.cuts["Via1"] == 2
+    assert "Via1" not in result.clusters
+    assert not result.failures
+
+
+@pytest.mark.parametrize("value", ["0", "2.5", "true", '"19"'])
+def test_garbled_min_cluster(tmp_path, value):
+    files = cases.case(tmp_path, *cases.strap("Metal2", 20.0, 1.0), [cases.path()])
+    files[2].write_text(files[2].read_text() + f"min_cluster = {value}\n")
+    with pytest.raises(check.CheckError, match="min_cluster must be a whole number"):
+        checked(files)
 
 
 # ==============================================================================
@@ -333,6 +395,18 @@ def test_pin_label(tmp_path, datatype):
     assert result.resistance == pytest.approx(expected, rel=0.05)
 
 
+def test_pin_is_the_spot_at_the_label(tmp_path):
+    # a 1 um wide TopMetal1 strap fed over its first 1 um, with the port
+    # label 0.5 um from the far end: R = Rs (39 - 2 a / 3) / w, the run along
+    # the strap included
+    boxes = [("TopMetal1", 0.0, 0.0, 40.0, 1.0)]
+    terminals = [("a", "TopMetal1", 0.0, 0.0, 1.0, 1.0)]
+    result = one(tmp_path, boxes, terminals, cases.path(net="vss", sink="pin", current=1.0),
+                 labels=[("vss", "TopMetal1", 25, 39.5, 0.5)])
+    assert not result.failures
+    assert result.resistance == pytest.approx(0.018 * (39.0 - 2.0 / 3.0), rel=0.02)
+
+
 def test_pin_label_of_another_net(tmp_path):
     boxes, terminals = pin_case()
     fails(tmp_path, boxes, terminals, [cases.path(net="vss", sink="pin")], "no port label vss",
@@ -448,7 +522,10 @@ def test_committed_table():
     paths = check.read_paths(ROOT / "layout" / "current_paths.toml")
     assert [path.name for path in paths] == ["q1_emitter", "q1_collector", "rl_supply", "q2_collector",
                                             "q2_emitter", "sink_foot", "sink_return", "bias_reference",
-                                            "bias_supply", "bias_reffoot", "bias_feet"]
+                                            "qref_emitter", "bias_supply", "bias_reffoot", "bias_feet"]
+    assert {path.temperature for path in paths} == {85.0}
+    assert [path.name for path in paths if path.min_cluster == 19] == ["q1_emitter", "rl_supply", "q2_collector",
+                                                                     "sink_return"]
     by_name = {path.name: path for path in paths}
     assert by_name["q1_emitter"].budget == 0.05
     assert by_name["q1_collector"].sinks == ["RLa.m", "RLb.m"]
@@ -475,7 +552,7 @@ def test_command_passes(tmp_path):
     lines = run.stdout.splitlines()
     assert len(lines) == 1 + 2 + 1
     assert lines[1].startswith("return ") and lines[1].endswith("ok")
-    assert "cuts via2 16 via3 16" in lines[1]
+    assert "cuts via2 16/16 via3 16/16" in lines[1]
     assert lines[-1] == "current check: 2 paths, 0 violations"
 
 

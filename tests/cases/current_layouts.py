@@ -74,7 +74,7 @@ def write_terminals(path, terminals):
     return path
 
 
-def write_paths(path, paths):
+def write_paths(path, paths, temperature=None):
     """paths: [dict(name, net, from, to, current_ma, budget_ohm)]"""
     def value(item):
         if isinstance(item, str):
@@ -83,7 +83,7 @@ def write_paths(path, paths):
             return "[" + ", ".join(value(part) for part in item) + "]"
         return repr(item)
 
-    lines = []
+    lines = [] if temperature is None else [f"temperature_c = {value(temperature)}", ""]
     for entry in paths:
         lines.append("[[path]]")
         lines += [f"{key:<10} = {value(item)}" for key, item in entry.items()]
@@ -97,11 +97,11 @@ def path(name="strap", net="n", sources=("a",), sink="b", current=1.0, budget=10
             "current_ma": current, "budget_ohm": budget}
 
 
-def case(tmp_path, boxes, terminals, paths, labels=(), sub=None):
+def case(tmp_path, boxes, terminals, paths, labels=(), sub=None, temperature=None):
     """Write the three files of a case; returns (gds, terminal file, path table)."""
     return (write(tmp_path / "case.gds", boxes, labels, sub=sub),
             write_terminals(tmp_path / "case_terminals.txt", terminals),
-            write_paths(tmp_path / "case_paths.toml", paths))
+            write_paths(tmp_path / "case_paths.toml", paths, temperature))
 
 
 # ==============================================================================
