@@ -17,7 +17,8 @@ the CI run of 2026-12-24 (``.ci/run`` in a fresh clone with an empty HOME, commi
 cut is in section 4, and the crossings in section 5. Section 6 reviews the
 model, the Touchstone views and the second circuit fault, and section 7 holds
 the independent review of the architecture changes of section 4; both cite
-``signoff run signoff/lna.toml`` on commit 4140013.
+``signoff run signoff/lna.toml`` on commit 4140013. Section 8 covers the fault
+builds, and section 9 the redrawn core and its current check.
 
 2 Findings
 ==========
@@ -286,13 +287,10 @@ The sp, stability, noise, wake, breakdown, loop and start-up benches of the
 sign-off (not the model and power benches, and no mismatch samples) were run
 at the crossings that the specification's ranges allow
 and the five corners leave out, with ``make crossings``
-(crossings/lna_crossings.toml) on commit ce89013, on the extracted core as in
-the sign-off (the breakdown and loop commands printed served_core_extracted 1
-at every crossing). It ended SIGNOFF PASS: every row was met, so no case was
-added to the project's own rows. The table below lists the figures of that
-run. An earlier run of the crossings, made before Cpgate and the longer
-breakdown sequence, had served the breakdown and loop commands the schematic;
-its figures are replaced by these.
+(crossings/lna_crossings.toml) on commit 0e5d6fa, on the extraction of the
+redrawn core as in the sign-off. It ended SIGNOFF PASS: every row was met, so
+no case was added to the project's own rows. The table below lists the
+figures of that run, which replace those of the first drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -306,109 +304,109 @@ its figures are replaced by these.
      - ff, wcs passives, 85 C
      - Limit
    * - S21 lowest (dB)
-     - 16.52
-     - 15.30
-     - 17.22
-     - 15.19
-     - 17.56
+     - 16.75
+     - 15.59
+     - 17.44
+     - 15.42
+     - 17.86
      - at least 14
    * - S11 high gain highest (dB)
      - -13.7
-     - -14.8
-     - -14.3
+     - -14.9
+     - -14.4
      - -12.8
-     - -15.3
+     - -15.5
      - at most -8
    * - S11 low gain highest (dB)
-     - -16.3
-     - -17.9
-     - -15.2
-     - -16.8
-     - -15.9
+     - -16.2
+     - -17.7
+     - -15.0
+     - -16.6
+     - -15.8
      - at most -8
    * - Gain step (dB)
-     - 10.32
-     - 9.42
-     - 10.75
-     - 9.84
-     - 10.27
+     - 10.44
+     - 9.61
+     - 10.87
+     - 9.97
+     - 10.46
      - 8 to 12
    * - NF highest (dB)
      - 2.70
      - 2.96
      - 1.89
-     - 2.25
-     - 2.53
+     - 2.26
+     - 2.54
      - at most 4.5
    * - mu lowest, high gain
-     - 1.117
+     - 1.104
+     - 1.087
+     - 1.112
      - 1.099
-     - 1.120
-     - 1.113
-     - 1.101
+     - 1.100
      - above 1
    * - mu lowest, low gain
-     - 1.119
-     - 1.102
+     - 1.112
+     - 1.093
      - 1.120
-     - 1.121
+     - 1.107
      - 1.100
      - above 1
    * - Wake, high gain (ns)
-     - 25
      - 33
-     - 38
-     - 32
-     - 39
+     - 37
+     - 42
+     - 42
+     - 44
      - at most 200
    * - Wake, low gain (ns)
-     - 24
-     - 35
-     - 27
-     - 33
-     - 34
+     - 29
+     - 38
+     - 36
+     - 39
+     - 39
      - at most 200
    * - Start-up gain (dB)
-     - 17.51
-     - 16.57
-     - 18.18
-     - 16.23
-     - 18.73
+     - 17.66
+     - 16.80
+     - 18.32
+     - 16.38
+     - 18.96
      - at least 14
    * - Servo phase margin (deg)
-     - 56.4
-     - 64.3
-     - 63.1
-     - 61.5
-     - 64.2
+     - 55.6
+     - 65.2
+     - 60.8
+     - 60.4
+     - 62.0
      - at least 45
    * - sg13_lv gate to channel at 1.575 V (V)
-     - 1.637
-     - 1.628
-     - 1.627
-     - 1.629
-     - 1.631
+     - 1.633
+     - 1.616
+     - 1.621
+     - 1.618
+     - 1.624
      - at most 1.65
    * - HBT Vce highest at 1.575 V (V)
      - 1.591
      - 1.590
      - 1.591
-     - 1.590
+     - 1.591
      - 1.591
      - at most 1.6
    * - Avalanche loop at 1.575 V
-     - 0.045
-     - 0.049
      - 0.037
+     - 0.045
+     - 0.033
+     - 0.033
      - 0.035
-     - 0.043
      - at most 0.1
    * - Vbe held off in power-down, highest (V)
      - 0.200
      - 0.218
      - 0.200
      - 0.204
-     - 0.214
+     - 0.213
      - at most 0.3
 
 The breakdown figures are taken at 1.575 V at every crossing, as the row
@@ -619,3 +617,218 @@ run's log and the runs below.
        TMPDIR: five failures in five runs without the fix, five passes with
        it. ``signoff run signoff/lna.toml --only faults`` on commit 9839301:
        both faults built and were caught (faults 2 of 2 passed).
+
+9 Review of the drawn core for current
+======================================
+
+The first drawn core passed DRC, LVS and every row, yet its DC paths ran
+through single via cuts, and its sign-off could not see it. Five findings
+(RV1 to RV5) were raised on that core and its model. RV1, RV2 and RV5 are
+closed by the redrawn core, the own current check and the wake bench. RV3
+and RV4 (the model and the CI time) are still open, so they are rows of
+signoff/pending, and they will be fixed on the redrawn core. Unless a row says otherwise, the figures are from ``signoff run
+signoff/lna_core.toml`` and ``signoff run signoff/lna.toml`` on commit
+0e5d6fa (extracted core) and from ``make rules`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - RV1
+     - Every via of the first drawn core was one 0.19 um cut (9 ohm, rated
+       0.4 mA). Q1's return crossed one cut a level, about 27 to 34 ohm and
+       15 to 18 times the cut's rating, and the vss track met the rest of
+       the net through 4 Via3 cuts for 12.3 mA. A common resistance under
+       Q1 in the served extraction took S21 at tt from 16.43 dB to 15.36 dB
+       at 1 ohm and 7.46 dB at 13.5 ohm.
+     - serious
+     - The core was redrawn as an RF floorplan (doc/failures.rst 8.1): the
+       signal in one row from rfb at the west edge to rfout at the east
+       edge, Q1's emitter bars through Via2 arrays into a Metal3 to
+       TopMetal1 strap, RL's halves on Q1's collector plates, TopMetal1
+       rails and a vss plane, via arrays under every strap.
+     - ``make rules``: 12 paths, 0 violations. Q1's return 0.040 ohm at
+       85 C (budget 0.05), worst load 0.11 of a rating, Via2 to TopVia1 in
+       clusters of 418 to 2360 cuts. Every row met at the five corners and
+       the 16 samples. S21 is lowest at slow_hot, 15.02 dB
+       (1.02 dB of margin), and 15.62 dB over the samples. The three
+       faults were caught.
+   * - RV2
+     - Every row is judged on a capacitance-only extraction, which drops the
+       wiring resistance. Magic's RC extraction joined pieces of vss by 1e12
+       to 4e13 ohm.
+     - serious
+     - lnameas/current_check.py solves the resistive network of each DC path
+       of layout/current_paths.toml from the GDS and judges every cut and
+       line against section 2.15 of the SG13G2 Process Specification with
+       two times margin, and each path's resistance against its budget. The
+       RC extraction was tried again on the redrawn core (``make rc``).
+     - tests/test_current_check.py (93 known-answer tests, among them a
+       single cut per level failing, the same path with an array passing,
+       a narrowed strap failing, a doubled resistance reading double, a
+       missing layer, net or label and a garbled GDS failing). The RC
+       extraction still shows artefacts (doc/failures.rst 8.7), so it is
+       the 'tool:' row rc_extraction of signoff/pending, with this check
+       standing in.
+   * - RV5
+     - Rows function and function_typical took the settled gain from the
+       run that starts enabled, not from the enable edge.
+     - minor
+     - The wake bench takes wake.gain_hg_db from the end of the run that
+       starts at the enable edge.
+     - tests/test_envelope.py::test_wake_gain_comes_from_the_end_of_the_enable_run.
+       Rows function and function_typical: 16.01 to
+       19.33 dB over the corners, 17.70 dB at tt.
+
+The resistance budget was set on the schematic before the layout was drawn.
+The budget bench (benches/budget.sp, ``make budget``) places a series
+resistance in each DC path and reads S21 and the follower's headroom. The
+table below is from ``signoff sim signoff/lna.toml budget --corner
+slow_hot,slow_cold,fast_hot --schematic`` on commit 62cb82e, with each
+resistance alone and then all at once. The currents are the bench's own at
+fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Path
+     - Current at fast_hot (mA)
+     - Budget (ohm)
+     - S21 cost at slow_hot (dB)
+   * - Q1's emitter return
+     - 7.30
+     - 0.05
+     - 0.045
+   * - RL to vdd
+     - 7.29
+     - 0.3
+     - -0.016
+   * - Q2's collector
+     - 7.18
+     - 0.3
+     - 0.002
+   * - Sink return
+     - 7.18
+     - 0.3
+     - 0.012
+   * - vdd pin
+     - 15.19
+     - 0.3
+     - 0.031
+   * - vss pin
+     - 15.31
+     - 0.1
+     - -0.013
+   * - All at once
+     -
+     -
+     - 0.061 (0.063 at slow_cold, 0.066 at fast_hot)
+
+All at once, the follower's emitter falls from 0.2757 V to 0.2741 V at
+slow_cold, and the sink's margin above saturation from 0.1239 V to 0.1209 V.
+RL's resistance raises the load, so its cost is a small gain.
+
+The redrawn core was then reviewed by a helper with no part in it, which read
+the layout script, measured the GDS with the klayout module and read the
+extraction (LVS matched uniquely). It ran ``make rules``, its own variants of
+the current check and one sp run at tt, on commit d0a5a30. It did not run
+DRC, any corner other than tt, the stability rows, ``make rc`` or ``make
+budget``. Seven findings were raised (RV6 to RV12). The fixes and the runs
+after them were made here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - RV6
+     - The check held the whole TopMetal1 polygon under a port label at
+       0 V, so it never counted the run along TopMetal1 to the port. Measured
+       to the label, Q1's return read 0.064 to 0.069 ohm against its budget
+       of 0.05 (the check printed 0.026), and Q2's collector 0.296 to 0.302
+       ohm against 0.3.
+     - medium
+     - A pin is now a 1 um square of metal at the label. The layout fills
+       TopMetal1 between Q1's strap and the vss plane, and places the vss
+       port on Q1's strap and the vdd port between RL and Q2.
+     - tests/test_current_check.py::test_pin_is_the_spot_at_the_label (a
+       40 um TopMetal1 strap reads Rs (39 - 2a/3) / w). ``make rules``:
+       Q1's return 0.040 ohm, Q2's collector 0.192 ohm, RL 0.265 ohm.
+   * - RV7
+     - Nothing checked the 19-cut clusters on vdd and vss. On the sink
+       return, Msw's 24 source columns crossed Via1 to Via4 in stacks of 11
+       and 12 cuts, and the bias block's vdd link crossed TopVia1 through 4
+       and 10 cuts. Every such cut was within its rating with two times
+       margin.
+     - medium
+     - The check prints the largest cluster of the cuts that carry the
+       current at each level (cuts less than 0.6 um apart), and a path with
+       min_cluster fails below it. The four paths that carry the
+       amplifier's currents on vdd and vss take min_cluster = 19. Msw's
+       source columns now drop onto the plate over its ptap, whose arrays
+       join them.
+     - tests/test_current_check.py::test_largest_cluster (24 cuts as one
+       array pass, as two arrays of 12 fail) and
+       test_cuts_under_the_terminals_are_no_cluster. ``make rules``: the
+       sink return crosses Via1 to Via4 in clusters of 180 and TopVia1 in
+       140. The rule is not applied to the bias block's paths, whose MOS
+       pins keep clusters of as few as 1 cut, at 0.32 of a rating at most.
+   * - RV8
+     - The check used the kit's typical resistances at 27 C, while the
+       budgets are S21 costs at slow_hot. At 85 C the bias supply read 10.6
+       ohm against its 10 ohm budget.
+     - low
+     - The path table states 85 C, and the check scales each metal by its
+       temperature coefficient (section 2.13). No coefficient is given for
+       the cuts, which stay typical. The bias supply link runs on TopMetal1
+       as far as Cout.
+     - tests/test_current_check.py::test_metal_at_temperature and
+       test_cuts_stay_typical_when_hot. ``make rules``: bias supply 7.53
+       ohm. The kit's largest sheet and cut resistances are not judged.
+       With them the helper's run read up to 1.7 times the typical figures,
+       and all the budgets together cost 0.061 dB of the 0.2 dB allowed.
+   * - RV9
+     - Q2's bases are fed from one end through the cells' 0.24 um Metal1
+       base bars, about 31 ohm to the far end of Q2c, which the extraction
+       cannot see.
+     - low
+     - No change. A ladder of 4.5, 11.5 and 11 ohm placed in the
+       follower's base feed changed S21 by 0.004 dB and left mu unchanged.
+     - ``signoff sim signoff/lna.toml sp`` and ``stability`` at slow_hot on
+       the schematic of commit d0a5a30, with and without the ladder: S21
+       16.468 and 16.464 dB, mu 1.1198 both.
+   * - RV10
+     - The follower's emitter carries 212 fF of wiring, 118 fF of it to the
+       sink's foot node and 9.6 fF to reffoot.
+     - low
+     - No change. The emitter is driven by Q2's 1/gm, about 5 ohm, so its
+       shunt capacitance costs little.
+     - 212 fF from the emitter to vss in the schematic, same runs as RV9:
+       S21 16.442 dB against 16.468 dB, mu 1.106 against 1.120.
+   * - RV11
+     - The check has no Contact level and no rppd body. RL's head contacts
+       (29 a head at 3.7 mA) read 0.43 of their rating by the helper's
+       count, closer to the limit than any figure that ``make rules``
+       prints. Qref's emitter was not in the table.
+     - low
+     - Qref's emitter is a path of its own (qref_emitter, 2 ohm budget).
+       Contacts and rppd bodies stay out of the check, and the row
+       current_check_contacts of signoff/pending says so.
+     - ``make rules``: Qref's emitter 0.833 ohm, 0.08 of a rating.
+   * - RV12
+     - The README's core table dated from before the redraw (61758 um2,
+       1172 fF).
+     - low
+     - The README and the datasheet take the figures of the sign-off run
+       named above.
+     - README section 2, datasheet section 7.

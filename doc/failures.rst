@@ -505,19 +505,20 @@ which brings the path to 0.32 of its rating.
 
 The two links that join Q1's emitter plate over the upper foot bar read 0.52
 of their rating at 7.4 mA, above the limit of 0.5. They were widened to
-3.5 um, and the path now reads 0.07 of its worst rating and 0.026 ohm.
+3.5 um, after which the path read 0.07 of its worst rating (``make rules``
+on commit d0a5a30).
 
 8.7 Resistance extraction of the redrawn core
 ---------------------------------------------
 
 Magic's resistance extraction (``make rc``) was tried again on the redrawn
-core. It joins pieces of the vss plates by 3e8 to 6e10 ohm, puts 24 kohm
-inside the follower's emitter plate, 53 kohm inside the vdd rail and 38 ohm
-inside rfout's Metal5 plate, and gives S21 of 13.34 dB at tt. Every one of
-these straps is solid metal with via arrays, so the figures are artefacts of
-the extraction. The sign-off stays on the capacitance extraction, the own
-current check stands in, and the extraction is a 'tool:' row of
-signoff/pending.
+core. On commit 0e5d6fa it joins pieces of vss by up to 5.9e10 ohm, leaves 25
+pieces floating, and puts up to 45 kohm inside the follower's emitter plate
+and 90 kohm inside the vdd rail, and it gives S21 of 13.32 dB at tt. Every
+one of these straps is solid metal with via arrays, so the figures are
+artefacts of the extraction. The sign-off stays on the capacitance
+extraction, the own current check stands in, and the extraction is a 'tool:'
+row of signoff/pending.
 
 8.8 Fault patches read as new files
 -----------------------------------
@@ -529,3 +530,26 @@ layout/lna_core.tcl, skips the hunk, and the fault build fails ("1 out of 1
 hunk ignored" in the faults check of ``signoff run signoff/lna_core.toml`` on
 commit d0a5a30). The patches were made again with git diff, which writes the
 real indexes, and tests/test_faults.py now applies each with patch.
+
+8.9 Port taken as the whole plate under its label
+-------------------------------------------------
+
+The current check held every polygon under a port label at 0 V. On the core
+the vss and vdd labels sat on large TopMetal1 shapes, so the check read only
+the climb from each device to TopMetal1 and never the run along it to the
+port. Measured to the label, Q1's return was 0.064 to 0.069 ohm against its
+budget of 0.05 (the check printed 0.026), and Q2's collector sat at its 0.3
+ohm budget. The check now takes a 1 um square of metal at the label as the
+pin. TopMetal1 was filled between Q1's strap and the vss plane, the vss port
+was placed on Q1's strap and the vdd port between RL and Q2, which brings Q1's
+return to 0.040 ohm and Q2's collector to 0.192 ohm at 85 C (``make rules``
+on commit 0e5d6fa).
+
+8.10 Sink return through finger stacks
+--------------------------------------
+
+Msw's 24 source columns each crossed Via1 to Via4 in a stack of 11 or 12
+cuts, so no cluster on the sink return reached 19 cuts, although every cut
+was at 0.07 of its rating. The source columns now drop to the plate over
+Msw's ptap, whose arrays join them, and the sink return crosses Via1 to Via4
+in clusters of 180 cuts (``make rules`` on commit 0e5d6fa).

@@ -24,7 +24,7 @@ outside the core. The core (`spice/lna_core.spice`, drawn by `layout/lna_core.tc
 
 | Cell | View | Contents |
 |---|---|---|
-| lna_gain | xschem/lna_gain.sch | Q1 (two npn13G2 Nx=10), CF 0.18 pF with RF 1.6 kohm, RL 57 ohm, Cb 2.4 pF, RB 1 kohm |
+| lna_gain | xschem/lna_gain.sch | Q1 (two npn13G2 Nx=10), CF 0.18 pF with RF 1.6 kohm, RL 57 ohm (drawn as two halves), Cb 2.4 pF, RB 1 kohm |
 | lna_step | xschem/lna_step.sch | feedback branch CSB, MFB, RFB 200 ohm, CSC; load branch RLS 24 ohm, CLS, MLS; bleeds; lowgain decode; MFB gate follower held by MFG and CFG |
 | lna_follower | xschem/lna_follower.sch | Q2 (three npn13G2 Nx=10), 60-unit NMOS sink on a foot switch, Cout 5.4 pF, Rout 1 kohm |
 | lna_bias | xschem/lna_bias.sch | Qref at 300 uA, replica 20 x (RB + Rfilter), servo driving `bias`, RC filter, sink reference on `nsink`, power-down, Cpgate holding the PMOS mirror gate at wake |
@@ -47,62 +47,92 @@ The ports of `lna` are listed below.
 
 Every figure in the table below is from the extracted core (Magic extraction of `layout/lna_core.tcl`, capacitance
 only, with the lumped coils) unless its row says model. They were printed by `signoff run signoff/lna.toml` on commit
-4140013 (a run in the working copy on 2026-12-24), and CI runs the same configuration on every later commit. The
-corners are tt (1.5 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.425 V, -40 C), slow_hot (ss MOS, wcs HBTs, bcs
-passives, 1.425 V, 85 C), fast_cold (ff MOS, bcs HBTs, wcs passives, 1.575 V, -40 C) and fast_hot (ff, bcs passives
-and HBTs, 1.575 V, 85 C). Breakdown figures are at 1.575 V at every corner, and the off current at 85 C at every
-corner. Mismatch is 16 fixed-seed samples at tt.
+0e5d6fa (a run in a worktree on 2026-12-24), and CI runs the same configuration on every later commit. The corners are
+tt (1.5 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.425 V, -40 C), slow_hot (ss MOS, wcs HBTs, bcs passives,
+1.425 V, 85 C), fast_cold (ff MOS, bcs HBTs, wcs passives, 1.575 V, -40 C) and fast_hot (ff, bcs passives and HBTs,
+1.575 V, 85 C). Breakdown figures are at 1.575 V at every corner, and the off current at 85 C at every corner. Mismatch
+is 16 fixed-seed samples at tt.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Mismatch (tt) |
 |---|---|---|---|---|---|---|---|
-| S21 high gain, lowest in band (dB) | at least 14 | 16.43 | 15.94 | 14.79 | 18.00 | 16.82 | 15.81 to 17.00 |
-| Gain step at 4.5 GHz (dB) | 8 to 12 | 10.24 | 9.67 | 9.67 | 10.59 | 10.47 | 9.96 to 10.37 |
-| S11 high gain, highest in band (dB) | at most -8 | -14.6 | -14.3 | -13.5 | -15.6 | -14.1 |  |
-| S11 low gain, highest in band (dB) | at most -8 | -16.5 | -17.3 | -17.5 | -15.3 | -15.8 |  |
-| NF high gain, highest in band (dB) | at most 4.5 | 2.44 | 2.11 | 3.13 | 1.77 | 2.69 |  |
+| S21 high gain, lowest in band (dB) | at least 14 | 16.69 | 16.23 | 15.02 | 18.30 | 17.05 | 15.62 to 17.21 |
+| Gain step at 4.5 GHz (dB) | 8 to 12 | 10.40 | 9.86 | 9.80 | 10.78 | 10.59 | 10.21 to 10.60 |
+| S11 high gain, highest in band (dB) | at most -8 | -14.6 | -14.4 | -13.5 | -15.9 | -14.1 |  |
+| S11 low gain, highest in band (dB) | at most -8 | -16.4 | -17.2 | -17.3 | -15.2 | -15.6 |  |
+| NF high gain, highest in band (dB) | at most 4.5 | 2.44 | 2.11 | 3.14 | 1.77 | 2.69 |  |
 | NF high gain at 4.5 GHz, stretch (dB) | at most 3.0 | 2.05 |  |  |  |  |  |
-| Wake to 1 dB, high gain (ns) | at most 200 | 29 | 47 | 27 | 52 | 24 |  |
-| Wake to 1 dB, low gain (ns) | at most 200 | 30 | 43 | 28 | 40 | 23 |  |
-| Settled gain from enable at 4.5 GHz (dB) | at least 14 | 17.51 | 17.12 | 15.86 | 19.10 | 17.79 |  |
-| Gain after a supply ramp with en high (dB) | at least 14 | 17.54 | 17.15 | 15.89 | 19.13 | 17.82 | 16.82 to 18.10 |
+| Wake to 1 dB, high gain (ns) | at most 200 | 40 | 54 | 31 | 56 | 33 |  |
+| Wake to 1 dB, low gain (ns) | at most 200 | 36 | 50 | 30 | 47 | 29 |  |
+| Settled gain from enable at 4.5 GHz (dB) | at least 14 | 17.70 | 17.34 | 16.01 | 19.33 | 17.94 |  |
+| Gain after a supply ramp with en high (dB) | at least 14 | 17.73 | 17.37 | 16.04 | 19.36 | 17.97 | 16.44 to 18.32 |
 | Supply power, high gain (mW) | at most 25 | 18.7 |  |  |  |  |  |
-| Off current at 85 C, stretch (uA) | at most 1 | 0.17 | 0.13 | 0.11 | 0.48 | 0.47 |  |
-| mu, high gain, 0.1 to 50 GHz | above 1 | 1.110 | 1.103 | 1.107 | 1.101 | 1.119 |  |
-| mu, low gain, 0.1 to 50 GHz | above 1 | 1.110 | 1.103 | 1.116 | 1.101 | 1.119 |  |
-| Bias servo phase margin (deg) | at least 45 | 63.0 | 69.0 | 58.2 | 70.4 | 56.7 |  |
+| Off current at 85 C, stretch (uA) | at most 1 | 0.16 | 0.12 | 0.10 | 0.48 | 0.47 |  |
+| mu, high gain, 0.1 to 50 GHz | above 1 | 1.104 | 1.098 | 1.094 | 1.101 | 1.110 |  |
+| mu, low gain, 0.1 to 50 GHz | above 1 | 1.110 | 1.103 | 1.102 | 1.101 | 1.118 |  |
+| Bias servo phase margin (deg) | at least 45 | 61.3 | 66.8 | 58.6 | 66.9 | 55.5 |  |
 | Highest HBT Vce at 1.575 V (V) | at most 1.6 | 1.591 | 1.591 | 1.590 | 1.591 | 1.591 |  |
-| Avalanche loop, Iavl R_base / VT | at most 0.1 | 0.043 | 0.035 | 0.050 | 0.037 | 0.045 |  |
-| Power-down Vbe of exposed HBTs (V) | at most 0.3 | 0.207 | 0.216 | 0.204 | 0.213 | 0.200 |  |
-| sg13_lv gate to channel at 1.575 V, own row (V) | at most 1.65 | 1.624 | 1.629 | 1.628 | 1.616 | 1.637 |  |
-| IIP3 low gain at 4.5 GHz, model (dBm) | at least -14 | -7.55 | -10.22 | -6.46 | -9.93 | -5.63 |  |
+| Avalanche loop, Iavl R_base / VT | at most 0.1 | 0.039 | 0.033 | 0.045 | 0.033 | 0.037 |  |
+| Power-down Vbe of exposed HBTs (V) | at most 0.3 | 0.207 | 0.217 | 0.204 | 0.212 | 0.200 |  |
+| sg13_lv gate to channel at 1.575 V, own row (V) | at most 1.65 | 1.618 | 1.611 | 1.623 | 1.614 | 1.633 |  |
+| IIP3 low gain at 4.5 GHz, model (dBm) | at least -14 | -7.55 | -10.21 | -6.45 | -9.94 | -5.57 |  |
 | Model S21 error at 4.5 GHz, high gain (dB) | at most 0.5 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |  |
 | Model S21 error at 4.5 GHz, low gain (dB) | at most 0.5 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |  |
 
-The worst S21 (slow_hot) holds 0.79 dB of margin on the extracted core, short of the 1 dB aimed for. The benches also
-print figures that no row judges. Those of the same run are given in the table below.
+The worst S21 (slow_hot) holds 1.02 dB of margin on the extracted core. The benches also print figures that no row
+judges. Those of the same run are given in the table below.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | Gain change, low to high gain, to within 1 dB (ns) | 0.9 | 1.1 | 1.1 | 0.7 | 0.9 |
-| Gain change, high to low gain, to within 1 dB (ns) | 19.8 | 25.3 | 26.0 | 14.9 | 14.7 |
-| Highest Vce while conducting at 1.575 V (V) | 1.589 | 1.588 | 1.588 | 1.589 | 1.589 |
-| Highest Vce of Qref at 1.575 V (V) | 1.508 | 1.553 | 1.497 | 1.525 | 1.442 |
+| Gain change, high to low gain, to within 1 dB (ns) | 20.0 | 25.8 | 26.0 | 15.1 | 14.9 |
+| Highest Vce while conducting at 1.575 V (V) | 1.589 | 1.589 | 1.588 | 1.589 | 1.590 |
+| Highest Vce of Qref at 1.575 V (V) | 1.495 | 1.546 | 1.484 | 1.512 | 1.421 |
 | iref pin current with en low at 85 C (uA) | 121.8 | 121.3 | 121.3 | 122.3 | 122.3 |
 
 Qref sets the avalanche loop at every corner: at wake its Vce rises above BVCEO (1.4 V) for a few nanoseconds while its
 24 kohm base path is still in use (doc/design_review.rst AR2). The off-current row excludes the iref pin, which still
 sinks the reference in power-down, so the reference source must be switched off with en to reach the off current.
 
-The drawn core is signed off by `signoff run signoff/lna_core.toml` in the same run, with the results below.
+The drawn core is signed off by `signoff run signoff/lna_core.toml` on the same commit, with the results below.
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | zero errors |
 | LVS | match |
-| core_s21_hg, S21 of the extracted core, lowest in band | 14.79 to 18.00 dB over the five corners (at least 14) |
-| Core area, coils excluded | 61758 um2 (0.062 mm2, 3% over the 0.06 mm2 budget of the plan) |
-| Wiring capacitance from PEX | 1172 fF in 747 capacitors |
+| core_s21_hg, S21 of the extracted core, lowest in band | 15.02 (slow_hot) to 18.30 dB over the five corners (at least 14) |
+| Core area, coils excluded | 54545 um2 (0.055 mm2, within the 0.06 mm2 of the plan) |
+| Wiring capacitance from PEX | 1284 fF, of which 111 fF lies between vdd and vss |
 | LU.b and wide-line spacing, own script (`make rules`) | 12 rules, 0 violations |
+| Current density and path resistance, own check (`make rules`) | 12 paths, 0 violations |
+
+The wiring capacitance misses the aim of less than 1172 fF (the first drawn core's figure) and is listed in
+signoff/pending. Of the RF nodes, the base carries 41.6 fF, the collector 71.8 fF, the follower's emitter 211.8 fF and
+rfout 40.6 fF. Magic's resistance extraction of the core (`make rc` on 0e5d6fa) reads S21 13.32 dB at tt and 11.59 dB
+at slow_hot, but it joins pieces of vss by up to 5.9e10 ohm and puts tens of kilohms inside solid straps, so those
+figures are artefacts (the 'tool:' row rc_extraction of signoff/pending).
+
+The capacitance-only extraction carries no wiring resistance, so the core's DC paths are judged by an own check
+(`lnameas/current_check.py`, run by `make rules` and in CI). For each path of `layout/current_paths.toml` it solves the
+resistive network of the path's metal and cuts in the GDS at the fast_hot current, with the metal at 85 C. Every cut
+and line must stay within half of its rating (SG13G2 Process Specification, section 2.15), each path within the
+resistance budget set by the schematic run `make budget` (doc/design_review.rst section 9), and the paths that carry
+the amplifier's currents on vdd and vss must cross every via level through a cluster of at least 19 cuts. A pin is a
+1 um square of metal at its port label. The table below is `make rules` on commit 0e5d6fa.
+
+| Path | Net | Current (mA) | Worst load of a rating | Resistance (ohm) | Budget (ohm) |
+|---|---|---|---|---|---|
+| q1_emitter | vss | 7.40 | 0.11 | 0.040 | 0.05 |
+| q1_collector | col | 7.40 | 0.25 | 0.179 | 0.3 |
+| rl_supply | vdd | 7.40 | 0.25 | 0.265 | 0.3 |
+| q2_collector | vdd | 7.30 | 0.14 | 0.192 | 0.3 |
+| q2_emitter | emitter | 7.30 | 0.34 | 0.117 | 0.3 |
+| sink_foot | sinkfoot | 7.30 | 0.36 | 0.227 | 0.3 |
+| sink_return | vss | 7.30 | 0.33 | 0.203 | 0.3 |
+| bias_reference | refcol | 0.40 | 0.34 | 34.5 | 100 |
+| qref_emitter | vss | 0.40 | 0.08 | 0.833 | 2 |
+| bias_supply | vdd | 1.00 | 0.25 | 7.53 | 10 |
+| bias_reffoot | vss | 0.50 | 0.32 | 5.84 | 10 |
+| bias_feet | vss | 0.20 | 0.25 | 12 | 50 |
 
 Q1 and Q2 currents come from the schematic-only bench `currents` (`make currents`, schematic), because the
 extraction merges their parallel cells and keeps no names for probes. The Q1 target is 6 mA x T/300.15 K. The run
@@ -126,18 +156,18 @@ below (same run, extracted core and model).
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Largest model S21 error 3.1 to 5.8 GHz, high gain (dB) | 0.87 | 1.05 | 0.73 | 1.03 | 0.67 |
-| Largest model S21 error 3.1 to 5.8 GHz, low gain (dB) | 0.85 | 0.58 | 0.96 | 0.73 | 1.09 |
+| Largest model S21 error 3.1 to 5.8 GHz, high gain (dB) | 0.75 | 0.93 | 0.67 | 0.90 | 0.60 |
+| Largest model S21 error 3.1 to 5.8 GHz, low gain (dB) | 0.84 | 0.58 | 0.96 | 0.72 | 1.09 |
 | NF at 50 ohm, 4.5 GHz, core and model (dB) | 2.05 | 1.79 | 2.67 | 1.48 | 2.27 |
-| Input 1 dB compression, low gain, core (dBm) | -16.4 | -19.0 | -15.6 | -18.7 | -14.5 |
-| Input 1 dB compression, low gain, model (dBm) | -17.3 | -19.8 | -16.0 | -19.5 | -15.4 |
+| Input 1 dB compression, low gain, core (dBm) | -16.5 | -19.1 | -15.7 | -18.7 | -14.6 |
+| Input 1 dB compression, low gain, model (dBm) | -17.3 | -19.8 | -16.0 | -19.5 | -15.3 |
 
-The two-port is fitted at 4.5 GHz, so the model's S21 there equals the core's by construction; across the band it is
-within about 1.1 dB. The model's NF at 50 ohm equals the core's to 0.001 dB at every corner. `make twotone` (outside
-CI) runs two tones 10 MHz apart at 4.5 GHz on the extracted core in low gain at tt. On commit 5c6e0e4 (the circuit of
-4140013) the core gave an IIP3 of -5.99 dBm from -30 dBm tones and -6.17 dBm from -24 dBm tones, against -7.55 and
+The two-port is fitted at 4.5 GHz, so the model's S21 there equals the core's by construction (doc/design_review.rst
+RV3); across the band it is within about 1.1 dB. The model's NF at 50 ohm equals the core's to 0.001 dB at every corner. `make twotone` (outside
+CI) runs two tones 10 MHz apart at 4.5 GHz on the extracted core in low gain at tt. On commit 5c6e0e4 (the first drawn
+core, as of 4140013) the core gave an IIP3 of -5.99 dBm from -30 dBm tones and -6.17 dBm from -24 dBm tones, against -7.55 and
 -7.78 dBm from the model. The same bench at slow_cold and fast_cold (`signoff sim signoff/lna.toml twotone --corner
-slow_cold,fast_cold` on f6f91b3, same circuit) gave -8.94 and -8.33 dBm from -30 dBm tones, against -10.22 and -9.93
+slow_cold,fast_cold` on f6f91b3, same core) gave -8.94 and -8.33 dBm from -30 dBm tones, against -10.22 and -9.93
 dBm from the model. The model is 1.3 to 1.6 dB pessimistic at the three corners run; slow_hot and fast_hot were not run.
 
 ### 2.2 Planted faults
@@ -146,16 +176,16 @@ The planted faults are caught in the same run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| step_polarity (tests/faults/step_polarity.patch) | the second lowgain inverter takes lowgain, so the gain-step switches close in high gain | row gain_step |
-| switch_supply (tests/faults/switch_supply.patch) | the second lowgain inverter's PMOS takes its source from nsink, so the step switches barely close | row iip3_lg (model), -16.1 dBm at fast_cold |
+| step_polarity (tests/faults/step_polarity.patch) | the second lowgain inverter takes lowgain, so the gain-step switches close in high gain | row gain_step, -8.74 dB at fast_hot |
+| switch_supply (tests/faults/switch_supply.patch) | the second lowgain inverter's PMOS takes its source from nsink, so the step switches barely close | row iip3_lg (model), -16.54 dBm at fast_cold |
 | cf_undersized (tests/faults/cf_undersized.patch) | CF drawn 10 um square in the layout script | LVS of lna_core |
 
 ### 2.3 Crossings
 
 The crossings outside the five corners (ff at 1.425 V and 85 C, all slow hot, all fast cold, ss with bcs passives
-cold, ff with wcs passives hot) met every row that their benches judge in `make crossings` on commit ce89013 (extracted
-core; sp, stability, noise, wake, breakdown, loop and start-up benches, no mismatch), which ended SIGNOFF PASS: S21 15.19
-to 17.56 dB, NF at most 2.96 dB, lv_gate 1.627 to 1.637 V, avalanche loop at most 0.049. The figures are in
+cold, ff with wcs passives hot) met every row that their benches judge in `make crossings` on commit 0e5d6fa (extracted
+core; sp, stability, noise, wake, breakdown, loop and start-up benches, no mismatch), which ended SIGNOFF PASS: S21 15.42
+to 17.86 dB, NF at most 2.96 dB, lv_gate 1.616 to 1.633 V, avalanche loop at most 0.045. The figures are in
 doc/design_review.rst section 5.
 
 ### 2.4 Touchstone views
@@ -166,16 +196,16 @@ extracted core with the lumped coils and copies the two files. Each holds S-para
 steps between 50 ohm ports, followed by the Touchstone 1.1 noise parameters. The noise parameters are fitted at each
 frequency to ngspice .noise runs at 15 source impedances into a noiseless 50 ohm load. The 150 fF mixer load is not
 part of the views. The resistive tees of tests/test_touchstone.py check the extraction against their known noise
-parameters. The figures at 4.5 GHz printed by the run on commit 4140013 are listed below.
+parameters. The figures at 4.5 GHz printed by `make touchstone` on commit 0e5d6fa are listed below.
 
 | Figure at 4.5 GHz, tt, extracted | High gain | Low gain |
 |---|---|---|
-| S21 (dB) | 17.77 | 7.53 |
-| S11 (dB) | -15.3 | -21.1 |
+| S21 (dB) | 17.96 | 7.56 |
+| S11 (dB) | -15.6 | -20.7 |
 | NFmin (dB) | 1.99 | 3.30 |
 | NF with a 50 ohm source (dB) | 2.05 | 3.36 |
 | Rn (ohm) | 16.1 | 22.6 |
-| abs(Gamma_opt) | 0.156 | 0.132 |
+| abs(Gamma_opt) | 0.158 | 0.133 |
 
 The NF with a 50 ohm source agrees with the noise bench (2.05 dB at 4.5 GHz at tt) to within 0.001 dB. That bench
 carries the 150 fF load, but a noiseless load leaves the noise factor unchanged. Above 12 GHz the optimum source
@@ -203,6 +233,8 @@ The tests alone, after the netlists are built:
 | `make rules` | the project's own LU.b and wide-line spacing check on the core's GDS, then its current-density and path-resistance check of the DC paths in layout/current_paths.toml (lnameas/current_check.py) |
 | `make design` | prints the sizes and NF from the design equations |
 | `make currents` | Q1 and Q2 currents at the five corners, schematic |
+| `make budget` | S21 cost and follower headroom of a series resistance in each DC path, schematic, at slow_hot, slow_cold and fast_hot |
+| `make rc` | sp at tt and slow_hot on Magic's resistance extraction of the core (variants/lna_core_rc.toml), not in CI |
 | `make touchstone` | views/lna_hg.s2p and views/lna_lg.s2p, extracted core at tt |
 | `make twotone` | two-tone IIP3 of the extracted core in low gain at tt against the model, about 25 minutes, not in CI |
 | `make crossings` | the sp, stability, noise, wake, breakdown, loop and start-up benches at the crossings outside the five corners, extracted core, not in CI (about 30 minutes on 8 cores) |
@@ -218,7 +250,7 @@ the extracted core at every corner and mismatch sample, compares the rows with t
 signoff/lna.limits.toml, and plants the faults; `signoff run signoff/lna_core.toml` checks the drawn core (DRC, LVS,
 PEX, core_s21_hg). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, which CI prints, and SIGNOFF FAIL or ERROR fails CI. The run on commit
-4140013 ended SIGNOFF PASS for both configurations, with every row met and the three faults caught.
+0e5d6fa ended SIGNOFF PASS for both configurations, with every row met and the three faults caught.
 
 signoff takes the figures of command benches (loop, breakdown, model) as printed and labels them "met on the
 schematic" in its table, and "schematic" in spec/values.csv, although the netlist it serves them holds the extracted
@@ -227,11 +259,13 @@ listed in signoff/pending with a reason that starts with 'tool:'.
 
 ## 5 Run times
 
-In the run on commit 4140013 the amplifier's sign-off took 1841 s of wall time on 8 cores (1336 s for the rows, 505 s
-for the faults), and the core's 22 s. Nearly all of it is the breakdown bench, whose four transients on the extracted
-core take about 12 minutes at most corners and up to 29 minutes at fast_hot on one thread each (doc/failures.rst 5.3),
-with the model bench (about 6 minutes a corner) and the wake bench next. The switch_supply fault reruns the model
-bench at the five corners. CI adds the builds and the tests (about a minute) and, on a first run, the installs.
+In the run on commit 0e5d6fa the amplifier's rows took 1017 s and its faults 365 s of wall time with four runs at a
+time (`-j 4`, one ngspice thread each) on 8 cores, while the crossings ran beside it, and the core's sign-off took
+about 25 s. Nearly all of it is the breakdown bench, whose four transients on the extracted core take about 12 minutes
+at most corners (doc/failures.rst 5.3), with the model bench (about 6 minutes a corner) and the wake bench next. The
+switch_supply fault reruns the model bench at the five corners. CI adds the builds, the current check and the tests
+(about a minute) and, on a first run, the installs. The first drawn core's CI took 36 minutes (doc/design_review.rst
+RV4).
 
 ## 6 Documents
 
