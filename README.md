@@ -264,8 +264,12 @@ time (`-j 4`, one ngspice thread each) on 8 cores, while the crossings ran besid
 about 25 s. Nearly all of it is the breakdown bench, whose four transients on the extracted core take about 12 minutes
 at most corners (doc/failures.rst 5.3), with the model bench (about 6 minutes a corner) and the wake bench next. The
 switch_supply fault reruns the model bench at the five corners. CI adds the builds, the current check and the tests
-(about a minute) and, on a first run, the installs. The first drawn core's CI took 36 minutes (doc/design_review.rst
-RV4).
+(about a minute) and, on a first run, the installs.
+
+`.ci/run` on commit 7e3aba8, in a fresh clone with an empty HOME on 8 cores, took 856 s of wall time and 73.4 CPU
+minutes (user plus sys of `time bash .ci/run`). The amplifier's rows took 542 s and its faults 245 s there, with
+signoff's default number of runs at a time. The first drawn core's CI took 36 minutes (doc/design_review.rst RV4); its
+extraction held 747 capacitors against 369 now.
 
 ## 6 Documents
 
