@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lnameas.envelope import envelope
+from lnameas.group_delay import group_delay
 from lnameas.model import IIP3_LEVEL_DBM
 from lnameas.sparams import band, mu, network_from_table
 from lnameas.wake import ENABLE_S, TONE_HZ, settled_amplitude
@@ -37,7 +38,7 @@ DB_TOLERANCE = 0.01
 IIP3_TOLERANCE = 0.05
 MU_TOLERANCE = 1e-3
 
-PLOTS = ("s21", "s11", "nf", "wake", "mu", "compression", "twotone")
+PLOTS = ("s21", "s11", "gd", "nf", "wake", "mu", "compression", "twotone")
 
 
 # ------------------------------------------------------------------------------
@@ -102,6 +103,17 @@ def sparams(spec, values):
                 agree(s21.min(), values.get("s21_hg", corner), DB_TOLERANCE, f"{path} lowest S21")
             agree(s11.max(), values.get(f"s11_{mode}", corner), DB_TOLERANCE, f"{path} highest S11")
             curves[corner, mode] = (network.f, s21, s11)
+    return curves
+
+
+def delays(spec, values):
+    curves = {}
+    for corner in CORNERS:
+        path = spec / "sp" / corner / "sp_hg.txt"
+        network = band(network_from_table(path), *BAND_HZ)
+        s21 = network.s[:, 1, 0]
+        agree(20 * np.log10(np.abs(s21)).min(), values.get("s21_hg", corner), DB_TOLERANCE, f"{path} lowest S21")
+        curves[corner] = (network.f, group_delay(network.f, s21) * 1e12)
     return curves
 
 
@@ -208,6 +220,15 @@ def draw_sparameter(curves, index, ylabel, path, run):
     save(figure, path, run)
 
 
+def draw_delay(curves, path, run):
+    figure, axes = new_figure("Frequency (GHz)", "Group delay, high gain (ps)")
+    for corner, (frequency, delay) in curves.items():
+        axes.plot(frequency / 1e9, delay, color=COLOURS[corner], linewidth=1)
+    axes.set_xlim(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9)
+    corner_legend(axes, modes=False)
+    save(figure, path, run)
+
+
 def draw_noise(curves, path, run):
     figure, axes = new_figure("Frequency (GHz)", "NF, high gain (dB)")
     for corner, (frequency, nf) in curves.items():
@@ -270,12 +291,13 @@ def draw_twotone(data, path, run):
 # Main
 # ------------------------------------------------------------------------------
 
-READERS = {"s21": sparams, "s11": sparams, "nf": noise, "wake": wake,
+READERS = {"s21": sparams, "s11": sparams, "gd": delays, "nf": noise, "wake": wake,
            "mu": stability, "compression": compression, "twotone": twotone}
 
 DRAWERS = {
     "s21":         lambda data, path, run: draw_sparameter(data, 1, "S21 (dB)", path, run),
     "s11":         lambda data, path, run: draw_sparameter(data, 2, "S11 (dB)", path, run),
+    "gd":          draw_delay,
     "nf":          draw_noise,
     "wake":        draw_wake,
     "mu":          draw_mu,
