@@ -148,6 +148,15 @@ Over 16 mismatch samples at tt, Q1 runs from 4.90 to 6.98 mA (-17% to +18%, sigm
 signoff/lna.toml currents --corner tt --samples 16 --schematic` at f6f91b3). The kit draws each npn13G2 instance's area with a
 10% spread whatever its Nx, and Qref is one instance (doc/failures.rst 3.7).
 
+The sp bench also prints the group delay of S21 in high gain across the band, which no row judges. `signoff sim
+signoff/lna.toml sp` at the five corners on commit 8dd2473 (the circuit of 0e5d6fa) gives the figures below.
+
+| Group delay, 3.1 to 5.8 GHz, high gain (ps) | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Lowest | 72.1 | 74.1 | 71.7 | 73.0 | 70.0 |
+| Highest | 112.5 | 114.4 | 113.7 | 111.0 | 110.2 |
+| Spread | 40.4 | 40.3 | 42.0 | 38.0 | 40.2 |
+
 ### 2.1 Model
 
 The Verilog-A model `va/lna.va` is fitted to the served cells at each corner by the command bench `model`
