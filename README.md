@@ -268,17 +268,30 @@ listed in signoff/pending with a reason that starts with 'tool:'.
 
 ## 5 Run times
 
-In the run on commit 0e5d6fa the amplifier's rows took 1017 s and its faults 365 s of wall time with four runs at a
-time (`-j 4`, one ngspice thread each) on 8 cores, while the crossings ran beside it, and the core's sign-off took
-about 25 s. Nearly all of it is the breakdown bench, whose four transients on the extracted core take about 12 minutes
-at most corners (doc/failures.rst 5.3), with the model bench (about 6 minutes a corner) and the wake bench next. The
-switch_supply fault reruns the model bench at the five corners. CI adds the builds, the current check and the tests
-(about a minute) and, on a first run, the installs.
-
 `.ci/run` on commit 7e3aba8, in a fresh clone with an empty HOME on 8 cores, took 856 s of wall time and 73.4 CPU
 minutes (user plus sys of `time bash .ci/run`). The amplifier's rows took 542 s and its faults 245 s there, with
-signoff's default number of runs at a time. The first drawn core's CI took 36 minutes (doc/design_review.rst RV4); its
-extraction held 747 capacitors against 369 now.
+signoff's default number of runs at a time, and the core's sign-off, the builds, the current check and the tests took
+the rest. The first drawn core's CI took 36 minutes (doc/design_review.rst RV4), and its extraction held 747
+capacitors against 369 now.
+
+The time of each bench at tt on the extracted core is given in the table below (`signoff sim signoff/lna.toml BENCH
+--corner tt` under `/usr/bin/time`, one bench at a time, on commit 685505d). The sp and start-up benches also run the
+16 mismatch samples at tt, in parallel.
+
+| Bench | Wall (s) | CPU (s) |
+|---|---|---|
+| sp | 5.8 | 25.8 |
+| stability | 2.6 | 3.1 |
+| noise | 2.0 | 2.5 |
+| power | 6.2 | 10.8 |
+| loop | 2.9 | 3.4 |
+| startup | 39.0 | 234.2 |
+| wake | 251.5 | 252.5 |
+| breakdown | 188.1 | 188.7 |
+| model | 118.9 | 119.0 |
+
+The wake bench (six transients in one deck) and the breakdown bench (four transients) take most of the time at every
+corner. The switch_supply fault reruns the model bench at the five corners.
 
 ## 6 Documents
 
