@@ -394,8 +394,8 @@ now 10 nF, and its reactance is kept in the source impedance.
 
 With a negative a3 the cubic's output turns down beyond its peak, so the
 model's fundamental fell above about -15 dBm in the two-tone plot and its
-gain would reverse for a large blocker. The gain stage now holds its output at
-the peak beyond it, which keeps the curve continuous with a flat slope.
+gain would reverse for a large blocker. The cubic now holds its output at the
+peak beyond it, which keeps the curve continuous with a flat slope.
 
 6.4 Second circuit fault
 ------------------------
@@ -422,6 +422,54 @@ high gain. On the extracted core it reads -13.2 dBm at tt and -16.1 dBm at
 fast_cold, so the row fails at the cold corner. Low-gain IIP3 is set by Q1
 under its feedback, and none of the slips tried in the step network took it
 below that of high gain.
+
+6.5 Feedback branch read at one frequency
+-----------------------------------------
+
+The first fit of the gain-stage run took the admittance across the stage at
+4.5 GHz as CF + RF alone and read RF 394 ohm and CF 51 fF at tt, against the
+1.6 kohm and 180 fF drawn, because Q1's Cmu lies in parallel with the branch.
+The gain-stage runs now also read 3.2 and 5.8 GHz. The conductance at 4.5 and
+5.8 GHz sets RF and CF, and Cmu takes the rest of the susceptance at 4.5 GHz.
+On the schematic this reads RF 1603 ohm and CF 183 fF with Cmu 36 fF. With the
+extraction's 7 fF on the node between RF and CF, CF reads 118 fF at tt, and
+the admittance at 4.5 GHz is kept exactly.
+
+6.6 Pi elements of the step network and follower
+------------------------------------------------
+
+With the feedback switch off, the bleeds in the middle of the RFB branch give
+the branch's transfer impedance a negative real part (-118 kohm at tt), so it
+is not a resistor and a capacitor in series. In low gain the shunt left at the
+base has a negative conductance (-0.19 mS), and the follower into its
+capacitive load shows a negative input conductance (-0.23 mS). The fit first
+refused all three. The off branch is now its capacitance alone (3.8 fF at
+tt), which drops a few microsiemens across Q1, and the base shunt and the
+follower's input keep their negative conductances, which RB and RL outweigh.
+
+6.7 Follower with nsink held by a source
+----------------------------------------
+
+The model composed from the blocks read 0.29 dB (high gain) and 0.28 dB (low
+gain) above the schematic core at tt. Node voltages of the core against the
+model at 4.5 GHz agreed within 0.03 dB up to the collector, and the follower
+gave 0.823 in the core against 0.848 in its own run. The follower run held
+nsink and ``en`` at AC ground with ideal sources, whereas in the core the sink
+gates hang on the bias cell's reference and ``en`` on 1 kohm. The follower
+run now takes nsink from ``lna_bias`` and ``en`` through 1 kohm, and the model
+meets the schematic core within 0.006 dB in both modes.
+
+6.8 Wiring inside the leaf cells
+--------------------------------
+
+With the wiring of the base, collector and emitter alone, the model read
+0.33 dB (high gain) and 0.42 dB (low gain) above the extracted core at tt,
+before the fix of section 6.7. The extraction also loads the step network's
+own nets (fbbase, fbsw, fbcol, loadmid, loadsw), the follower's sink foot, the
+node between RF and CF, and bias and nsink. Each block run now uses its leaf
+cell with the wiring of its inner nets from the served extraction, and rfb
+and rfout carry theirs in the model. After both fixes the errors at tt are
+0.025 dB in high gain and 0.099 dB in low gain.
 
 7 Build
 =======

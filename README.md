@@ -6,8 +6,8 @@ to base, which makes its input look like a series RC. A fourth-order LC ladder (
 RC into a wideband 50 ohm match. An emitter follower drives the mixer stand-in (50 ohm in parallel with 150 fF) through
 a MIM coupling capacitor. The `lowgain` pin steps the gain down by 10 dB, and the `en` pin powers the amplifier for
 each radar frame, within 200 ns. The core is drawn in Magic, and every transistor row is judged on its extraction.
-A Verilog-A model, fitted to the extracted core at each corner, carries gain, noise and a cubic term for system runs
-and for IIP3, and Touchstone views give S-parameters and noise parameters. The datasheet is doc/datasheet.rst.
+A Verilog-A model in the design's equations, fitted at each corner from runs of the leaf cells and the extraction's
+wiring, carries gain, noise and a cubic term for system runs and for IIP3, and Touchstone views give S-parameters and noise parameters. The datasheet is doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -74,9 +74,12 @@ is 16 fixed-seed samples at tt.
 | Avalanche loop, Iavl R_base / VT | at most 0.1 | 0.039 | 0.033 | 0.045 | 0.033 | 0.037 |  |
 | Power-down Vbe of exposed HBTs (V) | at most 0.3 | 0.207 | 0.217 | 0.204 | 0.212 | 0.200 |  |
 | sg13_lv gate to channel at 1.575 V, own row (V) | at most 1.65 | 1.618 | 1.611 | 1.623 | 1.614 | 1.633 |  |
-| IIP3 low gain at 4.5 GHz, model (dBm) | at least -14 | -7.55 | -10.21 | -6.45 | -9.94 | -5.57 |  |
-| Model S21 error at 4.5 GHz, high gain (dB) | at most 0.5 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |  |
-| Model S21 error at 4.5 GHz, low gain (dB) | at most 0.5 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |  |
+| IIP3 low gain at 4.5 GHz, model (dBm) (a) | at least -14 | -7.50 | -10.15 | -6.39 | -9.89 | -5.54 |  |
+| Model S21 error at 4.5 GHz, high gain (dB) (a) | at most 0.5 | 0.025 | 0.028 | 0.018 | 0.034 | 0.024 |  |
+| Model S21 error at 4.5 GHz, low gain (dB) (a) | at most 0.5 | 0.099 | 0.096 | 0.095 | 0.100 | 0.101 |  |
+
+(a) The model of section 2.1, from its own run on commit 33b8ce0. On 0e5d6fa the earlier two-port model read 0.000 dB
+in both model rows, because it was fitted to the core's S-parameters at 4.5 GHz.
 
 The worst S21 (slow_hot) holds 1.02 dB of margin on the extracted core. The benches also print figures that no row
 judges. Those of the same run are given in the table below.
@@ -150,25 +153,36 @@ signoff/lna.toml currents --corner tt --samples 16 --schematic` at f6f91b3). The
 
 ### 2.1 Model
 
-The Verilog-A model `va/lna.va` is fitted to the served cells at each corner by the command bench `model`
-(`lnameas/model.py`, compiled with OpenVAF, run through OSDI). The bench prints the row figures above and the figures
-below (same run, extracted core and model).
+The Verilog-A model `va/lna.va` is written in the design's equations: the lossy ladder (L1, C1, L2), the feedback stage
+as the series R_in and C_in that it presents at rfb and its transimpedance through CF + RF into RL, the step network's
+RFB and RLS branches with their switches in each mode, the follower's gain and output resistance, Cout, and a cubic
+term and input-referred noise per mode. The command bench `model` (`lnameas/model.py`) fits it at each corner from
+runs of the served leaf cells (the gain stage biased by `lna_bias`, the step network in each mode, the follower into the
+mixer load, the stage's noise), with the wiring read from the served extraction and the cubic from single-tone sweeps
+of the core in each mode. The core's S-parameters are only the reference of rows model_hg and model_lg. The datasheet
+(section 8) describes the fit.
+
+The table below is from `signoff sim signoff/lna.toml model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot` on
+commit 33b8ce0 (extracted core and model).
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Largest model S21 error 3.1 to 5.8 GHz, high gain (dB) | 0.75 | 0.93 | 0.67 | 0.90 | 0.60 |
-| Largest model S21 error 3.1 to 5.8 GHz, low gain (dB) | 0.84 | 0.58 | 0.96 | 0.72 | 1.09 |
-| NF at 50 ohm, 4.5 GHz, core and model (dB) | 2.05 | 1.79 | 2.67 | 1.48 | 2.27 |
+| Model S21 error at 4.5 GHz, high gain (dB), row model_hg | 0.025 | 0.028 | 0.018 | 0.034 | 0.024 |
+| Model S21 error at 4.5 GHz, low gain (dB), row model_lg | 0.099 | 0.096 | 0.095 | 0.100 | 0.101 |
+| Largest model S21 error 3.1 to 5.8 GHz, high gain (dB) | 0.62 | 0.58 | 0.61 | 0.64 | 0.66 |
+| Largest model S21 error 3.1 to 5.8 GHz, low gain (dB) | 0.45 | 0.52 | 0.44 | 0.44 | 0.39 |
+| NF at 50 ohm, 4.5 GHz, core (dB) | 2.05 | 1.79 | 2.67 | 1.48 | 2.27 |
+| NF at 50 ohm, 4.5 GHz, model (dB) | 2.05 | 1.78 | 2.65 | 1.48 | 2.26 |
 | Input 1 dB compression, low gain, core (dBm) | -16.5 | -19.1 | -15.7 | -18.7 | -14.6 |
-| Input 1 dB compression, low gain, model (dBm) | -17.3 | -19.8 | -16.0 | -19.5 | -15.3 |
+| Input 1 dB compression, low gain, model (dBm) | -17.3 | -19.7 | -16.0 | -19.4 | -15.3 |
+| IIP3 low gain at 4.5 GHz, model (dBm), row iip3_lg | -7.50 | -10.15 | -6.39 | -9.89 | -5.54 |
 
-The two-port is fitted at 4.5 GHz, so the model's S21 there equals the core's by construction (doc/design_review.rst
-RV3); across the band it is within about 1.1 dB. The model's NF at 50 ohm equals the core's to 0.001 dB at every corner. `make twotone` (outside
-CI) runs two tones 10 MHz apart at 4.5 GHz on the extracted core in low gain at tt. On commit 5c6e0e4 (the first drawn
-core, as of 4140013) the core gave an IIP3 of -5.99 dBm from -30 dBm tones and -6.17 dBm from -24 dBm tones, against -7.55 and
--7.78 dBm from the model. The same bench at slow_cold and fast_cold (`signoff sim signoff/lna.toml twotone --corner
-slow_cold,fast_cold` on f6f91b3, same core) gave -8.94 and -8.33 dBm from -30 dBm tones, against -10.22 and -9.93
-dBm from the model. The model is 1.3 to 1.6 dB pessimistic at the three corners run; slow_hot and fast_hot were not run.
+The model meets the schematic core within 0.01 dB at tt, so the errors above are layout that the block runs do not
+carry. Across the band the model departs by up to 0.66 dB, mostly because R_in and C_in hold their 4.5 GHz values.
+`make twotone` (outside CI) runs two tones 10 MHz apart at 4.5 GHz on the extracted core in low gain. It was run with the
+earlier two-port model on the first drawn core (commit 5c6e0e4 at tt, f6f91b3 at slow_cold and fast_cold), where the
+core gave -5.99, -8.94 and -8.33 dBm from -30 dBm tones against -7.55, -10.22 and -9.93 dBm from that model. The model
+of this section reads within 0.1 dB of the earlier model's IIP3 at every corner. Two tones have not been run with it.
 
 ### 2.2 Planted faults
 
