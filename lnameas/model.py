@@ -806,7 +806,8 @@ def fit_blocks(folder, runs, l1, l2, q, wires):
     """The model's parameters from the block runs, the coils and the wiring."""
     folder = Path(folder)
     operating = runs["gain"]
-    rb_current, v_bias, v_base = needed(operating, ["rb_current_a", "v_bias", "v_base"], "block_gain")
+    rb_current, v_bias, v_base, idd_gain = needed(operating, ["rb_current_a", "v_bias", "v_base", "idd_gain_a"],
+                                                  "block_gain")
     if not rb_current > 0:
         raise MeasureError(f"block_gain: no base current through RB ({rb_current:.4g} A)")
     voltages, others, c1_current = [], [], None
@@ -825,7 +826,7 @@ def fit_blocks(folder, runs, l1, l2, q, wires):
         # a source's current flows into its + node, out of the block
         parameters.update(fit_step(-np.array(rows).T, mode))
 
-    (v_rfout, i_col), = [ac_point(folder / "follower_col.txt", ["v(rfout)", "i(vcol)"])]
+    v_rfout, i_col = ac_point(folder / "follower_col.txt", ["v(rfout)", "i(vcol)"])
     (z_out,) = ac_point(folder / "follower_out.txt", ["v(rfout)"])
     idd_follower, rout = needed(runs["follower"], ["idd_follower_a", "rout_ohm"], "block_follower")
     blocked_load = 1 / (Z0 + 1 / (1j * OMEGA * BLOCKING_CAPACITANCE))
@@ -841,7 +842,7 @@ def fit_blocks(folder, runs, l1, l2, q, wires):
         parameters.update({f"rn_{mode}": rn, f"g_u_{mode}": g_u, f"g_cor_{mode}": y_cor.real,
                            f"b_cor_{mode}": y_cor.imag})
         (idd_step,) = needed(runs["step"], [f"idd_step_{mode}_a"], "block_step")
-        parameters[f"idd_{mode}"] = operating["idd_gain_a"] + idd_step + idd_follower
+        parameters[f"idd_{mode}"] = idd_gain + idd_step + idd_follower
     reference_v, reference_a = needed(operating, ["iref_v", "iref_a"], "block_gain")
     if not (reference_v > 0 and reference_a > 0):
         raise MeasureError("block_gain: no iref operating point")
@@ -901,9 +902,12 @@ def two_tone_powers(fundamental, products):
 # Command bench
 # ------------------------------------------------------------------------------
 
-# figures printed from the fit
-SHOWN = ("r_in_hg", "c_in_hg", "r_in_lg", "c_in_lg", "gm", "rl", "rf", "cf", "emitter_gain", "base_wiring",
-         "collector_wiring", "emitter_wiring", "a3_hg", "a3_lg")
+# fitted values printed beside the figures: parameter, figure, scale
+SHOWN = (("r_in_hg", "fit_r_in_hg", 1.0), ("c_in_hg", "fit_c_in_hg_pf", 1e12), ("r_in_lg", "fit_r_in_lg", 1.0),
+         ("c_in_lg", "fit_c_in_lg_pf", 1e12), ("gm", "fit_gm_ms", 1e3), ("rl", "fit_rl", 1.0), ("rf", "fit_rf", 1.0),
+         ("cf", "fit_cf_ff", 1e15), ("c_mu", "fit_c_mu_ff", 1e15), ("emitter_gain", "fit_emitter_gain", 1.0),
+         ("base_wiring", "fit_base_wiring_ff", 1e15), ("collector_wiring", "fit_collector_wiring_ff", 1e15),
+         ("emitter_wiring", "fit_emitter_wiring_ff", 1e15), ("a3_hg", "fit_a3_hg", 1.0), ("a3_lg", "fit_a3_lg", 1.0))
 
 
 def run_references(folder, header, cells, instance, prefix, osdi=None):
@@ -975,11 +979,8 @@ def measure(folder, header, netlist, settings):
     for mode in MODES:
         figures[f"idd_core_{mode}_ma"] = 1e3 * needed(core["printed"], [f"idd_{mode}_a"], "core_sp")[0]
         figures[f"idd_model_{mode}_ma"] = 1e3 * parameters[f"idd_{mode}"]
-    scale = {"c_": 1e12, "cf": 1e15, "wiring": 1e15, "gm": 1e3}
-    for name in SHOWN:
-        factor = next((number for key, number in scale.items() if name.startswith(key) or name.endswith(key)), 1.0)
-        unit = {1e12: "_pf", 1e15: "_ff", 1e3: "_ms"}.get(factor, "")
-        figures[f"fit_{name}{unit}"] = parameters[name] * factor
+    for name, figure, scale in SHOWN:
+        figures[figure] = parameters[name] * scale
     return figures
 
 
