@@ -625,7 +625,9 @@ The first drawn core passed DRC, LVS and every row, yet its DC paths ran
 through single via cuts, and its sign-off could not see it. Five findings
 (RV1 to RV5) were raised on that core and its model. RV1, RV2 and RV5 are
 closed by the redrawn core, the own current check and the wake bench. RV3
-(the model) is still open and is a row of signoff/pending. For RV4, CI on
+(the model) is answered by the model of datasheet section 8, built from runs
+of the leaf cells on commit 33b8ce0, and its row in signoff/pending is
+removed. For RV4, CI on
 the redrawn core (``.ci/run`` on commit 7e3aba8 in a fresh clone with an empty
 HOME) took 856 s of wall time and 73.4 CPU minutes, against 36 minutes before,
 but the times of the single benches are not yet given. Unless a row says otherwise, the figures are from ``signoff run

@@ -171,6 +171,39 @@ def test_compression_point_fails_without_a_crossing(levels, gains):
 
 
 # ------------------------------------------------------------------------------
+# Levels, gains and noise figure
+# ------------------------------------------------------------------------------
+
+def test_levels_and_gains_known_answers():
+    # 0 dBm available from 50 ohm is 0.632 V open circuit
+    assert available_amplitude(0.0) == pytest.approx(math.sqrt(0.4), rel=1e-12)
+    # 0.05 V at the load from 0.02 V open circuit (-30 dBm): 20 log 5
+    assert model.transducer_gain_db([-30.0], [0.05]) == pytest.approx([20 * math.log10(5)], abs=1e-9)
+    # 1 V peak into 50 ohm is 10 mW
+    assert model.output_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert model.two_tone_powers([1.0, 0.5], [0.01, 0.02]) == pytest.approx((10 + 20 * math.log10(0.5),
+                                                                             10 + 20 * math.log10(0.02)), abs=1e-9)
+
+
+def test_noise_figure_of_a_known_input_noise():
+    # input noise equal to the 290 K source's own: 3.01 dB
+    source = math.sqrt(4 * model.BOLTZMANN * model.T0 * 50)
+    assert model.noise_figure_db(source) == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert model.noise_figure_db(source / 2) == pytest.approx(10 * math.log10(1.25), abs=1e-9)
+    with pytest.raises(MeasureError):
+        model.noise_figure_db(0.0)
+
+
+def test_sweep_kappa_of_a_known_cubic():
+    # y = a1 x + a3 x^3 at rfin: kappa = 3 a3 / (4 a1); levels past 1 dB are left out
+    a1, a3 = 3.0, -40.0
+    levels = np.array([-45.0, -40.0, -35.0, -30.0, -25.0, 0.0])
+    inputs = np.array([available_amplitude(level) / 2 for level in levels])
+    outputs = a1 * inputs + 0.75 * a3 * inputs ** 3
+    assert model.sweep_kappa(levels, inputs + 0j, outputs + 0j).real == pytest.approx(3 * a3 / (4 * a1), rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
 # Synthetic blocks of known parameters
 # ------------------------------------------------------------------------------
 
@@ -300,6 +333,11 @@ def test_gain_stage_comes_back():
     found = model.fit_gain_stage(gain_block(TRUE, OMEGA), TRUE["rb_feed"], gain_block(TRUE, OMEGA_OTHER))
     for name in GAIN_NAMES:
         assert found[name] == pytest.approx(TRUE[name], rel=1e-6), name
+
+
+def test_feedback_that_does_not_rise_fails():
+    with pytest.raises(MeasureError):
+        model.feedback_branch(1e-4 + 1e-3j, 0.5e-4 + 1.3e-3j, OMEGA, OMEGA_OTHER)
 
 
 def test_gain_stage_with_ports_swapped_fails_or_moves():

@@ -276,9 +276,14 @@ listed in signoff/pending with a reason that starts with 'tool:'.
 In the run on commit 0e5d6fa the amplifier's rows took 1017 s and its faults 365 s of wall time with four runs at a
 time (`-j 4`, one ngspice thread each) on 8 cores, while the crossings ran beside it, and the core's sign-off took
 about 25 s. Nearly all of it is the breakdown bench, whose four transients on the extracted core take about 12 minutes
-at most corners (doc/failures.rst 5.3), with the model bench (about 6 minutes a corner) and the wake bench next. The
+at most corners (doc/failures.rst 5.3), with the model bench and the wake bench next. The
 switch_supply fault reruns the model bench at the five corners. CI adds the builds, the current check and the tests
 (about a minute) and, on a first run, the installs.
+
+The model bench of section 2.1 took 93 s of wall time at tt alone (`signoff sim signoff/lna.toml model --corner tt` on
+commit 9367459), against 106 s for the earlier two-port model on the same machine (commit fac22d4). Its block runs took
+about 2 s, the core's single-tone sweeps about 70 s and the model's two tones about 15 s. The
+five corners took 217 s with three runs at a time (`-j 3`).
 
 `.ci/run` on commit 7e3aba8, in a fresh clone with an empty HOME on 8 cores, took 856 s of wall time and 73.4 CPU
 minutes (user plus sys of `time bash .ci/run`). The amplifier's rows took 542 s and its faults 245 s there, with
