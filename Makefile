@@ -90,7 +90,7 @@ touchstone: netlists layout
 
 # two-tone IIP3 of the extracted core in low gain at tt against the model; not in CI
 twotone: netlists layout
-	signoff sim signoff/lna.toml twotone --corner tt
+	signoff sim signoff/lna.toml twotone --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5
 
 # S-parameters of the core with resistance extraction at tt and slow_hot; not in CI
 rc: netlists layout
