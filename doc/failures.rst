@@ -431,9 +431,13 @@ The first fit of the gain-stage run took the admittance across the stage at
 1.6 kohm and 180 fF drawn, because Q1's Cmu lies in parallel with the branch.
 The gain-stage runs now also read 3.2 and 5.8 GHz. The conductance at 4.5 and
 5.8 GHz sets RF and CF, and Cmu takes the rest of the susceptance at 4.5 GHz.
-On the schematic this reads RF 1603 ohm and CF 183 fF with Cmu 36 fF. With the
-extraction's 7 fF on the node between RF and CF, CF reads 118 fF at tt, and
-the admittance at 4.5 GHz is kept exactly.
+The admittance at 4.5 GHz is kept exactly. On the schematic at tt the fit
+reads RF 1572 ohm, CF 121.5 fF and Cmu 34.4 fF (model bench with
+``--schematic`` on commit 022bba0, its wiring check turned off in a copy), and
+on the extraction RF 1630 ohm and CF 117.6 fF. CF stays below the 180 fF drawn
+because the fit places Cmu at the outer base, while most of Q1's collector
+junction lies behind its base resistance, and the conductance of that path is
+taken into RF + CF.
 
 6.6 Pi elements of the step network and follower
 ------------------------------------------------
@@ -457,7 +461,8 @@ gave 0.823 in the core against 0.848 in its own run. The follower run held
 nsink and ``en`` at AC ground with ideal sources, whereas in the core the sink
 gates hang on the bias cell's reference and ``en`` on 1 kohm. The follower
 run now takes nsink from ``lna_bias`` and ``en`` through 1 kohm, and the model
-meets the schematic core within 0.006 dB in both modes.
+meets the schematic core within 0.006 dB in both modes (model bench at tt with
+``--schematic`` on commit 022bba0, its wiring check turned off in a copy).
 
 6.8 Wiring inside the leaf cells
 --------------------------------

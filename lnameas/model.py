@@ -35,7 +35,7 @@ NO_CAPACITANCE = 10e-9
 
 # single-tone sweeps: available power of the 50 ohm source, each mode around
 # its own compression point
-SWEEP_DBM = {"lg": (-35.0, -30.0, -26.0, -22.0, -19.0, -16.0, -13.0),
+SWEEP_DBM = {"lg": (-35.0, -30.0, -26.0, -22.0, -19.0, -16.0, -13.0, -10.0),
              "hg": (-45.0, -40.0, -36.0, -32.0, -29.0)}
 SWEEP_STOP = 4.5e-9
 SWEEP_STEP = 2e-12
@@ -351,10 +351,10 @@ def feedback_branch(y_feedback, y_other, omega, omega_other):
         raise MeasureError("feedback_branch: the conductance does not rise as RF + CF's would")
     rf = b / a
     cf = math.sqrt(a / rf)
-    c_mu = (y_feedback.imag - (1 / (rf + 1 / (1j * omega * cf))).imag) / omega
-    if c_mu < 0:
-        raise MeasureError(f"feedback_branch: Cmu comes out at {c_mu:.4g} F")
-    return float(rf), float(cf), float(c_mu)
+    cmu = (y_feedback.imag - (1 / (rf + 1 / (1j * omega * cf))).imag) / omega
+    if cmu < 0:
+        raise MeasureError(f"feedback_branch: Cmu comes out at {cmu:.4g} F")
+    return float(rf), float(cf), float(cmu)
 
 
 def fit_gain_stage(y, rb_feed, y_other, omega=OMEGA, omega_other=OMEGA_OTHER):
@@ -375,7 +375,7 @@ def fit_gain_stage(y, rb_feed, y_other, omega=OMEGA, omega_other=OMEGA_OTHER):
     y_load = y[col, col] + y[base, col]
 
     cb = y_cb.imag / omega
-    rf, cf, c_mu = feedback_branch(-y[base, col], -y_other[base, col], omega, omega_other)
+    rf, cf, cmu = feedback_branch(-y[base, col], -y_other[base, col], omega, omega_other)
     conductance, ccs = parallel_gc(y_load, omega, "the collector load")
     if cb <= 0 or conductance <= 0:
         raise MeasureError("fit_gain_stage: no Cb or no load conductance")
@@ -393,7 +393,7 @@ def fit_gain_stage(y, rb_feed, y_other, omega=OMEGA, omega_other=OMEGA_OTHER):
     if rb <= 0 or y_pi.real <= 0 or y_pi.imag < 0:
         raise MeasureError(f"fit_gain_stage: Q1 comes out as rb {rb:.4g} ohm, y_pi {y_pi:.4g} S")
     return {"cb": float(cb), "rb_feed": float(rb_feed), "gm": float(gm), "rb": float(rb),
-            "r_pi": float(1 / y_pi.real), "c_pi": float(y_pi.imag / omega), "c_mu": c_mu, "rf": rf, "cf": cf,
+            "r_pi": float(1 / y_pi.real), "c_pi": float(y_pi.imag / omega), "cmu": cmu, "rf": rf, "cf": cf,
             "rl": float(1 / conductance), "ccs": ccs}
 
 
@@ -474,7 +474,7 @@ def stage(parameters, mode, omega=OMEGA):
     y[col, bint] += p["gm"]
     branch(base, fbmid, 1 / p["rf"])
     branch(fbmid, col, s * p["cf"])
-    branch(base, col, s * (p["c_mu"] + p["base_collector_wiring"]))
+    branch(base, col, s * (p["cmu"] + p["base_collector_wiring"]))
     branch(col, None, 1 / p["rl"] + p["follower_input_conductance"])
     branch(col, None, s * (p["ccs"] + p["collector_wiring"] + p["follower_input_capacitance"]))
     branch(base, step_fb, 1 / p[f"rfb_{mode}"])
@@ -564,8 +564,7 @@ MODEL_INSTANCE = "Ndut rfin rfout vdd 0 en lowgain iref lna_fit"
 INJECTIONS = ("rfb", "base", "col")
 # the follower's load hangs behind it in model_follower.sp
 BLOCKING_CAPACITANCE = 10e-9
-# 3.2, 4.5 and 5.8 GHz
-GAIN_POINTS = (2 * FREQUENCY - FREQUENCY_OTHER, FREQUENCY, FREQUENCY_OTHER)
+GAIN_POINTS = (FREQUENCY, FREQUENCY_OTHER)
 
 
 def noise_runs(output="rfout", prefix="inoise", sources=SOURCES, settings=()):
@@ -905,7 +904,7 @@ def two_tone_powers(fundamental, products):
 # fitted values printed beside the figures: parameter, figure, scale
 SHOWN = (("r_in_hg", "fit_r_in_hg", 1.0), ("c_in_hg", "fit_c_in_hg_pf", 1e12), ("r_in_lg", "fit_r_in_lg", 1.0),
          ("c_in_lg", "fit_c_in_lg_pf", 1e12), ("gm", "fit_gm_ms", 1e3), ("rl", "fit_rl", 1.0), ("rf", "fit_rf", 1.0),
-         ("cf", "fit_cf_ff", 1e15), ("c_mu", "fit_c_mu_ff", 1e15), ("emitter_gain", "fit_emitter_gain", 1.0),
+         ("cf", "fit_cf_ff", 1e15), ("cmu", "fit_cmu_ff", 1e15), ("emitter_gain", "fit_emitter_gain", 1.0),
          ("base_wiring", "fit_base_wiring_ff", 1e15), ("collector_wiring", "fit_collector_wiring_ff", 1e15),
          ("emitter_wiring", "fit_emitter_wiring_ff", 1e15), ("a3_hg", "fit_a3_hg", 1.0), ("a3_lg", "fit_a3_lg", 1.0))
 
@@ -959,10 +958,7 @@ def measure(folder, header, netlist, settings):
     write_table(folder / "compression_lg.txt", ["pin_dbm", "core_gain_db", "model_gain_db"],
                 zip(levels, core_gain, model_gain))
     for name, gain in (("core", core_gain), ("model", model_gain)):
-        try:
-            figures[f"p1db_{name}_lg_dbm"] = compression_point(levels, gain)
-        except MeasureError as error:
-            print(f"model: p1db_{name}_lg_dbm not printed, {error}", file=sys.stderr)
+        figures[f"p1db_{name}_lg_dbm"] = compression_point(levels, gain)
 
     # two tones on the model
     write_table(folder / "twotone_lg.txt", ["pin_dbm", "fundamental_dbm", "im3_dbm"],

@@ -210,7 +210,7 @@ def test_sweep_kappa_of_a_known_cubic():
 # a stage near the fit at tt
 TRUE = {
     "l1": 2.77e-9, "l2": 1.8e-9, "coil_q": 12.0, "c1": 0.51e-12,
-    "cb": 2.41e-12, "rb_feed": 1000.0, "gm": 0.156, "rb": 7.1, "r_pi": 4300.0, "c_pi": 93e-15, "c_mu": 34e-15,
+    "cb": 2.41e-12, "rb_feed": 1000.0, "gm": 0.156, "rb": 7.1, "r_pi": 4300.0, "c_pi": 93e-15, "cmu": 34e-15,
     "rf": 1630.0, "cf": 118e-15, "rl": 57.8, "ccs": 35e-15,
     "rfb_hg": 595.0, "feedback_block_hg": 3.8e-15, "rls_hg": 31.8, "step_block_hg": 0.144e-12,
     "step_base_conductance_hg": 4.2e-5, "step_base_capacitance_hg": 33e-15,
@@ -223,7 +223,7 @@ TRUE = {
 }
 # Fmin, Rn and Yopt at rfb per mode
 NOISE = {"hg": (10 ** 0.15, 14.0, 0.012 - 0.005j), "lg": (10 ** 0.3, 17.0, 0.015 - 0.008j)}
-GAIN_NAMES = ("cb", "rb_feed", "gm", "rb", "r_pi", "c_pi", "c_mu", "rf", "cf", "rl", "ccs")
+GAIN_NAMES = ("cb", "rb_feed", "gm", "rb", "r_pi", "c_pi", "cmu", "rf", "cf", "rl", "ccs")
 
 
 def kron(y, kept):
@@ -251,7 +251,7 @@ def gain_block(p, omega):
     branch(base, bint, 1 / p["rb"])
     branch(bint, None, 1 / p["r_pi"] + s * p["c_pi"])
     y[col, bint] += p["gm"]
-    branch(base, col, s * p["c_mu"])
+    branch(base, col, s * p["cmu"])
     branch(base, fbmid, 1 / p["rf"])
     branch(fbmid, col, s * p["cf"])
     branch(col, None, 1 / p["rl"] + s * p["ccs"])
@@ -414,6 +414,35 @@ def test_garbled_block_run_fails(tmp_path, garble):
         model.fit_blocks(tmp_path, runs, TRUE["l1"], TRUE["l2"], TRUE["coil_q"], WIRES)
 
 
+BLOCK_PARAMETERS = {
+    "step_hg_base.txt": ("rfb_hg", "feedback_block_hg", "rls_hg", "step_block_hg", "step_base_capacitance_hg"),
+    "step_lg_base.txt": ("rfb_lg", "feedback_block_lg", "rls_lg", "step_block_lg", "step_base_capacitance_lg"),
+    "follower_col.txt": ("emitter_gain", "emitter_resistance", "cout", "follower_input_capacitance"),
+}
+
+
+def rewrite_rows(path, change):
+    header, *rows = path.read_text().splitlines()
+    values = [[float(word) for word in row.split()] for row in rows]
+    path.write_text("\n".join([header] + [" ".join(f"{number:.10e}" for number in change(row)) for row in values]) + "\n")
+
+
+@pytest.mark.parametrize("table", sorted(BLOCK_PARAMETERS))
+@pytest.mark.parametrize("garble", ["columns swapped", "drive doubled"])
+def test_step_and_follower_runs_garbled_fail_or_move(tmp_path, table, garble):
+    runs = write_block_runs(tmp_path, TRUE)
+    if garble == "columns swapped":
+        rewrite_rows(tmp_path / table, lambda row: [row[0], *row[3:5], *row[1:3]])
+    else:
+        rewrite_rows(tmp_path / table, lambda row: [row[0], *(2 * number for number in row[1:])])
+    try:
+        found = model.fit_blocks(tmp_path, runs, TRUE["l1"], TRUE["l2"], TRUE["coil_q"], WIRES)
+    except MeasureError:
+        return
+    moved = [name for name in BLOCK_PARAMETERS[table] if found[name] != pytest.approx(TRUE[name], rel=0.1, abs=0)]
+    assert moved
+
+
 @pytest.mark.parametrize("group, name", [("gain", "rb_current_a"), ("follower", "rout_ohm"), ("step", "idd_step_lg_a"),
                                          ("noise", "inoise_lg_50_50")])
 def test_block_run_without_a_printed_figure_fails(tmp_path, group, name):
@@ -430,7 +459,7 @@ def test_block_run_without_a_printed_figure_fails(tmp_path, group, name):
 def ideal_stage():
     """The stage with an ideal transistor and no other loads, where the
     design's Miller and transimpedance forms hold exactly."""
-    p = dict(TRUE, rb=1e-6, r_pi=1e15, c_pi=0.0, c_mu=0.0, ccs=0.0, rb_feed=1e15, follower_input_conductance=0.0,
+    p = dict(TRUE, rb=1e-6, r_pi=1e15, c_pi=0.0, cmu=0.0, ccs=0.0, rb_feed=1e15, follower_input_conductance=0.0,
              follower_input_capacitance=0.0, base_wiring=0.0, collector_wiring=0.0, base_collector_wiring=0.0)
     for mode in model.MODES:
         p.update({f"rfb_{mode}": 1e15, f"feedback_block_{mode}": 1e-30, f"rls_{mode}": 1e15,

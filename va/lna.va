@@ -38,7 +38,7 @@ module lna(rfin, rfout, vdd, vss, en, lowgain, iref);
     parameter real rb = 6.0 from (0:inf);                       // ohm
     parameter real r_pi = 3.5e3 from (0:inf);                   // ohm
     parameter real c_pi = 0.3e-12 from [0:inf);                 // F
-    parameter real c_mu = 30e-15 from [0:inf);                  // F
+    parameter real cmu = 30e-15 from [0:inf);                  // F
     parameter real rf = 1600.0 from (0:inf);                    // ohm
     parameter real cf = 180e-15 from (0:inf);                   // F
     parameter real rl = 57.0 from (0:inf);                      // ohm
@@ -172,7 +172,7 @@ module lna(rfin, rfout, vdd, vss, en, lowgain, iref);
 
         I(base, fbmid) <+ V(base, fbmid) / rf;
         I(fbmid, col) <+ cf * ddt(V(fbmid, col));
-        I(base, col) <+ (c_mu + base_collector_wiring) * ddt(V(base, col));
+        I(base, col) <+ (cmu + base_collector_wiring) * ddt(V(base, col));
 
         I(col, vss) <+ V(col, vss) / rl;
         I(col, vss) <+ (ccs + collector_wiring + follower_input_capacitance) * ddt(V(col, vss));

@@ -186,12 +186,23 @@ commit 33b8ce0 (extracted core and model).
 | Input 1 dB compression, low gain, model (dBm) | -17.3 | -19.7 | -16.0 | -19.4 | -15.3 |
 | IIP3 low gain at 4.5 GHz, model (dBm), row iip3_lg | -7.50 | -10.15 | -6.39 | -9.89 | -5.54 |
 
-The model meets the schematic core within 0.01 dB at tt, so the errors above are layout that the block runs do not
-carry. Across the band the model departs by up to 0.66 dB, mostly because R_in and C_in hold their 4.5 GHz values.
-`make twotone` (outside CI) runs two tones 10 MHz apart at 4.5 GHz on the extracted core in low gain. It was run with the
-earlier two-port model on the first drawn core (commit 5c6e0e4 at tt, f6f91b3 at slow_cold and fast_cold), where the
-core gave -5.99, -8.94 and -8.33 dBm from -30 dBm tones against -7.55, -10.22 and -9.93 dBm from that model. The model
-of this section reads within 0.1 dB of the earlier model's IIP3 at every corner. Two tones have not been run with it.
+The model fitted on the schematic (the same bench at tt with `--schematic`, its check for the extraction's wiring
+turned off in a copy, on commit 022bba0) meets the schematic core within 0.006 dB in both modes, so the errors above
+are layout that the block runs do not carry. Across the band the model departs by up to 0.66 dB, mostly because R_in
+and C_in hold their 4.5 GHz values.
+
+`make twotone` (outside CI) runs two tones 10 MHz apart at 4.5 GHz on the extracted core in low gain and the same
+tones on the model fitted at the corner. The table below is from `signoff sim signoff/lna.toml twotone --corner
+tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5` on commit 022bba0 (extracted core, about 12 minutes).
+
+| IIP3, low gain, 4.5 GHz (dBm) | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Core, tones of -30 dBm | -6.05 | -9.02 | -5.50 | -8.43 | -3.76 |
+| Model, tones of -30 dBm | -7.50 | -10.15 | -6.39 | -9.89 | -5.54 |
+| Core, tones of -24 dBm | -6.26 | -9.44 | -5.82 | -8.71 | -3.88 |
+| Model, tones of -24 dBm | -7.72 | -10.58 | -6.57 | -10.29 | -5.68 |
+
+The model reads 0.75 to 1.80 dB below the core at every corner and level, so row iip3_lg is judged on the pessimistic side.
 
 ### 2.2 Planted faults
 
