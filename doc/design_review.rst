@@ -625,12 +625,7 @@ The first drawn core passed DRC, LVS and every row, yet its DC paths ran
 through single via cuts, and its sign-off could not see it. Five findings
 (RV1 to RV5) were raised on that core and its model. RV1, RV2 and RV5 are
 closed by the redrawn core, the own current check and the wake bench. RV3
-(the model) is answered by the model of datasheet section 8, built from runs
-of the leaf cells on commit 33b8ce0, and its row in signoff/pending is
-removed. For RV4, CI on
-the redrawn core (``.ci/run`` on commit 7e3aba8 in a fresh clone with an empty
-HOME) took 856 s of wall time and 73.4 CPU minutes, against 36 minutes before,
-but the times of the single benches are not yet given. Unless a row says otherwise, the figures are from ``signoff run
+(the model) and RV4 (the time of CI) are answered in section 10. Unless a row says otherwise, the figures are from ``signoff run
 signoff/lna_core.toml`` and ``signoff run signoff/lna.toml`` on commit
 0e5d6fa (extracted core) and from ``make rules`` on the same commit.
 
@@ -836,3 +831,179 @@ after them were made here.
      - The README and the datasheet take the figures of the sign-off run
        named above.
      - README section 2, datasheet section 7.
+
+10 Review of the model and the time of CI
+=========================================
+
+The model was rebuilt from the design's equations and fitted from runs of the
+leaf cells (datasheet section 8), and the time of each bench was measured.
+Unless a row says otherwise, the figures are from ``signoff sim
+signoff/lna.toml model`` at the five corners on commit 33b8ce0 (extracted
+core), which the same bench at tt on commit 022bba0 gave again to the last
+digit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - RV3
+     - Rows model_hg and model_lg read 0.000 dB at every corner, because the
+       two-port was solved from the extracted core's S-parameters at
+       4.5 GHz and compared with them there. Across the band the model was
+       off by up to 1.09 dB.
+     - serious
+     - va/lna.va is written as the ladder, the stage's series R_in and C_in
+       and its transimpedance through CF + RF into RL, the step network per
+       mode, the follower and Cout. Its parameters come from runs of
+       lna_gain, lna_step, lna_follower and lna_bias at the corner and the
+       extraction's wiring. The core's S-parameters are only the rows'
+       reference.
+     - Rows model_hg 0.018 to 0.034 dB and model_lg 0.095 to 0.101 dB over
+       the five corners, band error at most 0.66 dB.
+       tests/test_model.py::test_model_from_blocks_with_a_high_load_misses_the_core
+       (RL 20 % high: 0.55 dB in high gain, beyond the row, and 0.26 dB in
+       low gain) and test_comparison_one_db_apart_reads_one_db (both
+       orders). A 290 ohm AC load added at the collector of a copy of
+       benches/model_gain.sp, at tt: RL read 48.2 ohm and model_hg
+       0.681 dB, so the row failed.
+   * - RV4
+     - CI took 36 minutes against the aim of 30, with no time given for
+       each bench.
+     - minor
+     - The redrawn core's extraction halved the capacitors (747 to 369), and
+       the README gives each bench's time at tt and the CI time of the run
+       it names. No bench was shortened, so no figure moved.
+     - CI_TIME_PLACEHOLDER
+
+The model and the time of CI were then reviewed by a helper with no part in
+them, on commit 022bba0. It read va/lna.va, lnameas/model.py, the block
+benches, the tests and the documents, ran tests/test_model.py, the model bench
+at tt, the bench on a schematic core, a copy of the gain-stage bench with a
+290 ohm load at the collector, the switch_supply fault at tt and fast_cold
+(model bench only, IIP3 -13.36 and -16.67 dBm), and longer runs of the sweep's
+deck. It ran no other corner, no full sign-off and no CI. It found nothing
+taken from the core's S-parameters, every block run going through the served
+cells, and nothing in the benches or the sign-off configuration dropped or
+eased. Thirteen findings were raised (RV13 to RV25). The fixes and the runs
+after them were made here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - RV13
+     - The single-tone sweep reads each level 2.5 ns after its tone starts,
+       while the stage's bias still moves under a strong tone. At -16 dBm the
+       core's gain rose from 6.26 dB at 4.5 ns to 6.54 dB after 27 ns.
+     - medium
+     - No change. A settled sweep takes the bias shift of the strong levels
+       into a cubic that tones of -30 dBm do not meet, so the model's IIP3
+       would read above the core's two tones, and the sweep costs 2.6 to 5
+       times the bench's CPU time. Datasheet section 8 states the effect.
+     - Model bench at tt on copies of 022bba0 with the sweep to 12 and 27 ns:
+       IIP3 -6.29 and -5.57 dBm against -7.50 dBm, and 422 and 817 s of CPU
+       time. ``make twotone`` at the five corners on 022bba0: the core reads
+       0.75 to 1.80 dB above the model (-6.05 dBm at tt).
+   * - RV14
+     - Datasheet section 8 and doc/failures.rst 6.5 gave the wiring of the
+       node between RF and CF as the reason that CF reads 118 fF, and a
+       schematic fit of CF 183 fF. The fit reads 121.5 fF on the schematic
+       too.
+     - medium
+     - Both passages now say that the fit places Cmu at the outer base, so
+       the conductance of the path behind the base resistance is taken into
+       RF + CF, and that the admittance at 4.5 GHz is kept.
+     - Model bench at tt with ``--schematic`` on a copy of 022bba0 with the
+       wiring check turned off: RF 1572 ohm, CF 121.5 fF, Cmu 34.4 fF.
+   * - RV15
+     - The schematic figures of the model (within 0.01 dB and 0.006 dB of the
+       core) named no run, and the bench refuses a schematic core.
+     - medium
+     - The bench keeps its check for the extraction's wiring, because the
+       rows must not run on a core without it. The documents name the copy in
+       which the check was turned off.
+     - Same run as RV14: model_hg 0.005 dB, model_lg 0.006 dB.
+   * - RV16
+     - The README's run time of the model bench dated from the earlier model,
+       and CI was not timed after the merge.
+     - medium
+     - The model bench and CI were timed again.
+     - README section 5, CI_RUN_PLACEHOLDER.
+   * - RV17
+     - Row iip3_lg is in effect the cubic of the core's sweep, read back
+       through the model's own gain, so a block error hardly moves it.
+     - low
+     - Stated in datasheet section 8.
+     - The 290 ohm run of RV3: S21 moved by 0.66 dB, IIP3 from -7.50 to -7.47
+       dBm.
+   * - RV18
+     - The test of RL 20 % high compares the model with itself, and only
+       model_hg fails.
+     - low
+     - Datasheet section 8 says that only model_hg catches it. The 290 ohm
+       run of RV3 checks the fit on the simulated gain stage.
+     - test_model_from_blocks_with_a_high_load_misses_the_core.
+   * - RV19
+     - Garbled step and follower runs were not tested, only the gain stage's.
+     - low
+     - Tests with the columns of step_hg_base.txt, step_lg_base.txt and
+       follower_col.txt swapped, and with their drive doubled.
+     - tests/test_model.py::test_step_and_follower_runs_garbled_fail_or_move
+       (six cases, each fails or moves a parameter of its block by more than
+       10 %).
+   * - RV20
+     - The gain-stage runs simulated 3.2 GHz and never used it.
+     - low
+     - No change. ngspice's ``ac lin`` of two points from 4.5 to 5.8 GHz
+       gives one point, and the model bench then failed, so the runs keep
+       three evenly spaced points (doc/failures.rst 6.9).
+     - Model bench at tt on commit 75fca60: ``gain_rfb.txt: no point at
+       5.8e+09 Hz``, and the three points restored.
+   * - RV21
+     - The follower's gain and the cubic keep their magnitudes only, so the
+       model's S21 phase at 4.5 GHz is 1.4 degrees (high gain) and 1.8
+       degrees (low gain) from the core's.
+     - low
+     - No change, because no row reads the phase. Stated in datasheet section
+       8.
+     - Model bench at tt on 022bba0, S-parameter tables of core and model.
+   * - RV22
+     - A coupling between a core net and a leaf cell's inner net is taken to
+       vss at both ends, about 20 fF of the collector's 71 fF at tt.
+     - low
+     - No change. Stated in datasheet section 8.
+     - Served extraction of 022bba0 at tt, read by the helper.
+   * - RV23
+     - A compression point that the sweep did not reach was left out with a
+       message only, and the core's at fast_hot lay 1.6 dB below the top
+       level.
+     - low
+     - The low-gain sweep goes on to -10 dBm, and a missing compression point
+       fails the bench.
+     - MODEL_TT_PLACEHOLDER
+   * - RV24
+     - The model's c_mu was cmu in design/, and the datasheet said every name
+       was design/'s.
+     - low
+     - Renamed cmu. The datasheet names the parts that design/ names, and
+       calls the others the model's own.
+     - tests/test_model.py (72 tests pass).
+   * - RV25
+     - The high-gain sweep compresses by only 0.17 dB at -29 dBm, so a3_hg
+       rests on little compression and no high-gain compression point is
+       printed. The README quoted the switch_supply fault's IIP3 from the
+       earlier model.
+     - low
+     - No change to the sweep. The fault's figure is taken from the sign-off
+       run.
+     - FAULT_PLACEHOLDER

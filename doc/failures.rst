@@ -476,6 +476,14 @@ cell with the wiring of its inner nets from the served extraction, and rfb
 and rfout carry theirs in the model. After both fixes the errors at tt are
 0.025 dB in high gain and 0.099 dB in low gain.
 
+6.9 Two-point AC sweep
+----------------------
+
+The gain-stage runs were cut to 4.5 and 5.8 GHz with ``ac lin 2``, because the
+3.2 GHz point is not used. ngspice ran one point only, at 4.5 GHz, and the
+model bench stopped at the missing 5.8 GHz point. The runs keep three evenly
+spaced points.
+
 7 Build
 =======
 

@@ -564,7 +564,8 @@ MODEL_INSTANCE = "Ndut rfin rfout vdd 0 en lowgain iref lna_fit"
 INJECTIONS = ("rfb", "base", "col")
 # the follower's load hangs behind it in model_follower.sp
 BLOCKING_CAPACITANCE = 10e-9
-GAIN_POINTS = (FREQUENCY, FREQUENCY_OTHER)
+# ngspice's ac lin of two points gives one, so a third point is run and unused
+GAIN_POINTS = (2 * FREQUENCY - FREQUENCY_OTHER, FREQUENCY, FREQUENCY_OTHER)
 
 
 def noise_runs(output="rfout", prefix="inoise", sources=SOURCES, settings=()):
