@@ -990,7 +990,10 @@ after them were made here.
      - low
      - The low-gain sweep goes on to -10 dBm, and a missing compression point
        fails the bench.
-     - MODEL_TT_PLACEHOLDER
+     - Model bench at tt on commit c5a59a4 (112 s of wall time): P1dB
+       -16.47 dBm for the core and -17.27 dBm for the model, as before the
+       change, and the sign-off run of the five corners named in README
+       section 5 gives each corner's point.
    * - RV24
      - The model's c_mu was cmu in design/, and the datasheet said every name
        was design/'s.
