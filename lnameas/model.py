@@ -519,12 +519,16 @@ def model_response(parameters, mode, omega=OMEGA):
     return s11, 2 * v_rfout, v_col / v_rfin
 
 
-def cubic_at_collector(kappa, collector_gain):
+def cubic_at_collector(kappa, sign, collector_gain):
     """a3 of the cubic at col from the sweep's kappa, which is referred to the
-    amplitude at rfin: the collector swings |collector_gain| times as far."""
+    amplitude at rfin: the collector swings |collector_gain| times as far.
+    Its size is |kappa|, which sets the third-order products, and its sign is
+    that of the core's gain across the sweep (sweep_kappa)."""
     if not np.isfinite(kappa) or not np.isfinite(collector_gain) or collector_gain == 0:
         raise MeasureError("cubic_at_collector: no kappa or no collector gain")
-    return 4 / 3 * abs(kappa) * (1.0 if kappa.real >= 0 else -1.0) / abs(collector_gain) ** 2
+    if sign not in (-1.0, 1.0):
+        raise MeasureError(f"cubic_at_collector: sign {sign!r} is not -1 or +1")
+    return 4 / 3 * abs(kappa) * sign / abs(collector_gain) ** 2
 
 
 def s21_error_db(core_s, model_s):
@@ -729,13 +733,18 @@ def transducer_gain_db(levels, outputs):
 
 
 def sweep_kappa(levels, inputs, outputs):
-    """kappa from the levels within 1 dB of the small-signal gain."""
+    """kappa from the levels within 1 dB of the small-signal gain, and the
+    sign of the gain's change across those levels: -1 where the gain at the
+    highest of them lies below the gain at the lowest, else +1. The model's
+    cubic is real and holds no AM-PM. Where kappa is mostly imaginary (a step
+    switch half closed), its real part can be positive while the magnitude
+    falls, and a cubic with that sign would expand where the core compresses."""
     gain = transducer_gain_db(levels, outputs)
     linear = gain >= gain[0] - 1.0
     if np.count_nonzero(linear) < 3:
         raise MeasureError("fewer than three sweep levels lie within 1 dB of the small-signal gain")
     kappa, _ = cubic_ratio(np.abs(inputs[linear]), (outputs / inputs)[linear])
-    return kappa
+    return kappa, (-1.0 if gain[linear][-1] < gain[0] else 1.0)
 
 
 def noise_figure_db(inoise, resistance=Z0):
@@ -869,7 +878,7 @@ def fit_at_corner(folder, header, netlist):
     for mode in MODES:
         sweeps[mode] = sweep(folder, f"core_sweep_{mode}", SWEEP_DBM[mode], SWEEP_WINDOW)
         _, _, collector_gain = model_response(parameters, mode)
-        parameters[f"a3_{mode}"] = cubic_at_collector(sweep_kappa(SWEEP_DBM[mode], *sweeps[mode]), collector_gain)
+        parameters[f"a3_{mode}"] = cubic_at_collector(*sweep_kappa(SWEEP_DBM[mode], *sweeps[mode]), collector_gain)
     (folder / "lna_fit.spice").write_text(model_card(parameters))
     return parameters, sweeps, folder / "lna_fit.spice", osdi
 

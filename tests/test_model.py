@@ -195,12 +195,32 @@ def test_noise_figure_of_a_known_input_noise():
 
 
 def test_sweep_kappa_of_a_known_cubic():
-    # y = a1 x + a3 x^3 at rfin: kappa = 3 a3 / (4 a1); levels past 1 dB are left out
-    a1, a3 = 3.0, -40.0
+    # y = a1 x + a3 x^3 at rfin: kappa = 3 a3 / (4 a1); levels past 1 dB are left out;
+    # a compressing cubic gives the sign -1 and an expanding one +1
     levels = np.array([-45.0, -40.0, -35.0, -30.0, -25.0, 0.0])
     inputs = np.array([available_amplitude(level) / 2 for level in levels])
-    outputs = a1 * inputs + 0.75 * a3 * inputs ** 3
-    assert model.sweep_kappa(levels, inputs + 0j, outputs + 0j).real == pytest.approx(3 * a3 / (4 * a1), rel=1e-6)
+    for a1, a3, sign in ((3.0, -40.0, -1.0), (3.0, 40.0, 1.0)):
+        outputs = a1 * inputs + 0.75 * a3 * inputs ** 3
+        kappa, found = model.sweep_kappa(levels, inputs + 0j, outputs + 0j)
+        assert kappa.real == pytest.approx(3 * a3 / (4 * a1), rel=1e-6)
+        assert found == sign
+
+
+def test_sweep_kappa_sign_follows_the_gain_not_the_real_part():
+    # H(A) = h (1 + (eps + j k) A^2 - d A^4): the real part of kappa (eps) is
+    # positive, but the fourth-order term makes the magnitude fall across the
+    # levels, so the sign is -1; without that term the magnitude rises, +1
+    levels = np.array([-45.0, -40.0, -35.0, -30.0, -27.0])
+    inputs = np.array([available_amplitude(level) / 2 for level in levels]) + 0j
+    for d, sign in ((1.5e6, -1.0), (0.0, 1.0)):
+        response = 2.0 * (1 + (10.0 + 300.0j) * np.abs(inputs) ** 2 - d * np.abs(inputs) ** 4)
+        gain = model.transducer_gain_db(levels, inputs * response)
+        assert np.all(gain >= gain[0] - 1.0)
+        assert (gain[-1] < gain[0]) == (sign < 0)
+        kappa, found = model.sweep_kappa(levels, inputs, inputs * response)
+        assert kappa.real > 0
+        assert abs(kappa) > 100
+        assert found == sign
 
 
 # ------------------------------------------------------------------------------
@@ -500,12 +520,17 @@ def test_model_response_of_a_plain_chain():
 
 
 def test_cubic_at_the_collector():
-    # kappa at rfin of -0.02 per V^2, collector 4 times rfin: 3/4 a3 16 = -0.02
-    assert model.cubic_at_collector(-0.02 + 0.001j, 4.0 - 1.0j) == pytest.approx(-4 / 3 * math.hypot(0.02, 0.001) / 17,
-                                                                              rel=1e-12)
-    assert model.cubic_at_collector(0.02, 2.0) > 0
+    # kappa at rfin of -0.02 per V^2, collector 4 times rfin: 3/4 a3 16 = -0.02;
+    # the size is |kappa| and the sign the one given, in both orders
+    size = 4 / 3 * math.hypot(0.02, 0.001) / 17
+    assert model.cubic_at_collector(-0.02 + 0.001j, -1.0, 4.0 - 1.0j) == pytest.approx(-size, rel=1e-12)
+    assert model.cubic_at_collector(-0.02 + 0.001j, 1.0, 4.0 - 1.0j) == pytest.approx(size, rel=1e-12)
+    assert model.cubic_at_collector(0.02, 1.0, 2.0) > 0
     with pytest.raises(MeasureError):
-        model.cubic_at_collector(-0.02, 0.0)
+        model.cubic_at_collector(-0.02, -1.0, 0.0)
+    for sign in (0.0, 2.0, float("nan")):
+        with pytest.raises(MeasureError):
+            model.cubic_at_collector(-0.02, sign, 4.0)
 
 
 # ------------------------------------------------------------------------------
