@@ -38,7 +38,9 @@ NO_CAPACITANCE = 10e-9
 SWEEP_DBM = {"lg": (-35.0, -30.0, -26.0, -22.0, -19.0, -16.0, -13.0, -10.0),
              "hg": (-45.0, -40.0, -36.0, -32.0, -29.0)}
 SWEEP_STOP = 4.5e-9
-SWEEP_STEP = 2e-12
+# 4 ps is 55 points a period at 4.5 GHz; a 12 ns sweep at tt read the same
+# IIP3 at 2 and 4 ps, in half the CPU time
+SWEEP_STEP = 4e-12
 SWEEP_WINDOW = 2e-9
 
 # two-tone run on the model
