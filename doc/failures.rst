@@ -484,6 +484,22 @@ The gain-stage runs were cut to 4.5 and 5.8 GHz with ``ac lin 2``, because the
 model bench stopped at the missing 5.8 GHz point. The runs keep three evenly
 spaced points.
 
+6.10 Model expanding where the core compresses
+----------------------------------------------
+
+After the low-gain sweep was taken to -10 dBm and a missing compression point
+made the bench fail, the switch_supply fault was no longer caught: at
+slow_hot the model bench stopped with "the gain never falls 1 dB in the
+sweep", so row iip3_lg gave no value instead of failing (faults check of
+``.ci/run`` on commit c5fe049). With the step switch half closed, the core's
+distortion at the fundamental is mostly AM-PM: kappa read 15 - 164j per V^2,
+and the magnitude fell by 0.43 dB from -35 to -22 dBm through its
+fourth-order term. The model's cubic took |kappa| with the sign of the real
+part, so it expanded by 8 dB at -10 dBm while the core compressed. The cubic
+now takes the sign of the core's gain across the levels that set kappa; at
+the five corners of the unfaulted core both signs agree, so no figure moved
+(the sweeps of the same run, read again).
+
 7 Build
 =======
 

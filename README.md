@@ -211,7 +211,7 @@ The planted faults are caught in the same run.
 | Fault | Slip | Caught by |
 |---|---|---|
 | step_polarity (tests/faults/step_polarity.patch) | the second lowgain inverter takes lowgain, so the gain-step switches close in high gain | row gain_step, -8.74 dB at fast_hot |
-| switch_supply (tests/faults/switch_supply.patch) | the second lowgain inverter's PMOS takes its source from nsink, so the step switches barely close | row iip3_lg (model), -16.54 dBm at fast_cold |
+| switch_supply (tests/faults/switch_supply.patch) | the second lowgain inverter's PMOS takes its source from nsink, so the step switches barely close | row iip3_lg (model), -16.67 dBm at fast_cold |
 | cf_undersized (tests/faults/cf_undersized.patch) | CF drawn 10 um square in the layout script | LVS of lna_core |
 
 ### 2.3 Crossings
@@ -300,8 +300,8 @@ the rest. The first drawn core's CI took 36 minutes (doc/design_review.rst RV4),
 capacitors against 369 now.
 
 The time of each bench at tt on the extracted core is given in the table below (`signoff sim signoff/lna.toml BENCH
---corner tt` under `/usr/bin/time`, one bench at a time, on commit 685505d). The sp and start-up benches also run the
-16 mismatch samples at tt, in parallel.
+--corner tt` under `/usr/bin/time`, one bench at a time, on commit 685505d, and the model bench on commit 6ffb29c). The
+sp and start-up benches also run the 16 mismatch samples at tt, in parallel.
 
 | Bench | Wall (s) | CPU (s) |
 |---|---|---|
@@ -313,10 +313,24 @@ The time of each bench at tt on the extracted core is given in the table below (
 | startup | 39.0 | 234.2 |
 | wake | 251.5 | 252.5 |
 | breakdown | 188.1 | 188.7 |
-| model | 118.9 | 119.0 |
+| model | 83.3 | 82.9 |
 
 The wake bench (six transients in one deck) and the breakdown bench (four transients) take most of the time at every
 corner. The switch_supply fault reruns the model bench at the five corners.
+
+The model bench's thirteen single-tone transients of the core run at a 4 ps step in place of 2 ps since commit 6ffb29c,
+which took the bench at tt from 112 s (commit c5a59a4) to 83 s of wall time. Its figures before the change (the CI run of
+commit c5fe049) and after it (`signoff sim signoff/lna.toml model --corner tt,slow_hot,fast_hot` on commit 6ffb29c) are
+given below; the tolerance set for the change was 0.05 dB, and the largest move is 0.008 dB. The S21 and noise figures
+of the bench do not use the sweeps and did not move.
+
+| Figure | tt before | tt after | slow_hot before | slow_hot after | fast_hot before | fast_hot after |
+|---|---|---|---|---|---|---|
+| IIP3 low gain, model (dBm) | -7.498 | -7.503 | -6.394 | -6.399 | -5.535 | -5.539 |
+| P1dB low gain, core (dBm) | -16.466 | -16.468 | -15.661 | -15.661 | -14.565 | -14.566 |
+| P1dB low gain, model (dBm) | -17.265 | -17.267 | -15.950 | -15.952 | -15.320 | -15.321 |
+| Sweep gain error, low gain (dB) | 0.015 | 0.023 | 0.013 | 0.021 | 0.010 | 0.019 |
+
 
 ## 6 Documents
 
