@@ -878,7 +878,12 @@ digit.
      - The redrawn core's extraction halved the capacitors (747 to 369), and
        the README gives each bench's time at tt and the CI time of the run
        it names. No bench was shortened, so no figure moved.
-     - CI_TIME_PLACEHOLDER
+     - ``time bash .ci/run`` in a fresh clone with an empty HOME on 8 cores:
+       856 s and 73.4 CPU minutes on commit 7e3aba8, and 713 s and 62.1 CPU
+       minutes on commit ec4b265 after the model bench's sweeps went to a
+       4 ps step (its figures before and after at tt, slow_hot and fast_hot
+       in README section 5, within 0.008 dB). Both configurations ended
+       SIGNOFF PASS.
 
 The model and the time of CI were then reviewed by a helper with no part in
 them, on commit 022bba0. It read va/lna.va, lnameas/model.py, the block
@@ -938,7 +943,9 @@ after them were made here.
        and CI was not timed after the merge.
      - medium
      - The model bench and CI were timed again.
-     - README section 5, CI_RUN_PLACEHOLDER.
+     - README section 5: the model bench at tt took 112 s on commit c5a59a4
+       and 83 s on 6ffb29c; CI took 713 s and 62.1 CPU minutes on commit
+       ec4b265.
    * - RV17
      - Row iip3_lg is in effect the cubic of the core's sweep, read back
        through the model's own gain, so a block error hardly moves it.
@@ -992,15 +999,17 @@ after them were made here.
        fails the bench.
      - Model bench at tt on commit c5a59a4 (112 s of wall time): P1dB
        -16.47 dBm for the core and -17.27 dBm for the model, as before the
-       change, and the sign-off run of the five corners named in README
-       section 5 gives each corner's point.
+       change. In the CI run of commit ec4b265 the core's point lies at
+       -14.57 dBm at fast_hot, its highest, 4.6 dB below the top level
+       (README section 2.1).
    * - RV24
      - The model's c_mu was cmu in design/, and the datasheet said every name
        was design/'s.
      - low
      - Renamed cmu. The datasheet names the parts that design/ names, and
        calls the others the model's own.
-     - tests/test_model.py (72 tests pass).
+     - tests/test_model.py (72 tests passed on commit 75fca60, 73 with the
+       sign test of RV25).
    * - RV25
      - The high-gain sweep compresses by only 0.17 dB at -29 dBm, so a3_hg
        rests on little compression and no high-gain compression point is
@@ -1008,5 +1017,13 @@ after them were made here.
        earlier model.
      - low
      - No change to the sweep. The fault's figure is taken from the sign-off
-       run.
-     - FAULT_PLACEHOLDER
+       run, which first showed the fault uncaught; the cubic now takes the
+       sign of the core's gain across the sweep (doc/failures.rst 6.10).
+     - CI run of commit c5fe049: the fault went uncaught, because at
+       slow_hot the model's cubic expanded and the bench gave no value
+       (doc/failures.rst 6.10). After the cubic took the sign of the core's
+       gain, ``signoff run signoff/lna.toml --only faults`` on commit 6ffb29c
+       and the CI run of commit ec4b265 caught it: iip3_lg -16.67 dBm at
+       fast_cold and -15.78 dBm at slow_cold (-13.37 dBm at tt). Known
+       answers in tests/test_model.py::test_sweep_kappa_sign_follows_the_gain_not_the_real_part
+       and test_cubic_at_the_collector.

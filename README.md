@@ -47,7 +47,8 @@ The ports of `lna` are listed below.
 
 Every figure in the table below is from the extracted core (Magic extraction of `layout/lna_core.tcl`, capacitance
 only, with the lumped coils) unless its row says model. They were printed by `signoff run signoff/lna.toml` on commit
-0e5d6fa (a run in a worktree on 2026-12-24), and CI runs the same configuration on every later commit. The corners are
+0e5d6fa (a run in a worktree on 2026-12-24), except the model rows, and the CI run of commit ec4b265 (section 5) printed
+the same figures to the digits given. The corners are
 tt (1.5 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.425 V, -40 C), slow_hot (ss MOS, wcs HBTs, bcs passives,
 1.425 V, 85 C), fast_cold (ff MOS, bcs HBTs, wcs passives, 1.575 V, -40 C) and fast_hot (ff, bcs passives and HBTs,
 1.575 V, 85 C). Breakdown figures are at 1.575 V at every corner, and the off current at 85 C at every corner. Mismatch
@@ -74,11 +75,11 @@ is 16 fixed-seed samples at tt.
 | Avalanche loop, Iavl R_base / VT | at most 0.1 | 0.039 | 0.033 | 0.045 | 0.033 | 0.037 |  |
 | Power-down Vbe of exposed HBTs (V) | at most 0.3 | 0.207 | 0.217 | 0.204 | 0.212 | 0.200 |  |
 | sg13_lv gate to channel at 1.575 V, own row (V) | at most 1.65 | 1.618 | 1.611 | 1.623 | 1.614 | 1.633 |  |
-| IIP3 low gain at 4.5 GHz, model (dBm) (a) | at least -14 | -7.50 | -10.15 | -6.39 | -9.89 | -5.54 |  |
+| IIP3 low gain at 4.5 GHz, model (dBm) (a) | at least -14 | -7.50 | -10.16 | -6.40 | -9.90 | -5.54 |  |
 | Model S21 error at 4.5 GHz, high gain (dB) (a) | at most 0.5 | 0.025 | 0.028 | 0.018 | 0.034 | 0.024 |  |
 | Model S21 error at 4.5 GHz, low gain (dB) (a) | at most 0.5 | 0.099 | 0.096 | 0.095 | 0.100 | 0.101 |  |
 
-(a) The model of section 2.1, from its own run on commit 33b8ce0. On 0e5d6fa the earlier two-port model read 0.000 dB
+(a) The model of section 2.1, from the CI run of commit ec4b265. On 0e5d6fa the earlier two-port model read 0.000 dB
 in both model rows, because it was fitted to the core's S-parameters at 4.5 GHz.
 
 The worst S21 (slow_hot) holds 1.02 dB of margin on the extracted core. The benches also print figures that no row
@@ -171,8 +172,8 @@ mixer load, the stage's noise), with the wiring read from the served extraction 
 of the core in each mode. The core's S-parameters are only the reference of rows model_hg and model_lg. The datasheet
 (section 8) describes the fit.
 
-The table below is from `signoff sim signoff/lna.toml model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot` on
-commit 33b8ce0 (extracted core and model).
+The table below is from the model bench of `signoff run signoff/lna.toml` in the CI run of commit ec4b265 (extracted
+core and model).
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -184,7 +185,7 @@ commit 33b8ce0 (extracted core and model).
 | NF at 50 ohm, 4.5 GHz, model (dB) | 2.05 | 1.78 | 2.65 | 1.48 | 2.26 |
 | Input 1 dB compression, low gain, core (dBm) | -16.5 | -19.1 | -15.7 | -18.7 | -14.6 |
 | Input 1 dB compression, low gain, model (dBm) | -17.3 | -19.7 | -16.0 | -19.4 | -15.3 |
-| IIP3 low gain at 4.5 GHz, model (dBm), row iip3_lg | -7.50 | -10.15 | -6.39 | -9.89 | -5.54 |
+| IIP3 low gain at 4.5 GHz, model (dBm), row iip3_lg | -7.50 | -10.16 | -6.40 | -9.90 | -5.54 |
 
 The model fitted on the schematic (the same bench at tt with `--schematic`, its check for the extraction's wiring
 turned off in a copy, on commit 022bba0) meets the schematic core within 0.006 dB in both modes, so the errors above
@@ -206,7 +207,7 @@ The model reads 0.75 to 1.80 dB below the core at every corner and level, so row
 
 ### 2.2 Planted faults
 
-The planted faults are caught in the same run.
+The planted faults were caught in the CI run of commit ec4b265 (section 5).
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -284,7 +285,8 @@ the extracted core at every corner and mismatch sample, compares the rows with t
 signoff/lna.limits.toml, and plants the faults; `signoff run signoff/lna_core.toml` checks the drawn core (DRC, LVS,
 PEX, core_s21_hg). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, which CI prints, and SIGNOFF FAIL or ERROR fails CI. The run on commit
-0e5d6fa ended SIGNOFF PASS for both configurations, with every row met and the three faults caught.
+0e5d6fa and the CI run of commit ec4b265 ended SIGNOFF PASS for both configurations, with every row met and the three
+faults caught.
 
 signoff takes the figures of command benches (loop, breakdown, model) as printed and labels them "met on the
 schematic" in its table, and "schematic" in spec/values.csv, although the netlist it serves them holds the extracted
@@ -293,10 +295,11 @@ listed in signoff/pending with a reason that starts with 'tool:'.
 
 ## 5 Run times
 
-`.ci/run` on commit 7e3aba8, in a fresh clone with an empty HOME on 8 cores, took 856 s of wall time and 73.4 CPU
-minutes (user plus sys of `time bash .ci/run`). The amplifier's rows took 542 s and its faults 245 s there, with
-signoff's default number of runs at a time, and the core's sign-off, the builds, the current check and the tests took
-the rest. The first drawn core's CI took 36 minutes (doc/design_review.rst RV4), and its extraction held 747
+`.ci/run` on commit ec4b265, in a fresh clone with an empty HOME on 8 cores, took 713 s of wall time and 62.1 CPU
+minutes (user plus sys of `time bash .ci/run`), within the project's 1200 s and 80 CPU minutes. The amplifier's rows
+took 496 s and its faults 158 s there, with signoff's default number of runs at a time, and the core's sign-off, the
+builds, the current check and the tests took the rest. On commit 7e3aba8, before the model of section 2.1 and the 4 ps
+sweep, CI took 856 s and 73.4 CPU minutes. The first drawn core's CI took 36 minutes (doc/design_review.rst RV4), and its extraction held 747
 capacitors against 369 now.
 
 The time of each bench at tt on the extracted core is given in the table below (`signoff sim signoff/lna.toml BENCH
