@@ -220,19 +220,11 @@ def draw_sparameter(curves, index, ylabel, path, run):
     save(figure, path, run)
 
 
-def draw_delay(curves, path, run):
-    figure, axes = new_figure("Frequency (GHz)", "Group delay, high gain (ps)")
-    for corner, (frequency, delay) in curves.items():
-        axes.plot(frequency / 1e9, delay, color=COLOURS[corner], linewidth=1)
-    axes.set_xlim(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9)
-    corner_legend(axes, modes=False)
-    save(figure, path, run)
-
-
-def draw_noise(curves, path, run):
-    figure, axes = new_figure("Frequency (GHz)", "NF, high gain (dB)")
-    for corner, (frequency, nf) in curves.items():
-        axes.plot(frequency / 1e9, nf, color=COLOURS[corner], linewidth=1)
+def draw_high_gain(curves, ylabel, path, run):
+    """One curve a corner across the band, high gain only."""
+    figure, axes = new_figure("Frequency (GHz)", ylabel)
+    for corner, (frequency, curve) in curves.items():
+        axes.plot(frequency / 1e9, curve, color=COLOURS[corner], linewidth=1)
     axes.set_xlim(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9)
     corner_legend(axes, modes=False)
     save(figure, path, run)
@@ -297,8 +289,8 @@ READERS = {"s21": sparams, "s11": sparams, "gd": delays, "nf": noise, "wake": wa
 DRAWERS = {
     "s21":         lambda data, path, run: draw_sparameter(data, 1, "S21 (dB)", path, run),
     "s11":         lambda data, path, run: draw_sparameter(data, 2, "S11 (dB)", path, run),
-    "gd":          draw_delay,
-    "nf":          draw_noise,
+    "gd":          lambda data, path, run: draw_high_gain(data, "Group delay, high gain (ps)", path, run),
+    "nf":          lambda data, path, run: draw_high_gain(data, "NF, high gain (dB)", path, run),
     "wake":        draw_wake,
     "mu":          draw_mu,
     "compression": draw_compression,

@@ -687,12 +687,17 @@ def s_band(path):
     return frequency, np.stack([np.stack([s11, s12], axis=-1), np.stack([s21, s22], axis=-1)], axis=-2)
 
 
-def point(scale, s, source, frequency=FREQUENCY):
-    """The S-matrix at one frequency, which must be a point of the band."""
+def frequency_index(scale, source, frequency=FREQUENCY):
+    """Index of one frequency, which must be a point of the table."""
     match = np.nonzero(np.isclose(scale, frequency, rtol=1e-9, atol=0))[0]
     if len(match) != 1:
         raise MeasureError(f"{source}: no point at {frequency:g} Hz")
-    return s[match[0]]
+    return match[0]
+
+
+def point(scale, s, source, frequency=FREQUENCY):
+    """The S-matrix at one frequency, which must be a point of the band."""
+    return s[frequency_index(scale, source, frequency)]
 
 
 def s_matrix(path, frequency=FREQUENCY):
@@ -711,10 +716,8 @@ def band_error_db(core_band, model_band):
 def ac_point(path, names, frequency=FREQUENCY):
     """Complex vectors of an AC table at one of its frequencies."""
     scale, vectors = read_table(path)
-    match = np.nonzero(np.isclose(scale, frequency, rtol=1e-9, atol=0))[0]
-    if len(match) != 1:
-        raise MeasureError(f"{path}: no point at {frequency:g} Hz")
-    return [complex(column[match[0]]) for column in require(vectors, names, path)]
+    index = frequency_index(scale, path, frequency)
+    return [complex(column[index]) for column in require(vectors, names, path)]
 
 
 def sweep(folder, prefix, levels, window):
@@ -847,9 +850,9 @@ def fit_blocks(folder, runs, l1, l2, q, wires):
 
     for mode in MODES:
         parameters[f"r_in_{mode}"], parameters[f"c_in_{mode}"] = input_rc(parameters, mode)
-        printed_noise = {name: number for name, number in runs["noise"].items() if name.startswith(f"inoise_{mode}_")}
-        rn, g_u, y_cor = correlation(*noise_fit({name[len(f"inoise_{mode}_"):]: number
-                                                  for name, number in printed_noise.items()}))
+        prefix = f"inoise_{mode}_"
+        rn, g_u, y_cor = correlation(*noise_fit({name[len(prefix):]: number for name, number in runs["noise"].items()
+                                                  if name.startswith(prefix)}))
         parameters.update({f"rn_{mode}": rn, f"g_u_{mode}": g_u, f"g_cor_{mode}": y_cor.real,
                            f"b_cor_{mode}": y_cor.imag})
         (idd_step,) = needed(runs["step"], [f"idd_step_{mode}_a"], "block_step")
@@ -978,7 +981,7 @@ def measure(folder, header, netlist, settings):
     at = TWO_TONE_DBM.index(IIP3_LEVEL_DBM)
     figures["iip3_lg_dbm"] = intercept(IIP3_LEVEL_DBM, tones[at][1], tones[at][2])
     below = tones[at - 1]
-    slope = (output_dbm(np.max(np.abs(tones[at][2]))) - output_dbm(np.max(np.abs(below[2])))) / (IIP3_LEVEL_DBM - below[0])
+    slope = (two_tone_powers(*tones[at][1:])[1] - two_tone_powers(*below[1:])[1]) / (IIP3_LEVEL_DBM - below[0])
     if not 2.8 <= slope <= 3.2:
         raise MeasureError(f"the third-order products grow {slope:.2f} dB/dB at {IIP3_LEVEL_DBM} dBm, not 3")
     figures["im3_slope_lg"] = slope
