@@ -92,9 +92,9 @@ touchstone: netlists layout
 twotone: netlists layout
 	signoff sim signoff/lna.toml twotone --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5
 
-# S-parameters of the core with resistance extraction at tt and slow_hot; not in CI
+# sp, noise and stability rows on the resistance extraction of the core
 rc: netlists layout
-	signoff sim variants/lna_core_rc.toml sp --corner tt,slow_hot
+	signoff run signoff/lna_rc.toml
 
 # corners the specification's ranges allow beyond the five of sign-off; not in CI
 crossings: netlists layout
