@@ -75,9 +75,11 @@ rules:
 currents: netlists
 	signoff sim signoff/lna.toml currents --schematic
 
-# S21 cost and follower headroom of the wiring resistance budget, schematic
+# S21, NF and gain-step cost and follower headroom of the wiring resistance
+# budget, schematic
 budget: netlists
 	signoff sim signoff/lna.toml budget --corner slow_hot,slow_cold,fast_hot --schematic
+	signoff sim signoff/lna.toml budget_noise --corner slow_hot,slow_cold,fast_hot --schematic
 
 # S- and noise-parameter views of both gain modes, extracted core at tt
 TOUCHSTONE_RUN := build/signoff/lna.sim.touchstone/spec/touchstone/tt

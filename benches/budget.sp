@@ -1,72 +1,21 @@
-budget: S21 cost of the DC path resistance budget, schematic only
+budget: S21 and gain-step cost of the wiring resistance budget, schematic only
 * ==============================================================================
-* budget.sp: wiring resistance budget of the core's DC paths
+* budget.sp: wiring resistance budget of the core's DC and signal paths
 * ==============================================================================
-* The resistances sit in the pins of the leaf cells, which the flat extraction
-* does not keep, so this deck builds its own copy of the core and runs on the
-* schematic (signoff sim --schematic). It judges no row.
-*
-* The budget resistors stand for metal (straps and via stacks), so they are
-* plain SPICE resistors, noiseless in sp and without the kit's corner spread.
-* ngspice raises a zero resistance to 1e-12 ohm with a warning.
+* It judges no row. The noise figure's cost is benches/budget_noise.sp.
 
-.include $ROOT/spice/coil.spice
+.include $ROOT/benches/budget_core.spice
 .include $ROOT/benches/fixture.spice
 
-* ------------------------------------------------------------------------------
-* Budget (ohm)
-* ------------------------------------------------------------------------------
-* Together the budgets must cost at most 0.2 dB of S21 at slow_hot. The vss pin
-* is held to 0.1 ohm although its cost reads negative here: the sink's signal
-* current returns through it against Q1's, and a layout that joins the two
-* returns elsewhere leaves it a plain emitter resistance.
+.param lg = 0
 
-.param budget_emitter   = 0.05    ; Q1 emitter return (lna_gain vss), about 0.9 dB/ohm
-.param budget_load      = 0.3     ; RL to vdd (lna_gain vdd), adds to RL
-.param budget_collector = 0.3     ; Q2 collector (lna_follower vdd)
-.param budget_sink      = 0.3     ; sink return (lna_follower vss)
-.param budget_vddpin    = 0.3     ; core vdd pin
-.param budget_vsspin    = 0.1     ; core vss pin, in Q1's emitter path
+Xdut rfin rfout vdd en lowgain iref 0 budgetcore
 
-* path switches, set by the runs
-.param on_emitter   = 0
-.param on_load      = 0
-.param on_collector = 0
-.param on_sink      = 0
-.param on_vddpin    = 0
-.param on_vsspin    = 0
-
-* ------------------------------------------------------------------------------
-* Amplifier
-* ------------------------------------------------------------------------------
-
-* ladder coils, grounded at the bench as in the lna level
-XL1        rfin      0         coil l=2.77n
-XL2        rfin      rfb       coil l=1.80n
-
-* core
-XC1        rfin      vsscore   cap_cmim w=18.4e-6 l=18.4e-6 m=1
-Xgain      rfb       base      col      bias   gainvdd    gainvss    lna_gain
-Xstep      base      col       lowgain  nsink  vddcore    vsscore    lna_step
-Xfollow    col       rfout     nsink    en     followvdd  followvss  lna_follower
-Xbias      iref      en        bias     nsink  vddcore    vsscore    lna_bias
-
-* budget resistors, each written in the direction of its current
-Rload      vddcore   gainvdd   {on_load * budget_load}
-Rcollector vddcore   followvdd {on_collector * budget_collector}
-Rvddpin    vdd       vddcore   {on_vddpin * budget_vddpin}
-Remitter   gainvss   vsscore   {on_emitter * budget_emitter}
-Rsink      followvss vsscore   {on_sink * budget_sink}
-Rvsspin    vsscore   0         {on_vsspin * budget_vsspin}
-
-* ------------------------------------------------------------------------------
-* Bench
-* ------------------------------------------------------------------------------
-
-* control pins through 1 kohm, high gain
+* control pins through 1 kohm
 Ven       ens 0       {vdd}
 Ren       ens en      1k
-Rlowgain  lowgain 0   1k
+Vlowgain  lgs 0       {lg * vdd}
+Rlowgain  lgs lowgain 1k
 
 * ports are the terminations
 Vin  rfin  0 dc 0 ac 1 portnum 1 z0 50
@@ -76,41 +25,76 @@ Cmix rfout 0 150f
 .control
 
 * Each run starts from destroy all, so a failed analysis leaves no vector for
-* the figures after it. The zero figure is copied to the const plot, which
+* the figures after it. The zero figures are copied to the const plot, which
 * destroy all keeps, so a failed zero run fails every cost as well.
 
-* zero resistance
+* zero resistance, both modes
 sp lin 55 3.1e9 5.8e9 0
 let s21_hg_min_db = vecmin(db(s_2_1))
 echo "s21_hg_min_db = $&s21_hg_min_db"
 set run = $curplot
 setplot const
 let s21_zero_db = {$run}.s21_hg_min_db
+let s21_zero_4g5_db = db({$run}.s_2_1[28])
+
+destroy all
+alterparam lg = 1
+reset
+sp lin 55 3.1e9 5.8e9 0
+let step_db = const.s21_zero_4g5_db - db(s_2_1[28])
+echo "step_db = $&step_db"
+set run = $curplot
+setplot const
+let step_zero_db = {$run}.step_db
+alterparam lg = 0
 
 * Msink1 stands for the four sink units. PSP's vsat is vds less vdss, the
 * sink's margin in saturation.
 destroy all
+reset
 op
-let q2_emitter_zero_v  = v(xfollow.emitter)
-let sink_foot_zero_v   = v(xfollow.sinkfoot)
-let sink_margin_zero_v = @n.xfollow.xmsink1.nsg13_lv_nmos[vsat]
+let q2_emitter_zero_v  = v(xdut.xfollow.emitter)
+let sink_foot_zero_v   = v(xdut.xfollow.sinkfoot)
+let sink_margin_zero_v = @n.xdut.xfollow.xmsink1.nsg13_lv_nmos[vsat]
 echo "q2_emitter_zero_v = $&q2_emitter_zero_v"
 echo "sink_foot_zero_v = $&sink_foot_zero_v"
 echo "sink_margin_zero_v = $&sink_margin_zero_v"
 
-* each path alone
-foreach path emitter load collector sink vddpin vsspin
+* each path alone: S21 in high gain
+foreach path emitter load collector sink vddpin vsspin basefeed stepfb stepload
   alterparam on_$path = 1
   reset
   destroy all
   sp lin 55 3.1e9 5.8e9 0
   let cost = const.s21_zero_db - vecmin(db(s_2_1))
   echo "cost_{$path}_db = $&cost"
+  set run = $curplot
+  setplot const
+  let s21_4g5_db = db({$run}.s_2_1[28])
+  alterparam on_$path = 0
+end
+
+* each signal path alone: the gain step
+foreach path basefeed stepfb stepload
+  alterparam on_$path = 1
+  reset
+  destroy all
+  sp lin 55 3.1e9 5.8e9 0
+  set run = $curplot
+  setplot const
+  let s21_4g5_db = db({$run}.s_2_1[28])
+  destroy all
+  alterparam lg = 1
+  reset
+  sp lin 55 3.1e9 5.8e9 0
+  let shift = const.s21_4g5_db - db(s_2_1[28]) - const.step_zero_db
+  echo "step_shift_{$path}_db = $&shift"
+  alterparam lg = 0
   alterparam on_$path = 0
 end
 
 * every path at once
-foreach path emitter load collector sink vddpin vsspin
+foreach path emitter load collector sink vddpin vsspin basefeed stepfb stepload
   alterparam on_$path = 1
 end
 reset
@@ -122,16 +106,16 @@ echo "cost_all_db = $&cost"
 * headroom and currents at budget
 destroy all
 op
-let q2_emitter_v  = v(xfollow.emitter)
-let sink_foot_v   = v(xfollow.sinkfoot)
-let sink_vdsat_v  = @n.xfollow.xmsink1.nsg13_lv_nmos[vdss]
-let sink_margin_v = @n.xfollow.xmsink1.nsg13_lv_nmos[vsat]
+let q2_emitter_v  = v(xdut.xfollow.emitter)
+let sink_foot_v   = v(xdut.xfollow.sinkfoot)
+let sink_vdsat_v  = @n.xdut.xfollow.xmsink1.nsg13_lv_nmos[vdss]
+let sink_margin_v = @n.xdut.xfollow.xmsink1.nsg13_lv_nmos[vsat]
 echo "q2_emitter_v = $&q2_emitter_v"
 echo "sink_foot_v = $&sink_foot_v"
 echo "sink_vdsat_v = $&sink_vdsat_v"
 echo "sink_margin_v = $&sink_margin_v"
 foreach path emitter load collector sink vddpin vsspin
-  let current = @r{$path}[i] * 1e3
+  let current = @r.xdut.r{$path}[i] * 1e3
   echo "i_{$path}_ma = $&current"
 end
 .endc

@@ -1180,6 +1180,30 @@ foreach {blockname net} {south en north lowgain south iref} {
 # Output
 # ------------------------------------------------------------------------------
 
+
+# terminals of the signal paths
+proc res_head {inst label} {
+    global size
+    lassign [label_at $inst $label] x y
+    set half [expr {[dict get $size($inst) w] / 2.0 - 0.05}]
+    if {[dict exists $size($inst) h]} {
+        return [list [expr {$x - 0.1}] [expr {$y - $half}] [expr {$x + 0.1}] [expr {$y + $half}]]
+    }
+    return [list [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]]
+}
+foreach inst {Cb CSB CSC CLS} {
+    lassign [bbox $inst] x1 y1 x2 y2
+    terminal $inst.t TopMetal1 [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}]
+    terminal $inst.b Metal5 [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]
+}
+foreach inst {RLS RFB} {
+    terminal $inst.p Metal1 {*}[res_head $inst R1]
+    terminal $inst.m Metal1 {*}[res_head $inst R2]
+}
+foreach inst {Q1a Q1b} ox [list $q1a_x $q1b_x] {
+    terminal $inst.b Metal1 [expr {$ox - 0.975}] -1.26 [expr {$ox + 17.625}] -1.02
+}
+
 set out [open lna_core_terminals.txt w]
 puts $out "# terminal boxes of lna_core: name, layer, x1 y1 x2 y2 in um"
 foreach line $terminals {

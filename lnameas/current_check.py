@@ -6,6 +6,8 @@
 # metal is cut into grid cells, the network is solved with the path current
 # fed evenly over the device terminals, and every cut and line is judged
 # against section 2.15 of the SG13G2 Process Specification and its budget.
+# Paths in series on several nets form a branch, whose budget holds for the
+# sum of their resistances.
 
 import argparse
 import math
@@ -93,9 +95,10 @@ CLUSTER_GAP  = 0.6
 REFERENCE_C  = 27.0
 
 PIN = "pin"
-PATH_KEYS = ("name", "net", "from", "to", "current_ma", "budget_ohm")
+PATH_KEYS     = ("name", "net", "from", "to", "current_ma", "budget_ohm")
 OPTIONAL_KEYS = ("min_cluster",)
-TABLE_KEYS = ("path", "temperature_c")
+BRANCH_KEYS   = ("name", "paths", "budget_ohm")
+TABLE_KEYS    = ("path", "branch", "temperature_c")
 
 
 class CheckError(Exception):
@@ -157,6 +160,13 @@ class PathSpec:
         self.temperature = temperature
 
 
+class BranchSpec:
+    def __init__(self, name, paths, budget):
+        self.name = name
+        self.paths = paths          # path names in series, in table order
+        self.budget = budget
+
+
 def names(value, key, where):
     if isinstance(value, str):
         value = [value]
@@ -175,6 +185,11 @@ def positive(value, key, where):
 
 
 def read_paths(path):
+    return read_table(path)[0]
+
+
+def read_table(path):
+    """The paths and the branches of a path table, each in table order."""
     path = Path(path)
     try:
         with open(path, "rb") as stream:
@@ -186,7 +201,7 @@ def read_paths(path):
 
     extra = sorted(set(table) - set(TABLE_KEYS))
     if extra:
-        raise CheckError(f"{path}: unknown key {extra[0]} (only temperature_c and [[path]] tables)")
+        raise CheckError(f"{path}: unknown key {extra[0]} (only temperature_c, [[path]] and [[branch]] tables)")
     temperature = table.get("temperature_c", REFERENCE_C)
     if (isinstance(temperature, bool) or not isinstance(temperature, (int, float))
             or not -60 <= temperature <= 200):
@@ -233,7 +248,45 @@ def read_paths(path):
         if spec.name in seen:
             raise CheckError(f"{path}: path {spec.name} listed twice")
         seen.add(spec.name)
-    return paths
+    return paths, read_branches(path, table.get("branch", []), seen)
+
+
+def read_branches(path, entries, path_names):
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CheckError(f"{path}: branch must be [[branch]] tables")
+
+    branches = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: branch {number}"
+        missing = [key for key in BRANCH_KEYS if key not in entry]
+        unknown = sorted(set(entry) - set(BRANCH_KEYS))
+        if missing:
+            raise CheckError(f"{where}: no {missing[0]}")
+        if unknown:
+            raise CheckError(f"{where}: unknown key {unknown[0]}")
+        name = entry["name"]
+        if not isinstance(name, str) or not name or name.split() != [name]:
+            raise CheckError(f"{where}: name must be one word")
+        where = f"{path}: branch {name}"
+        members = entry["paths"]
+        if (not isinstance(members, list) or not members
+                or not all(isinstance(item, str) and item for item in members)):
+            raise CheckError(f"{where}: paths must be a non-empty list of path names")
+        for item in members:
+            if item not in path_names:
+                raise CheckError(f"{where}: path {item} is not in the table")
+            if members.count(item) > 1:
+                raise CheckError(f"{where}: path {item} named twice")
+        branches.append(BranchSpec(name, members, positive(entry["budget_ohm"], "budget_ohm", where)))
+
+    seen = set()
+    for spec in branches:
+        if spec.name in path_names:
+            raise CheckError(f"{path}: branch {spec.name} has the name of a path")
+        if spec.name in seen:
+            raise CheckError(f"{path}: branch {spec.name} listed twice")
+        seen.add(spec.name)
+    return branches
 
 
 # ==============================================================================
@@ -943,18 +996,75 @@ def check_path(geometry, terminals, spec, margin=MARGIN, cell=CELL):
 
 
 # ==============================================================================
+# Series branches
+# ==============================================================================
+
+class BranchResult:
+    """Paths in series on several nets, judged by the sum of their
+    resistances. A member that fails its own rating or budget fails on its
+    own line only."""
+
+    def __init__(self, spec, members):
+        self.spec = spec
+        self.members = members      # path results in the branch's order
+
+    @property
+    def resistance(self):
+        # A pin path that is not connected still reads the resistance of the
+        # sources that reach the pin. The sum stays open then, as it would
+        # understate the branch.
+        if any(member.unconnected or member.resistance is None for member in self.members):
+            return None
+        return sum(member.resistance for member in self.members)
+
+    @property
+    def failures(self):
+        reasons = []
+        unconnected = [member.spec.name for member in self.members if member.unconnected]
+        unsolved = [member.spec.name for member in self.members
+                    if not member.unconnected and member.resistance is None]
+        if unconnected:
+            reasons.append("not connected (" + " ".join(unconnected) + ")")
+        if unsolved:
+            reasons.append("no resistance (" + " ".join(unsolved) + ")")
+        if self.resistance is not None and self.resistance > self.spec.budget * (1 + TOLERANCE):
+            reasons.append("budget")
+        return reasons
+
+    def line(self):
+        spec = self.spec
+        members = " + ".join(f"{member.spec.name} " + ("-" if member.resistance is None else f"{member.resistance:.3g}")
+                             for member in self.members)
+        resistance = "-" if self.resistance is None else f"{self.resistance:.3g}"
+        verdict = "FAIL " + ", ".join(self.failures) if self.failures else "ok"
+        return (f"{spec.name:<14} {'branch':<9} paths {members}   R {resistance} ohm   "
+                f"budget {spec.budget:.3f}   {verdict}")
+
+
+# ==============================================================================
 # Entry
 # ==============================================================================
 
-def check(gds, cell_name, terminal_file, path_file, margin=MARGIN, cell=CELL):
-    """Results of every path in the table, in its order."""
+def check_table(gds, cell_name, terminal_file, path_file, margin=MARGIN, cell=CELL):
+    """The cell name, the results of every path and those of every branch,
+    each in table order."""
     if not margin >= 0 or not cell > 0:
         raise CheckError("the margin must be at least 0 and the cell size above 0")
-    specs = read_paths(path_file)
+    specs, branches = read_table(path_file)
     terminals = read_terminals(terminal_file)
     layout, top = load(gds, cell_name)
     geometry = Geometry(layout, top)
-    return top.name, [check_path(geometry, terminals, spec, margin, cell) for spec in specs]
+    results = [check_path(geometry, terminals, spec, margin, cell) for spec in specs]
+
+    by_name = {result.spec.name: result for result in results}
+    branch_results = [BranchResult(branch, [by_name[name] for name in branch.paths]) for branch in branches]
+    return top.name, results, branch_results
+
+
+def check(gds, cell_name, terminal_file, path_file, margin=MARGIN, cell=CELL):
+    """Results of every path in the table, in its order."""
+    name, results, _ = check_table(gds, cell_name, terminal_file, path_file, margin, cell)
+    return name, results
 
 
 def main(argv=None):
@@ -963,7 +1073,7 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     parser.add_argument("--terminals", required=True, help="terminal boxes written by the layout script")
-    parser.add_argument("--paths", required=True, help="table of DC paths (TOML)")
+    parser.add_argument("--paths", required=True, help="table of DC paths and series branches (TOML)")
     parser.add_argument("--margin", type=float, default=MARGIN,
                         help=f"window around each path's terminals in um (default {MARGIN:g})")
     parser.add_argument("--cell-size", type=float, default=CELL,
@@ -971,8 +1081,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        name, results = check(arguments.gds, arguments.cell, arguments.terminals, arguments.paths,
-                              arguments.margin, arguments.cell_size)
+        name, results, branches = check_table(arguments.gds, arguments.cell, arguments.terminals,
+                                              arguments.paths, arguments.margin, arguments.cell_size)
     except CheckError as error:
         print(f"current_check: {error}", file=sys.stderr)
         return 2
@@ -982,10 +1092,12 @@ def main(argv=None):
           f"{LIMIT:g} over sections of at most {SECTION:g} um, cuts counted above {100 * CUT_SHARE:g} % of the "
           f"level's heaviest cut (counted/largest cluster), pins {PIN_SIZE:g} um square, "
           f"window margin {arguments.margin:g} um")
-    for result in results:
+    for result in results + branches:
         print(result.line())
-    failed = [result for result in results if result.failures]
-    print(f"current check: {len(results)} paths, {len(failed)} violations")
+
+    failed = [result for result in results + branches if result.failures]
+    counts = f"{len(results)} paths" + (f", {len(branches)} branches" if branches else "")
+    print(f"current check: {counts}, {len(failed)} violations")
     return 1 if failed else 0
 
 

@@ -2,6 +2,7 @@
 # test_current_check.py: known answers of the current check
 # ==============================================================================
 
+import re
 import subprocess
 import sys
 
@@ -369,6 +370,105 @@ def test_one_source_not_connected(tmp_path):
 
 
 # ==============================================================================
+# Base feed
+# ==============================================================================
+# The feeds carry 0.1 mA rather than the 2 mA of the signal. The 0.24 um bar
+# stays under half its 1 mA/um rating only below 0.12 mA, and at 0.1 mA the
+# feeds pass or fail on their budget alone.
+
+HOT      = 85.0
+FEED_OHM = 0.9
+FEED_MA  = 0.1
+STACK    = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
+
+# one cut a level on 0.6 um pads, the Metal1 pad and bus one 0.6 um strap
+SINGLE  = {"cuts": (1, 1), "top_cuts": (1, 1), "pad": (0.6, 0.6)}
+
+# arrays on pads as tall as the plate, the bus as wide as the pads along the whole bar
+ARRAYED = {"cuts": (6, 24), "top_cuts": (3, 12), "pad": (2.6, 10.0), "bus": 10.0}
+
+
+def hot(metal):
+    return cases.SHEET[metal] * (1 + cases.TC[metal] * (HOT - cases.REFERENCE_C))
+
+
+def span(via, count):
+    size, pitch = cases.CUTS[via]
+    return (count - 1) * pitch + size
+
+
+def feed_path(name="feed", plate="plate", base="base"):
+    return cases.path(name=name, net="base", sources=(plate,), sink=base, current=FEED_MA, budget=FEED_OHM)
+
+
+def single_ohm(bar_length=10.0):
+    """The five cuts in series, the 0.6 um strap of pad and bus, and the bar
+    at a third of its line."""
+    cuts = sum(cases.CUT_OHM[via] for via in STACK)
+    return cuts + hot("Metal1") * ((0.6 + 1.0) / 0.6 + bar_length / 0.24 / 3)
+
+
+def arrayed_ohm():
+    """The cuts of each level in parallel, and the metal of a current that
+    flows straight across the feed. The plate and each array's part of its
+    pad read a third of their squares, as the current there falls or rises
+    linearly, and the bar reads a third of its 0.24 um across."""
+    cuts = 4 * cases.CUT_OHM["Via1"] / 144 + cases.CUT_OHM["TopVia1"] / 36
+    top, lower = span("TopVia1", 3), span("Via1", 6)
+    plate = hot("TopMetal1") * (1 / 3 + ((2.6 - top) / 2 + top / 3) / 10)
+    metal1 = hot("Metal1") * ((lower / 3 + (2.6 - lower) / 2 + 1.0) / 10 + 0.24 / 10 / 3)
+    return cuts + plate + metal1
+
+
+def test_base_feed_of_single_cuts_over_budget(tmp_path):
+    result = one(tmp_path, *cases.base_feed(**SINGLE), feed_path(), temperature=HOT)
+    assert result.failures == ["budget"]
+    assert result.cuts == {"Via1": 1, "Via2": 1, "Via3": 1, "Via4": 1, "TopVia1": 1, "TopVia2": 0}
+
+    # 38.2 ohm of cuts and 2.18 ohm of metal
+    assert result.resistance == pytest.approx(single_ohm(), rel=0.01)
+
+
+def test_base_feed_of_arrays_within_budget(tmp_path):
+    result = one(tmp_path, *cases.base_feed(**ARRAYED), feed_path(), temperature=HOT)
+    assert not result.failures
+    assert result.cuts == {"Via1": 144, "Via2": 144, "Via3": 144, "Via4": 144, "TopVia1": 36, "TopVia2": 0}
+
+    # 0.311 ohm of cuts and 0.036 ohm of metal
+    assert result.resistance == pytest.approx(arrayed_ohm(), rel=0.02)
+
+
+@pytest.mark.parametrize("single_first", [True, False], ids=["single_listed_first", "arrayed_listed_first"])
+def test_base_feeds_in_one_table(tmp_path, single_first):
+    boxes, terminals = cases.base_feed(**SINGLE, plate="plate_single", base="base_single")
+    more, others = cases.base_feed(**ARRAYED, y=30.0, plate="plate_arrayed", base="base_arrayed")
+    single = feed_path("single", "plate_single", "base_single")
+    arrayed = feed_path("arrayed", "plate_arrayed", "base_arrayed")
+    order = [single, arrayed] if single_first else [arrayed, single]
+    results = run(tmp_path, boxes + more, terminals + others, order, temperature=HOT)
+    assert [result.spec.name for result in results] == [path["name"] for path in order]
+
+    by_name = {result.spec.name: result for result in results}
+    assert by_name["single"].failures == ["budget"]
+    assert by_name["arrayed"].failures == []
+    assert by_name["single"].cuts["Via1"] == 1
+    assert by_name["arrayed"].cuts["Via1"] == 144
+    assert by_name["single"].resistance == pytest.approx(single_ohm(), rel=0.01)
+    assert by_name["arrayed"].resistance == pytest.approx(arrayed_ohm(), rel=0.02)
+
+
+def test_base_bar_reads_a_third_of_its_line(tmp_path):
+    # drawing evenly and fed at one end, the bar reads R_line / 3 as power over current squared
+    short = one(tmp_path, *cases.base_feed(**SINGLE, bar_length=9.3), feed_path(), temperature=HOT)
+    long = one(tmp_path, *cases.base_feed(**SINGLE, bar_length=18.6), feed_path(), temperature=HOT)
+
+    # 1.70 ohm more, a ratio of 1.042
+    third = hot("Metal1") * 9.3 / 0.24 / 3
+    assert long.resistance - short.resistance == pytest.approx(third, rel=0.01)
+    assert long.resistance / short.resistance == pytest.approx(single_ohm(18.6) / single_ohm(9.3), rel=1e-3)
+
+
+# ==============================================================================
 # Pins
 # ==============================================================================
 
@@ -519,10 +619,17 @@ def test_table_twice_the_same_path(tmp_path):
 
 
 def test_committed_table():
-    paths = check.read_paths(ROOT / "layout" / "current_paths.toml")
+    paths, branches = check.read_table(ROOT / "layout" / "current_paths.toml")
     assert [path.name for path in paths] == ["q1_emitter", "q1_collector", "rl_supply", "q2_collector",
                                             "q2_emitter", "sink_foot", "sink_return", "bias_reference",
-                                            "qref_emitter", "bias_supply", "bias_reffoot", "bias_feet"]
+                                            "qref_emitter", "bias_supply", "bias_reffoot", "bias_feet",
+                                            "base_feed", "fb_base", "fb_fbbase", "fb_fbsw", "fb_fbcol",
+                                            "fb_col", "load_col", "load_mid", "load_sw", "load_vss"]
+    by_branch = {branch.name: branch for branch in branches}
+    assert by_branch["feedback_branch"].paths == ["fb_base", "fb_fbbase", "fb_fbsw", "fb_fbcol", "fb_col"]
+    assert by_branch["feedback_branch"].budget == 20
+    assert by_branch["load_branch"].paths == ["load_col", "load_mid", "load_sw", "load_vss"]
+    assert by_branch["load_branch"].budget == 2.4
     assert {path.temperature for path in paths} == {85.0}
     assert [path.name for path in paths if path.min_cluster == 19] == ["q1_emitter", "rl_supply", "q2_collector",
                                                                      "sink_return"]
@@ -531,6 +638,9 @@ def test_committed_table():
     assert by_name["q1_collector"].sinks == ["RLa.m", "RLb.m"]
     assert by_name["q2_emitter"].sinks == ["Msink1.d", "Msink2.d", "Msink3.d", "Msink4.d"]
     assert by_name["sink_return"].sinks is None
+    assert by_name["base_feed"].sources == ["Cb.t"]
+    assert by_name["base_feed"].sinks == ["Q1a.b", "Q1b.b"]
+    assert by_name["base_feed"].budget == 0.9
 
 
 # ==============================================================================
@@ -605,3 +715,162 @@ def test_command_bad_input(tmp_path, fault, message):
     assert run.returncode == 2
     assert message in run.stderr
     assert run.stdout == ""
+
+
+# ==============================================================================
+# Series branches
+# ==============================================================================
+
+LOWER = ("Metal2", 20.0, 1.0)
+UPPER = ("Metal3", 10.0, 2.0)
+
+# 1.76 and 0.44 ohm by squares, 2.20 ohm in series
+LOWER_OHM  = cases.SHEET["Metal2"] * 20.0 / 1.0
+UPPER_OHM  = cases.SHEET["Metal3"] * 10.0 / 2.0
+SERIES_OHM = LOWER_OHM + UPPER_OHM
+
+GOOD_BRANCH = {"name": '"signal"', "paths": '["lower", "upper"]', "budget_ohm": "2.5"}
+
+
+def series(tmp_path, branches, gap=0.0, lower_budget=10.0):
+    """The two straps as paths lower (a to b) and upper (c to d) of the
+    given branches."""
+    paths = [cases.path(name="lower", net="first", current=0.5, budget=lower_budget),
+             cases.path(name="upper", net="second", sources=("c",), sink="d", current=0.5)]
+    return cases.case(tmp_path, *cases.two_nets(LOWER, UPPER, gap), paths, branches=branches)
+
+
+def checked_table(files):
+    gds, terminals, paths = files
+    _, results, branches = check.check_table(gds, None, terminals, paths)
+    return {result.spec.name: result for result in results}, branches
+
+
+def test_branch_reads_the_sum(tmp_path):
+    paths, branches = checked_table(series(tmp_path, [cases.branch()]))
+    assert len(branches) == 1
+    branch = branches[0]
+    assert [member.spec.name for member in branch.members] == ["lower", "upper"]
+    assert paths["lower"].resistance == pytest.approx(LOWER_OHM, rel=0.02)
+    assert paths["upper"].resistance == pytest.approx(UPPER_OHM, rel=0.02)
+    assert branch.resistance == pytest.approx(SERIES_OHM, rel=0.02)
+    assert branch.resistance == pytest.approx(paths["lower"].resistance + paths["upper"].resistance, rel=1e-12)
+    assert branch.failures == []
+
+
+@pytest.mark.parametrize("budget, failures", [(2.0, ["budget"]), (2.5, [])], ids=["below_sum", "above_sum"])
+def test_branch_budget(tmp_path, budget, failures):
+    # 2.0 ohm lies between the upper strap's 0.44 ohm and the 2.20 ohm sum
+    paths, (branch,) = checked_table(series(tmp_path, [cases.branch(budget=budget)]))
+    assert branch.failures == failures
+    assert branch.resistance == pytest.approx(SERIES_OHM, rel=0.02)
+    assert paths["lower"].failures == paths["upper"].failures == []
+
+
+@pytest.mark.parametrize("budget, failures", [(2.0, ["budget"]), (2.5, [])], ids=["below_sum", "above_sum"])
+def test_branch_order(tmp_path, budget, failures):
+    # one table, both paths in both branches
+    branches = [cases.branch("down", ("lower", "upper"), budget), cases.branch("up", ("upper", "lower"), budget)]
+    _, (down, up) = checked_table(series(tmp_path, branches))
+    assert [member.spec.name for member in up.members] == ["upper", "lower"]
+    assert up.resistance == pytest.approx(down.resistance, rel=1e-12)
+    assert up.resistance == pytest.approx(SERIES_OHM, rel=0.02)
+    assert down.failures == up.failures == failures
+
+
+def test_branch_member_not_connected(tmp_path):
+    paths, (branch,) = checked_table(series(tmp_path, [cases.branch()], gap=2.0))
+    assert paths["lower"].failures == ["not connected (a)"]
+    assert paths["upper"].failures == []
+    assert branch.failures == ["not connected (lower)"]
+    assert branch.resistance is None
+
+
+def test_branch_ignores_a_member_over_its_own_budget(tmp_path):
+    paths, (branch,) = checked_table(series(tmp_path, [cases.branch(budget=2.5)], lower_budget=1.0))
+    assert paths["lower"].failures == ["budget"]
+    assert branch.failures == []
+    assert branch.resistance == pytest.approx(SERIES_OHM, rel=0.02)
+
+
+def branch_table(entry):
+    return "\n[[branch]]\n" + "\n".join(f"{key} = {value}" for key, value in entry.items()) + "\n"
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([{"width": "1.0"}], "branch 1: unknown key width"),
+    ([{"name": None}], "branch 1: no name"),
+    ([{"paths": None}], "branch 1: no paths"),
+    ([{"budget_ohm": None}], "branch 1: no budget_ohm"),
+    ([{"name": '"two words"'}], "branch 1: name must be one word"),
+    ([{"paths": '["lower", "middle"]'}], "branch signal: path middle is not in the table"),
+    ([{"paths": '["lower", "upper", "lower"]'}], "branch signal: path lower named twice"),
+    ([{"paths": '"lower"'}], "branch signal: paths must be a non-empty list of path names"),
+    ([{"paths": "[]"}], "branch signal: paths must be a non-empty list of path names"),
+    ([{"paths": '["lower", 2]'}], "branch signal: paths must be a non-empty list of path names"),
+    ([{"budget_ohm": "0"}], "branch signal: budget_ohm must be a positive number"),
+    ([{"budget_ohm": "-2.5"}], "branch signal: budget_ohm must be a positive number"),
+    ([{"budget_ohm": '"low"'}], "branch signal: budget_ohm must be a positive number"),
+    ([{"budget_ohm": "true"}], "branch signal: budget_ohm must be a positive number"),
+    ([{"budget_ohm": "inf"}], "branch signal: budget_ohm must be a positive number"),
+    ([{}, {"paths": '["upper"]'}], "branch signal listed twice"),
+    ([{"name": '"lower"'}], "branch lower has the name of a path"),
+], ids=["unknown_key", "no_name", "no_paths", "no_budget", "two_words", "unknown_path", "path_twice", "not_a_list",
+        "empty_list", "not_names", "zero_budget", "negative_budget", "text_budget", "boolean_budget", "infinite_budget",
+        "name_twice", "name_of_a_path"])
+def test_malformed_branch(tmp_path, changes, message):
+    files = series(tmp_path, [])
+    entries = [{key: value for key, value in {**GOOD_BRANCH, **change}.items() if value is not None}
+               for change in changes]
+    files[2].write_text(files[2].read_text() + "".join(branch_table(entry) for entry in entries))
+    with pytest.raises(check.CheckError, match=message):
+        checked_table(files)
+
+
+def test_branch_not_a_table(tmp_path):
+    files = series(tmp_path, [])
+    files[2].write_text("branch = 3\n\n" + files[2].read_text())
+    with pytest.raises(check.CheckError, match=r"branch must be \[\[branch\]\] tables"):
+        checked_table(files)
+
+
+def test_branch_paths_stay_required(tmp_path):
+    files = series(tmp_path, [])
+    files[2].write_text(branch_table(GOOD_BRANCH))
+    with pytest.raises(check.CheckError, match=r"no \[\[path\]\] tables"):
+        checked_table(files)
+
+
+BRANCH_LINE = r"signal +branch +paths lower (\S+) \+ upper (\S+)   R (\S+) ohm   budget (\S+)   (.*)"
+
+
+@pytest.mark.parametrize("budget, verdict, code", [(2.0, "FAIL budget", 1), (2.5, "ok", 0)],
+                         ids=["below_sum", "above_sum"])
+def test_command_branch_line(tmp_path, budget, verdict, code):
+    gds, terminals, paths = series(tmp_path, [cases.branch(budget=budget)])
+    run = cli(gds, "--cell", "top", "--terminals", terminals, "--paths", paths)
+    assert run.returncode == code, run.stderr
+    lines = run.stdout.splitlines()
+    assert len(lines) == 1 + 2 + 1 + 1
+    assert lines[1].startswith("lower ") and lines[1].endswith("ok")
+    assert lines[2].startswith("upper ") and lines[2].endswith("ok")
+
+    found = re.fullmatch(BRANCH_LINE, lines[3])
+    assert found, lines[3]
+    lower, upper, total, printed, printed_verdict = found.groups()
+    assert float(lower) == pytest.approx(LOWER_OHM, rel=0.02)
+    assert float(upper) == pytest.approx(UPPER_OHM, rel=0.02)
+    assert float(total) == pytest.approx(SERIES_OHM, rel=0.02)
+    assert float(printed) == budget
+    assert printed_verdict == verdict
+    assert lines[-1] == f"current check: 2 paths, 1 branches, {code} violations"
+
+
+def test_command_without_branches_keeps_its_last_line(tmp_path):
+    gds, terminals, paths = series(tmp_path, [])
+    run = cli(gds, "--cell", "top", "--terminals", terminals, "--paths", paths)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert len(lines) == 1 + 2 + 1
+    assert "branch" not in run.stdout
+    assert lines[-1] == "current check: 2 paths, 0 violations"

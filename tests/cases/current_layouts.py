@@ -44,6 +44,11 @@ SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Me
          "TopMetal1": 0.018, "TopMetal2": 0.011}
 CUT_OHM = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
 
+# temperature coefficient of each metal (1/K) and the temperature of SHEET (C)
+TC = {"Metal1": 3400e-6, "Metal2": 3500e-6, "Metal3": 3500e-6, "Metal4": 3500e-6, "Metal5": 3500e-6,
+      "TopMetal1": 3700e-6, "TopMetal2": 3800e-6}
+REFERENCE_C = 27.0
+
 
 def write(path, boxes, labels=(), cell="top", sub=None):
     """Write (layer, x1, y1, x2, y2) boxes in um into one cell of a GDS, with
@@ -74,8 +79,9 @@ def write_terminals(path, terminals):
     return path
 
 
-def write_paths(path, paths, temperature=None):
-    """paths: [dict(name, net, from, to, current_ma, budget_ohm)]"""
+def write_paths(path, paths, temperature=None, branches=()):
+    """paths: [dict(name, net, from, to, current_ma, budget_ohm)];
+    branches: [dict(name, paths, budget_ohm)]"""
     def value(item):
         if isinstance(item, str):
             return f'"{item}"'
@@ -84,10 +90,11 @@ def write_paths(path, paths, temperature=None):
         return repr(item)
 
     lines = [] if temperature is None else [f"temperature_c = {value(temperature)}", ""]
-    for entry in paths:
-        lines.append("[[path]]")
-        lines += [f"{key:<10} = {value(item)}" for key, item in entry.items()]
-        lines.append("")
+    for kind, entries in (("path", paths), ("branch", branches)):
+        for entry in entries:
+            lines.append(f"[[{kind}]]")
+            lines += [f"{key:<10} = {value(item)}" for key, item in entry.items()]
+            lines.append("")
     path.write_text("\n".join(lines))
     return path
 
@@ -97,11 +104,15 @@ def path(name="strap", net="n", sources=("a",), sink="b", current=1.0, budget=10
             "current_ma": current, "budget_ohm": budget}
 
 
-def case(tmp_path, boxes, terminals, paths, labels=(), sub=None, temperature=None):
+def branch(name="signal", paths=("lower", "upper"), budget=10.0):
+    return {"name": name, "paths": list(paths), "budget_ohm": budget}
+
+
+def case(tmp_path, boxes, terminals, paths, labels=(), sub=None, temperature=None, branches=()):
     """Write the three files of a case; returns (gds, terminal file, path table)."""
     return (write(tmp_path / "case.gds", boxes, labels, sub=sub),
             write_terminals(tmp_path / "case_terminals.txt", terminals),
-            write_paths(tmp_path / "case_paths.toml", paths, temperature))
+            write_paths(tmp_path / "case_paths.toml", paths, temperature, branches))
 
 
 # ==============================================================================
@@ -136,3 +147,44 @@ def via_pad(via, columns, rows, enclosure=0.5):
     boxes = cuts + [(below, *pad), (above, *pad)]
     terminals = [("a", below, *pad), ("b", above, *pad)]
     return boxes, terminals
+
+
+def base_feed(cuts, top_cuts, pad, bus=0.6, bus_length=1.0, bar_length=10.0, y=0.0, plate="plate", base="base"):
+    """The base feed of a transistor: a 10 x 10 um TopMetal1 plate (terminal
+    plate) beside a stack of (width, height) pads of every metal from Metal1
+    to TopMetal1, with a centred array of `cuts` (columns, rows) on each
+    level from Via1 to Via4 and of `top_cuts` on TopVia1. A Metal1 bus `bus`
+    wide runs bus_length from the Metal1 pad to the side of a 0.24 um Metal1
+    bar (terminal base), flush with the bar's lower end."""
+    side = 10.0
+    middle = y + side / 2
+    width, height = pad
+    left, right = side, side + width
+    boxes = [("TopMetal1", 0.0, y, side, y + side)]
+    for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1"):
+        columns, rows = top_cuts if via == "TopVia1" else cuts
+        size, pitch = CUTS[via]
+        x = left + (width - (columns - 1) * pitch - size) / 2
+        bottom = middle - ((rows - 1) * pitch + size) / 2
+        boxes += array(via, round(x, 3), round(bottom, 3), columns, rows)[0]
+        boxes.append((LEVELS[via][0], left, middle - height / 2, right, middle + height / 2))
+    boxes.append(("TopMetal1", left, middle - height / 2, right, middle + height / 2))
+
+    start = right + bus_length
+    bar = (start, middle - bus / 2, start + 0.24, middle - bus / 2 + bar_length)
+    boxes += [("Metal1", right, middle - bus / 2, start, middle + bus / 2), ("Metal1", *bar)]
+    terminals = [(plate, "TopMetal1", 0.0, y, side, y + side), (base, "Metal1", *bar)]
+    return boxes, terminals
+
+
+def two_nets(lower, upper, gap=0.0):
+    """Two straps 10 um apart, each on a net of its own, as (layer, length,
+    width): lower at y 0 from terminal a to b, upper at y 10 from c to d.
+    A gap cuts the lower strap in its middle."""
+    boxes, terminals = strap(*lower)
+    more, others = strap(*upper, y=10.0, a="c", b="d")
+    if gap:
+        layer, length, width = lower
+        middle = length / 2
+        boxes = [(layer, 0.0, 0.0, middle - gap / 2, width), (layer, middle + gap / 2, 0.0, length, width)]
+    return boxes + more, terminals + others
