@@ -11,7 +11,7 @@ PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
                           "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # drawn layers shown, as layer/datatype
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0),
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (134, 0),
          (36, 0), (126, 0), (31, 0), (14, 0), (33, 0)}
 
 

@@ -28,18 +28,18 @@ set devices {
 
     RLa        rppd  {w 10   l 4.2}                        {p vdd      m col}
     RLb        rppd  {w 10   l 4.2}                        {p vdd      m col}
-    RF         rppd  {w 2    l 12.2   h 1}                 {p fbmid    m base}
+    RF         rppd  {w 2    l 12.2   h 1 flip 1}          {p fbmid    m base}
     RB         rppd  {w 1    l 3.62   h 1}                 {p bias     m base}
     Rreplica   rppd  {w 1    l 93.1   h 1}                 {p drive    m refbase}
     Rtail      rppd  {w 1    l 30     h 1}                 {p tail     m tailfoot}
     Rfilter    rppd  {w 1    l 0.5}                        {p drive    m bias}
     Rlink      rppd  {w 2    l 0.5}                        {p iref     m nsink}
     Rout       rppd  {w 1    l 3.6}                        {p rfout    m vss}
-    RFB        rppd  {w 4    l 2.9}                        {p fbsw     m fbcol}
-    RBB        rppd  {w 0.5  l 38.6   h 1}                 {p fbbase   m vss}
-    RBC        rppd  {w 0.5  l 9.46   h 1}                 {p fbcol    m vss}
-    RBL        rppd  {w 0.5  l 38.6   h 1}                 {p loadsw   m vss}
-    RLS        rppd  {w 20   l 1.6}                        {p col      m loadmid}
+    RFB        rppd  {w 4    l 2.9    flip 1}              {p fbsw     m fbcol}
+    RBB        rppd  {w 0.5  l 38.6   h 1 flip 1}          {p fbbase   m vss}
+    RBC        rppd  {w 0.5  l 9.46   h 1 flip 1}          {p fbcol    m vss}
+    RBL        rppd  {w 0.5  l 38.6   h 1 flip 1}          {p loadsw   m vss}
+    RLS        rppd  {w 20   l 1.6    flip 1}              {p col      m loadmid}
     Rdelay     rppd  {w 0.5  l 96     h 1}                 {p en_n     m offhold}
 
     C1         cmim  {w 18.4 l 18.4}                       {t rfin     b vss}
@@ -103,10 +103,12 @@ set devices {
 # ------------------------------------------------------------------------------
 # The signal runs west to east along y = 0, the emitter line of the HBT row:
 # rfb and Cb, Q1 in two halves with Qref between them, RL over each half, the
-# collector to Q2, the sink rows under Q2, Cout and rfout. The step network
-# and the feedback lie in the north block, the bias in the south block; both
-# are rows of kit cells with short local straps. x positions are HBT origins
-# (the first emitter's centre).
+# collector to Q2, the sink rows under Q2, Cout and rfout. The feedback branch
+# (CSB, MFB, RFB, CSC) and CF with RF stand above Cb in the west column, the
+# load branch (RLS, CLS, MLS) above Q1, each strapped by hand with via arrays.
+# The step decode lies in the north block and the bias in the south block,
+# rows of kit cells with short local straps. x positions are HBT origins (the
+# first emitter's centre).
 
 set q1a_x        0.0
 set qref_x      24.95
@@ -121,8 +123,8 @@ set msw_x       70.9
 set msw_y      -32.0
 set foot_bars   {{-14.9 -11.1} {-25.4 -21.6}}
 
-# north block: origin of row A, exits of base and col to the west
-set north_x     24.0
+# north block, the step decode: origin of row A
+set north_x     62.0
 set north_y     30.5
 # south block
 set south_x     -2.0
@@ -137,30 +139,15 @@ set south_y    -98.0
 # their group's tap strip, which joins the block's rails below it.
 
 set north_groups {
-    load    n {RLS MLS}
-    switch  n {RBC RFB MFB}
     step_p  p {MP1 MP2}
     step_n  n {MN1 MN2 MCLB MFD MFP MFG}
 }
-set north_strip {
-    RF    -20.0 0
-    RBB    24.0 0
-    RBL    30.0 1
-}
+set north_strip {}
 set north_caps {
-    CSB   -26.0
-    CF    -4.5
-    CLS    10.0
-    CSC    53.0
-    CFG    89.5
-    CSW   106.5
+    CFG   10.0
+    CSW   27.0
 }
-# base-side nets at the bottom and collector-side nets at the top, with the
-# supplies and the control nets between them
 set north_tracks {
-    base                0.4
-    fbbase              0.4
-    fbmid               0.4
     vss                 0.8
     fbgate              0.4
     lowgain             0.4
@@ -168,18 +155,14 @@ set north_tracks {
     nsink               0.4
     switch              0.4
     vdd                 0.8
-    loadsw              0.4
-    fbsw                0.4
-    fbcol               0.4
-    loadmid             0.4
-    col                 0.4
 }
-# nets carried to a hand strap: net, x of the strap
+# hand straps that join the block: net, x, y and level of the strap's end,
+# width of its drop
 set north_exits {
-    base    -7.2
-    col     21.0
-    nsink   53.8
-    lowgain -40.0
+    nsink   53.8  -5.1   1  0.3
+    fbgate  58.3  15.45  1  0.3
+    switch  59.0  38.4   1  0.3
+    lowgain 59.6  {}     0  0
 }
 
 set south_groups {
@@ -279,6 +262,12 @@ proc plate {from to x1 y1 x2 y2} {
     }
 }
 
+proc mim_terminals {inst b} {
+    lassign $b x1 y1 x2 y2
+    terminal $inst.t TopMetal1 [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}]
+    terminal $inst.b Metal5 [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]
+}
+
 # findlabel leaves the box where it was when the label is missing
 proc label_at {inst name} {
     box -9000 -9000 -9000 -9000
@@ -362,6 +351,15 @@ proc draw {inst x y} {
             if {[dict exists $p h]} {
                 select cell $inst
                 rotate 90
+            }
+            # flip = 1 swaps the ends, so that p faces west or south
+            if {[dict exists $p flip]} {
+                select cell $inst
+                if {[dict exists $p h]} {
+                    sideways
+                } else {
+                    upsidedown
+                }
             }
         }
         cmim {
@@ -855,14 +853,31 @@ rect via2 [expr {$qref_x - 0.865}] -0.725 [expr {$qref_x + 0.865}] 0.71
 rect metal3 -3.35 -9.0 53.25 0.77
 plate 3 6 -3.35 -9.0 53.25 0.77
 
-# Q1 base: both ends of each bar down to one Metal1 bus under the vss plate
-set base_bus {-5.6 -5.0}
-foreach ox [list $q1a_x $q1b_x] {
-    foreach x [list [expr {$ox - 0.975}] [expr {$ox + 17.325}]] {
-        rect metal1 $x [lindex $base_bus 0] [expr {$x + 0.3}] -1.02
-    }
+# Q1 base: both ends of each bar down a wide Metal1 column under the vss
+# plate into the base strap south of it, Metal1 to Metal4, fed from Cb's top
+# plate by the tower at its west end. Metal2 breaks for Qref's two lines,
+# which the other levels bridge. The strap keeps 0.6 um from the vss plate
+# and stays off Metal5, under the vss plane, to hold the base capacitance.
+set base_strap {-9.5 -13.0 52.8 -9.6}
+set qref_gap   [list [expr {$qref_x - 2.29}] [expr {$qref_x + 2.29}]]
+lassign $base_strap bx1 by1 bx2 by2
+# the east column keeps its cuts clear of the sink's foot bar below
+foreach {x1 x2} [list -5.2 -0.675  17.325 20.6  29.4 32.575  50.575 52.8] {
+    rect metal1 $x1 $by2 $x2 -1.02
 }
-rect metal1 -7.5 {*}[lrange $base_bus 0 0] 50.875 [lindex $base_bus 1]
+foreach metal {metal1 metal3 metal4} {
+    rect $metal $bx1 $by1 $bx2 $by2
+}
+# Metal2 stops short of the sink's foot bar in the east
+foreach {x1 x2} [list $bx1 [lindex $qref_gap 0]  [lindex $qref_gap 1] 50.25] {
+    rect metal2 $x1 $by1 $x2 $by2
+    rect via1 [expr {$x1 + 0.06}] [expr {$by1 + 0.06}] [expr {$x2 - 0.06}] [expr {$by2 - 0.06}]
+    rect via2 [expr {$x1 + 0.06}] [expr {$by1 + 0.06}] [expr {$x2 - 0.06}] [expr {$by2 - 0.06}]
+}
+rect via3 [expr {$bx1 + 0.06}] [expr {$by1 + 0.06}] [expr {$bx2 - 0.06}] [expr {$by2 - 0.06}]
+foreach inst {Q1a Q1b} ox [list $q1a_x $q1b_x] {
+    terminal $inst.b Metal1 [expr {$ox - 0.975}] -1.26 [expr {$ox + 17.625}] -1.02
+}
 
 # Q1 collectors: Via1 along each bar, a Metal2 plate north to RL's lower end,
 # and a bridge over Qref that carries col to the follower
@@ -1056,15 +1071,14 @@ rect metal6 -30.0 -38.0 -3.35 -27.0
 # Input and output
 # ------------------------------------------------------------------------------
 
-# Cb west of Q1: top plate (base) east to the base bus, bottom plate (rfb)
-# west to the pin
+# Cb west of Q1: top plate (base) east on TopMetal1 onto the tower at the
+# base strap's west end, bottom plate (rfb) west to the pin
 set b [draw Cb $cb_x -25.6]
 lassign $b x1 y1 x2 y2
-rect metal6 [expr {$x2 - 1.6}] -6.5 [expr {$x2 + 3.6}] -4.1
-rect via5 [expr {$x2 + 2.2}] -5.8 [expr {$x2 + 3.2}] -4.8
-rect metal5 [expr {$x2 + 1.8}] -6.0 [expr {$x2 + 3.6}] -4.6
-stack [expr {$x2 + 2.7}] -5.3 0.6 0.6 1 5
-rect metal1 [expr {$x2 + 2.2}] -5.6 -7.0 -5.0
+set tower [list $bx1 $by1 -5.2 -3.0]
+rect metal6 [expr {$x2 - 1.6}] [lindex $tower 1] {*}[lrange $tower 2 3]
+plate 1 6 {*}$tower
+terminal Cb.t TopMetal1 [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}]
 rect metal5 [expr {$x1 - 1.5}] -6.0 [expr {$x1 + 0.7}] -4.0
 set rfb_pin [list [expr {$x1 - 1.4}] -5.0]
 
@@ -1076,11 +1090,11 @@ set rfin_pin [list [expr {$x1 - 1.4}] -40.2]
 rect metal5 [expr {$x2 - 0.7}] -36.5 -28.0 -33.5
 plate 5 6 -30.0 -36.5 -28.0 -33.5
 
-# RB beside the base bus, lying in the direction of its replica
-set b [draw RB -6.2 -8.6]
+# RB under the base strap, lying in the direction of its replica
+set b [draw RB 0.0 -17.0]
 lassign [label_at RB R1] bias_x bias_y
 lassign [label_at RB R2] rb_base_x rb_base_y
-rect metal1 [expr {$rb_base_x - 0.2}] $rb_base_y [expr {$rb_base_x + 0.2}] [lindex $base_bus 0]
+rect metal1 [expr {$rb_base_x - 0.15}] $rb_base_y [expr {$rb_base_x + 0.15}] [expr {$by1 + 0.5}]
 rect metal2 [expr {$bias_x - 0.3}] -40.0 [expr {$bias_x + 0.3}] [expr {$bias_y + 0.2}]
 
 # Qref's collector and base run south on Metal2 to the bias block
@@ -1096,6 +1110,7 @@ rect metal2 [expr {$qref_x - 2.05}] -1.26 [expr {$qref_x - 1.35}] -1.02
 # plate, bottom plate (rfout) east to the pin and down to Rout
 set b [draw Cout $cout_x -50.0]
 lassign $b x1 y1 x2 y2
+mim_terminals Cout $b
 plate 3 6 122.0 -3.4 127.9 0.77
 rect metal6 127.9 -3.4 [expr {$x1 + 1.6}] 0.77
 rect metal5 [expr {$x2 - 0.7}] -21.0 [expr {$x2 + 1.5}] -19.0
@@ -1107,6 +1122,257 @@ rect metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x1 + 0.7}] [expr {$y + 0
 lassign [label_at Rout R2] x y
 rect metal2 113.5 [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 plate 2 6 113.5 [expr {$y - 1.0}] 115.5 [expr {$y + 1.0}]
+
+# ------------------------------------------------------------------------------
+# Collector plate
+# ------------------------------------------------------------------------------
+# Metal3 to Metal5 over Q1's collector plates, a TopMetal1 pad over the row
+# and a Metal3 and Metal4 corridor north between RL's halves to RLS. The pad
+# feeds the TopMetal2 strap to CSC and CF in the west column.
+
+set col_plate {-0.925 1.4 9.0 5.3}
+set col_pad   {-3.0 2.45 9.0 8.6}
+set corridor  {13.6 34.0 19.1}
+lassign $col_plate cx1 cy1 cx2 cy2
+lassign $corridor kx1 kx2 ky2
+rect via2 [expr {$cx1 + 0.06}] 1.46 [expr {$cx2 - 0.06}] 5.24
+rect via2 [expr {$kx1 + 0.06}] 1.46 17.515 5.24
+rect via2 17.7 3.06 32.2 3.54
+rect via2 32.385 1.46 [expr {$kx2 - 0.06}] 5.24
+foreach metal {metal3 metal4 metal5} {
+    rect $metal $cx1 $cy1 $cx2 $cy2
+}
+rect via3 [expr {$cx1 + 0.06}] [expr {$cy1 + 0.06}] [expr {$cx2 - 0.06}] [expr {$cy2 - 0.06}]
+rect via4 [expr {$cx1 + 0.06}] [expr {$cy1 + 0.06}] [expr {$cx2 - 0.06}] [expr {$cy2 - 0.06}]
+rect metal6 {*}$col_pad
+rect via5 [expr {$cx1 + 0.5}] [expr {[lindex $col_pad 1] + 0.5}] [expr {$cx2 - 0.5}] [expr {$cy2 - 0.5}]
+foreach metal {metal3 metal4} {
+    rect $metal $kx1 $cy1 $kx2 $cy2
+    rect $metal 16.0 $cy2 30.0 $ky2
+}
+rect via3 [expr {$kx1 + 0.06}] [expr {$cy1 + 0.06}] [expr {$kx2 - 0.06}] [expr {$cy2 - 0.06}]
+rect via3 16.06 [expr {$cy2 + 0.4}] 29.94 [expr {$ky2 - 0.06}]
+
+# ------------------------------------------------------------------------------
+# Feedback branches, west column
+# ------------------------------------------------------------------------------
+# CSB stands on Cb, whose top plate it shares on TopMetal1; CSC and CF share
+# the collector on TopMetal1 above it. MFB lies under CSB and RFB under CSC,
+# so each reaches its MIM's bottom plate straight up through via arrays; RF
+# lies under CF with its base end out to the east. The bleeds lie under the
+# MIMs and return to vss on a Metal3 spine beside CF.
+
+# the head of a resistor at its label: Metal1 box across the head
+proc res_head {inst label} {
+    global size
+    lassign [label_at $inst $label] x y
+    set half [expr {[dict get $size($inst) w] / 2.0 - 0.05}]
+    if {[dict exists $size($inst) h]} {
+        return [list [expr {$x - 0.1}] [expr {$y - $half}] [expr {$x + 0.1}] [expr {$y + $half}]]
+    }
+    return [list [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]]
+}
+
+# metal from a resistor head outward by "reach", levels 1 to "top" with via
+# arrays; Via1 stays 0.4 um clear of the label so that it misses the cell's
+# own row of cuts under the head
+proc head_tower {inst label reach top} {
+    global size via_names metal_names
+    lassign [res_head $inst $label] x1 y1 x2 y2
+    lassign [label_at $inst $label] lx ly
+    lassign [bbox $inst] bx1 by1 bx2 by2
+    if {[dict exists $size($inst) h]} {
+        set sign [expr {$lx > ($bx1 + $bx2) / 2.0 ? 1 : -1}]
+        set far [expr {$lx + $sign * ($reach + 0.1)}]
+        set box [list [expr {min($x1, $far)}] $y1 [expr {max($x2, $far)}] $y2]
+        set cuts [list [expr {min($lx + $sign * 0.4, $far)}] $y1 [expr {max($lx + $sign * 0.4, $far)}] $y2]
+    } else {
+        set sign [expr {$ly > ($by1 + $by2) / 2.0 ? 1 : -1}]
+        set far [expr {$ly + $sign * ($reach + 0.1)}]
+        set box [list $x1 [expr {min($y1, $far)}] $x2 [expr {max($y2, $far)}]]
+        set cuts [list $x1 [expr {min($ly + $sign * 0.4, $far)}] $x2 [expr {max($ly + $sign * 0.4, $far)}]]
+    }
+    lassign $box x1 y1 x2 y2
+    for {set level 1} {$level <= $top} {incr level} {
+        rect [dict get $metal_names $level] $x1 $y1 $x2 $y2
+    }
+    lassign $cuts cx1 cy1 cx2 cy2
+    rect via1 [expr {$cx1 + 0.06}] [expr {$cy1 + 0.06}] [expr {$cx2 - 0.06}] [expr {$cy2 - 0.06}]
+    for {set level 2} {$level < $top} {incr level} {
+        set inset [expr {$level == 5 ? 0.5 : 0.06}]
+        rect [dict get $via_names $level] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+    return $box
+}
+
+# a bleed's ends: p up to its MIM's bottom plate, m on Metal2 east to the
+# spine at via_x; the end pads of a 0.5 um resistor are under the Metal2 area
+# rule
+proc bleed {inst x y via_x} {
+    draw $inst $x $y
+    lassign [label_at $inst R1] px py
+    lassign [label_at $inst R2] mx my
+    rect metal2 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
+    stack $px $py 0.4 0.4 2 5
+    rect metal2 [expr {$mx - 0.2}] [expr {$my - 0.3}] [expr {$via_x + 0.3}] [expr {$my + 0.3}]
+    rect via2 [expr {$via_x - 0.2}] [expr {$my - 0.2}] [expr {$via_x + 0.2}] [expr {$my + 0.2}]
+}
+
+set spine {-5.6 -5.0}
+set csb [draw CSB $cb_x 17.4]
+set csc [draw CSC $cb_x 41.6]
+set cf  [draw CF -14.5 41.6]
+foreach inst {CSB CSC CF} b [list $csb $csc $cf] {
+    mim_terminals $inst $b
+}
+# base from Cb's plate into CSB's, collector from CF's into CSC's
+rect metal6 -50.2 14.6 -32.4 18.4
+rect metal6 -17.3 42.4 -13.5 53.0
+
+# vss spine onto the vss plate
+lassign $spine sx1 sx2
+rect metal3 $sx1 -0.5 $sx2 56.0
+rect metal3 $sx1 -0.5 -3.0 0.5
+
+# MFB: drains north on Metal2 to RFB, sources south to a bar whose tower
+# rises into CSB; no metal of one side lies over the other's columns, which
+# would add to the switch's off capacitance across the branch
+set b [draw MFB -36.0 28.5]
+lassign [mos_columns MFB $b] columns low high
+lassign $b mx1 my1 mx2 my2
+set drain_bar [list [expr {$my2 + 0.35}] [expr {$my2 + 0.95}]]
+set source_bar [list [expr {$low - 2.2}] [expr {$low - 0.5}]]
+foreach column $columns {
+    lassign $column cx net
+    set x1 [expr {$cx - 0.13}]
+    set x2 [expr {$cx + 0.13}]
+    terminal MFB.[expr {$net eq "fbsw" ? "d" : "s"}] Metal1 $x1 $low $x2 $high
+    # drains on Metal2 over the upper half, sources over the lower half
+    set mid [expr {($low + $high) / 2.0}]
+    if {$net eq "fbsw"} {
+        rect via1 $x1 [expr {$mid + 0.22}] $x2 [expr {$high - 0.06}]
+        rect metal2 $x1 [expr {$mid + 0.12}] $x2 [lindex $drain_bar 1]
+    } else {
+        rect via1 $x1 [expr {$low + 0.06}] $x2 [expr {$mid - 0.22}]
+        rect metal2 $x1 [lindex $source_bar 1] $x2 [expr {$mid - 0.12}]
+    }
+}
+rect metal2 $mx1 {*}[lrange $drain_bar 0 0] $mx2 [lindex $drain_bar 1]
+plate 2 5 [expr {$mx1 - 1.0}] [lindex $source_bar 0] [expr {$mx2 + 1.0}] [lindex $source_bar 1]
+# gate bar east, then fbgate on Metal1 under Cb and the HBT row to the decode
+rect metal1 $mx1 [expr {$my2 - 0.23}] $mx2 [expr {$my2 - 0.07}]
+rect metal1 $mx2 [expr {$my2 - 0.23}] -30.7 [expr {$my2 - 0.07}]
+rect metal1 -31.0 15.3 -30.7 [expr {$my2 - 0.07}]
+rect metal1 -31.0 15.3 58.45 15.6
+# substrate tie west of MFB, on Metal2 to the spine
+set tx [expr {$mx1 - 3.0}]
+rect psd $tx $my1 [expr {$tx + 1.0}] $my2
+rect psc [expr {$tx + 0.3}] [expr {$my1 + 0.2}] [expr {$tx + 0.7}] [expr {$my2 - 0.2}]
+rect metal1 [expr {$tx + 0.2}] [expr {$my1 + 0.1}] [expr {$tx + 0.8}] [expr {$my2 - 0.1}]
+rect via1 [expr {$tx + 0.25}] [expr {$my1 + 0.15}] [expr {$tx + 0.75}] [expr {$my2 - 0.15}]
+rect metal2 [expr {$tx + 0.2}] 24.5 [expr {$tx + 0.8}] [expr {$my2 - 0.1}]
+rect metal2 [expr {$tx + 0.2}] 24.5 $sx2 25.1
+rect via2 [expr {$sx1 + 0.1}] 24.6 [expr {$sx2 - 0.1}] 25.0
+
+# RFB: p down to MFB's drains, m up into CSC
+set b [draw RFB [expr {($mx1 + $mx2) / 2.0 - 2.2}] 42.6]
+lassign [res_head RFB R1] hx1 hy1 hx2 hy2
+terminal RFB.p Metal1 $hx1 $hy1 $hx2 $hy2
+rect metal2 $hx1 [lindex $drain_bar 0] $hx2 $hy2
+lassign [res_head RFB R2] hx1 hy1 hx2 hy2
+terminal RFB.m Metal1 $hx1 $hy1 $hx2 $hy2
+head_tower RFB R2 1.5 5
+
+# RF: p up into CF, m east and on Metal2 down to the base strap
+set b [draw RF -12.8 43.0]
+head_tower RF R1 1.2 5
+lassign [label_at RF R2] rx ry
+rect metal2 -2.3 [expr {$ry - 0.2}] [expr {$rx + 0.2}] [expr {$ry + 0.2}]
+rect metal2 -2.3 [expr {$by2 - 0.3}] -1.9 [expr {$ry + 0.2}]
+
+# bleeds
+bleed RBB -50.5 19.0 [expr {($sx1 + $sx2) / 2.0}]
+bleed RBC -28.0 55.0 [expr {($sx1 + $sx2) / 2.0}]
+
+# collector on TopMetal2 from the pad over Q1 to a tab on CSC's north edge
+lassign $csc x1 y1 x2 y2
+rect metal6 -45.0 [expr {$y2 - 1.0}] -20.0 [expr {$y2 + 4.0}]
+rect via6 -44.5 [expr {$y2 + 0.2}] -20.5 [expr {$y2 + 3.5}]
+rect metal7 -45.0 [expr {$y2 - 0.5}] 5.0 [expr {$y2 + 4.0}]
+rect metal7 -3.0 [lindex $col_pad 1] 5.0 [expr {$y2 + 4.0}]
+rect via6 -2.5 [expr {[lindex $col_pad 1] + 0.5}] 4.5 [expr {[lindex $col_pad 3] - 0.5}]
+
+# ------------------------------------------------------------------------------
+# Load branch
+# ------------------------------------------------------------------------------
+# RLS at the top of the collector corridor, its far end up into CLS's top
+# plate, MLS under CLS with its drains straight up into the bottom plate and
+# its sources east into the vss tower, which returns on TopMetal2 to Q1's vss
+# plate.
+
+set vss_tower {49.1 20.0 53.0 38.0}
+
+set b [draw RLS 12.0 19.0]
+lassign [res_head RLS R1] hx1 hy1 hx2 hy2
+terminal RLS.p Metal1 $hx1 $hy1 $hx2 $hy2
+head_tower RLS R1 1.7 4
+lassign [res_head RLS R2] hx1 hy1 hx2 hy2
+terminal RLS.m Metal1 $hx1 $hy1 $hx2 $hy2
+lassign [head_tower RLS R2 1.7 6] tx1 ty1 tx2 ty2
+set cls [draw CLS 7.0 [expr {$ty2 + 0.65}]]
+mim_terminals CLS $cls
+rect metal6 $tx1 $ty1 $tx2 [expr {[lindex $cls 1] + 1.8}]
+
+bleed RBL 8.0 25.6 [expr {[lindex $vss_tower 0] + 0.6}]
+
+# MLS: drains north to a bar whose tower rises into CLS, sources south to
+# the vss bar over a substrate tie, as MFB
+set b [draw MLS 40.0 32.0]
+lassign [mos_columns MLS $b] columns low high
+lassign $b mx1 my1 mx2 my2
+set source_bar [list [expr {$low - 3.2}] [expr {$low - 0.6}]]
+set drain_bar [list [expr {$my2 + 0.35}] [expr {$my2 + 3.35}]]
+foreach column $columns {
+    lassign $column cx net
+    set x1 [expr {$cx - 0.13}]
+    set x2 [expr {$cx + 0.13}]
+    terminal MLS.[expr {$net eq "loadsw" ? "d" : "s"}] Metal1 $x1 $low $x2 $high
+    # each side's Metal2 covers two thirds of its columns, from its own end
+    set third [expr {($high - $low) / 3.0}]
+    if {$net eq "loadsw"} {
+        rect via1 $x1 [expr {$low + $third + 0.1}] $x2 [expr {$high - 0.06}]
+        rect metal2 $x1 [expr {$low + $third}] $x2 [lindex $drain_bar 1]
+    } else {
+        rect via1 $x1 [expr {$low + 0.06}] $x2 [expr {$high - $third - 0.1}]
+        rect metal2 $x1 [lindex $source_bar 1] $x2 [expr {$high - $third}]
+    }
+}
+plate 2 5 [expr {$mx1 - 0.5}] {*}[lrange $drain_bar 0 0] [expr {$mx2 + 0.5}] [lindex $drain_bar 1]
+lassign $source_bar sy1 sy2
+foreach metal {metal2 metal3} {
+    rect $metal [expr {$mx1 - 0.1}] $sy1 [lindex $vss_tower 0] $sy2
+}
+rect via2 [expr {$mx1 - 0.04}] [expr {$sy1 + 0.06}] [expr {[lindex $vss_tower 0] - 0.06}] [expr {$sy2 - 0.06}]
+rect psd [expr {$mx1 + 0.2}] [expr {$sy1 + 0.3}] [expr {$mx2 - 0.2}] [expr {$sy1 + 1.3}]
+rect psc [expr {$mx1 + 0.4}] [expr {$sy1 + 0.6}] [expr {$mx2 - 0.4}] [expr {$sy1 + 1.0}]
+rect metal1 [expr {$mx1 + 0.3}] [expr {$sy1 + 0.5}] [expr {$mx2 - 0.3}] [expr {$sy1 + 1.1}]
+rect via1 [expr {$mx1 + 0.35}] [expr {$sy1 + 0.55}] [expr {$mx2 - 0.35}] [expr {$sy1 + 1.05}]
+# gate bar east to the decode
+rect metal1 $mx1 [expr {$my2 - 0.23}] $mx2 [expr {$my2 - 0.07}]
+rect metal1 $mx2 [expr {$my2 - 0.23}] 59.15 [expr {$my2 - 0.07}]
+rect metal1 58.7 [expr {$my2 - 0.4}] 59.3 [expr {$my2 + 0.1}]
+
+# vss tower and its TopMetal2 return
+lassign $vss_tower vx1 vy1 vx2 vy2
+# Metal2 to Metal5 reach 0.3 um further west, TopMetal1 keeps its space to
+# CLS's plate
+plate 2 5 [expr {$vx1 - 0.3}] $vy1 $vx2 $vy2
+rect metal6 $vx1 $vy1 $vx2 $vy2
+rect via5 [expr {$vx1 + 0.5}] [expr {$vy1 + 0.5}] [expr {$vx2 - 0.5}] [expr {$vy2 - 0.5}]
+rect via6 [expr {$vx1 + 0.5}] [expr {$vy1 + 0.5}] [expr {$vx2 - 0.5}] [expr {$vy2 - 0.5}]
+rect metal7 40.0 -9.0 57.5 $vy2
+rect via6 40.5 -8.5 52.75 0.27
 
 # ------------------------------------------------------------------------------
 # Local blocks and their links
@@ -1121,8 +1387,7 @@ rect metal5 [expr {$x2 + 1.8}] -80.6 -7.6 -79.4
 rect metal5 [expr {$x2 - 0.7}] -94.0 [expr {$x2 + 3.5}] -92.0
 plate 5 6 [expr {$x2 + 1.5}] -94.0 [expr {$x2 + 3.5}] -92.0
 
-set north [block north $north_x $north_y $north_groups $north_strip $north_caps $north_tracks \
-    [list base -7.2 -5.3 1 0.4  col 21.0 3.3 2 0.4  nsink 53.8 -5.1 1 0.3  lowgain -40.0 {} 0 0]]
+set north [block north $north_x $north_y $north_groups $north_strip $north_caps $north_tracks $north_exits]
 set south [block south $south_x $south_y $south_groups $south_strip $south_caps $south_tracks \
     [list refcol [expr {$qref_x + 1.65}] -40.0 2 0.6  refbase [expr {$qref_x - 1.75}] -40.0 2 0.4 \
           bias $bias_x -40.0 2 0.4  bias -8.0 -80.0 5 0.4  reffoot 119.0 -7.8 4 0.4 \
@@ -1132,11 +1397,10 @@ set south [block south $south_x $south_y $south_groups $south_strip $south_caps 
 stack 123.0 -26.6 0.4 0.4 1 5
 
 # north block supplies: its vdd rail meets the main vdd rail; its vss rail
-# reaches the Q1 vss stack on Metal4
+# runs west under the load branch's TopMetal2 return
 lassign [dict get $north rail vss] rx1 ry1 rx2 ry2
-rect metal4 14.0 0.0 17.0 [expr {$ry2 - 0.2}]
-plate 4 6 14.0 [expr {$ry1 + 0.2}] 17.0 [expr {$ry2 - 0.2}]
-rect metal6 14.0 $ry1 $rx1 $ry2
+rect metal6 [lindex $vss_tower 0] $ry1 $rx1 $ry2
+rect via6 [expr {[lindex $vss_tower 0] + 0.5}] [expr {$ry1 + 0.5}] [expr {[lindex $vss_tower 2] - 0.5}] [expr {$ry2 - 0.5}]
 
 # south block supplies: vss up the east side to the vss plane, vdd on
 # TopMetal1 up to Cout and on Metal4 under Cout to the vdd rail
@@ -1171,6 +1435,14 @@ port_label rfout  metal5 {*}$rfout_pin
 # outside connection meets each rail where its heaviest current enters
 port_label vdd    metal6 50.0 14.6
 port_label vss    metal6 25.0 -10.0
+# Magic's resistance extraction gives HBT terminals no resistance and hangs
+# them where the net starts, which is a plain label where there is one. The
+# labels below put that start on Q1's base feed, Q1's collector and Q2's
+# emitters.
+foreach {net layer x y} {base metal1 18.7 -1.9  col metal2 25.0 3.3  emitter metal3 91.0 -1.3} {
+    box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c $layer
+}
 foreach {blockname net} {south en north lowgain south iref} {
     set ends [dict get [set $blockname] ends $net]
     port_label $net metal4 {*}$ends
@@ -1179,30 +1451,6 @@ foreach {blockname net} {south en north lowgain south iref} {
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
-
-
-# terminals of the signal paths
-proc res_head {inst label} {
-    global size
-    lassign [label_at $inst $label] x y
-    set half [expr {[dict get $size($inst) w] / 2.0 - 0.05}]
-    if {[dict exists $size($inst) h]} {
-        return [list [expr {$x - 0.1}] [expr {$y - $half}] [expr {$x + 0.1}] [expr {$y + $half}]]
-    }
-    return [list [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]]
-}
-foreach inst {Cb CSB CSC CLS} {
-    lassign [bbox $inst] x1 y1 x2 y2
-    terminal $inst.t TopMetal1 [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}]
-    terminal $inst.b Metal5 [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]
-}
-foreach inst {RLS RFB} {
-    terminal $inst.p Metal1 {*}[res_head $inst R1]
-    terminal $inst.m Metal1 {*}[res_head $inst R2]
-}
-foreach inst {Q1a Q1b} ox [list $q1a_x $q1b_x] {
-    terminal $inst.b Metal1 [expr {$ox - 0.975}] -1.26 [expr {$ox + 17.625}] -1.02
-}
 
 set out [open lna_core_terminals.txt w]
 puts $out "# terminal boxes of lna_core: name, layer, x1 y1 x2 y2 in um"
