@@ -12,11 +12,11 @@
 # finger so that it can be interleaved with its partner. A MOS with raised = 1
 # gets its gate contact lifted clear of the diffusion, because the generator
 # puts it too close to the contacts of a 0.15 um finger. A MOS with bare = 1
-# keeps its source and drain on Metal1 alone; under = d (or s) joins those
-# columns below the device; foot = 1 gives its sources on a supply cuts down
-# the column and a wide drop, for a foot that carries a reference current.
-# RL is drawn as two parallel halves, one over each
-# half of Q1, which LVS merges. A MIM's first terminal is its top plate.
+# keeps its source and drain on Metal1 alone; foot = 1 gives its sources on a
+# supply cuts down the column and a wide drop, for a foot that carries a
+# reference current. A resistor with flip = 1 is drawn with its ends swapped.
+# RL is drawn as two parallel halves, one over each half of Q1, which LVS
+# merges. A MIM's first terminal is its top plate.
 
 set devices {
     Q1a        npn   {nx 10}                               {c col      b base     e vss}
@@ -63,8 +63,8 @@ set devices {
     Msw        nmos  {w 240  l 0.13  ng 48 bare 1}         {d sinkfoot g en       s vss}
     Mref       nmos  {w 10   l 0.5   ng 2 split 1 bare 1}  {d nsink    g nsink    s reffoot}
 
-    MFB        nmos  {w 20   l 0.13  ng 4 bare 1 under d}  {d fbsw     g fbgate   s fbbase}
-    MLS        nmos  {w 72   l 0.13  ng 12 bare 1 under d} {d loadsw   g switch   s vss}
+    MFB        nmos  {w 20   l 0.13  ng 4 bare 1}          {d fbsw     g fbgate   s fbbase}
+    MLS        nmos  {w 72   l 0.13  ng 12 bare 1}         {d loadsw   g switch   s vss}
     MN1        nmos  {w 1    l 0.13  ng 1}                 {d lowgainb g lowgain  s vss}
     MN2        nmos  {w 2    l 0.13  ng 1}                 {d switch   g lowgainb s vss}
     MFD        nmos  {w 8    l 0.13  ng 2}                 {d vdd      g switch   s fbgate}
@@ -436,8 +436,6 @@ proc mos_pins {name b} {
             terminal $base.$side Metal1 [expr {$x - 0.1}] [expr {$y - 0.3}] [expr {$x + 0.1}] [expr {$y + 0.3}]
         }
     }
-    set finger [expr {[dict get $p w] / [dict get $p ng]}]
-    set strap [expr {[lindex $b 1] - 0.5}]
     foreach column $columns {
         lassign $column x net
         # Metal2 stub below each column keeps short columns above the M2 area rule
@@ -447,22 +445,8 @@ proc mos_pins {name b} {
             rect metal2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
         }
         rect metal1 [expr {$x - 0.1}] [expr {$y - 0.62}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        if {[dict exists $p under] && $net eq [dict get $terms [dict get $p under]]} {
-            set low [expr {$y - $finger / 2.0 + 0.35}]
-            rect via1 [expr {$x - 0.1}] [expr {$low - 0.16}] [expr {$x + 0.1}] [expr {$low + 0.16}]
-            rect metal2 [expr {$x - 0.1}] [expr {$low + 0.16}] [expr {$x + 0.1}] $strap
-            lappend under $x
-            continue
-        }
         pin $net [expr {[dict exists $p bare] ? 1 : 2}] $x $y $drop_mos \
             [expr {[dict exists $p foot] ? $low : {}}]
-    }
-    if {[info exists under]} {
-        set net [dict get $terms [dict get $p under]]
-        set first [expr {[lindex $under 0] - 0.1}]
-        set exit [expr {[lindex $b 2] + 0.6}]
-        rect metal2 $first [expr {$strap - 0.15}] [expr {$exit + 0.2}] [expr {$strap + 0.15}]
-        pin $net 2 $exit $strap 0.3
     }
     if {[dict exists $p raised]} {
         set gx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
