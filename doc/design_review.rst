@@ -287,10 +287,10 @@ The sp, stability, noise, wake, breakdown, loop and start-up benches of the
 sign-off (not the model and power benches, and no mismatch samples) were run
 at the crossings that the specification's ranges allow
 and the five corners leave out, with ``make crossings``
-(crossings/lna_crossings.toml) on commit 0e5d6fa, on the extraction of the
-redrawn core as in the sign-off. It ended SIGNOFF PASS: every row was met, so
-no case was added to the project's own rows. The table below lists the
-figures of that run, which replace those of the first drawn core.
+(crossings/lna_crossings.toml) on commit 889f3aa, on the extraction of the
+core as in the sign-off. It ended SIGNOFF PASS: every row was met, so no case
+was added to the project's own rows. The table below lists the figures of
+that run.
 
 .. list-table::
    :header-rows: 1
@@ -304,87 +304,87 @@ figures of that run, which replace those of the first drawn core.
      - ff, wcs passives, 85 C
      - Limit
    * - S21 lowest (dB)
-     - 16.75
-     - 15.59
-     - 17.44
-     - 15.42
-     - 17.86
+     - 16.51
+     - 15.35
+     - 17.20
+     - 15.17
+     - 17.62
      - at least 14
    * - S11 high gain highest (dB)
-     - -13.7
+     - -14.2
+     - -14.5
      - -14.9
-     - -14.4
-     - -12.8
-     - -15.5
+     - -13.3
+     - -15.2
      - at most -8
    * - S11 low gain highest (dB)
-     - -16.2
-     - -17.7
-     - -15.0
-     - -16.6
-     - -15.8
+     - -15.9
+     - -18.4
+     - -14.8
+     - -17.5
+     - -16.0
      - at most -8
    * - Gain step (dB)
-     - 10.44
-     - 9.61
-     - 10.87
-     - 9.97
-     - 10.46
+     - 10.40
+     - 9.52
+     - 10.83
+     - 9.91
+     - 10.39
      - 8 to 12
    * - NF highest (dB)
-     - 2.70
-     - 2.96
-     - 1.89
-     - 2.26
-     - 2.54
+     - 2.69
+     - 2.94
+     - 1.88
+     - 2.24
+     - 2.52
      - at most 4.5
    * - mu lowest, high gain
-     - 1.104
-     - 1.087
-     - 1.112
-     - 1.099
+     - 1.102
+     - 1.086
+     - 1.110
+     - 1.098
      - 1.100
      - above 1
    * - mu lowest, low gain
-     - 1.112
-     - 1.093
-     - 1.120
-     - 1.107
+     - 1.110
+     - 1.091
+     - 1.118
+     - 1.105
      - 1.100
      - above 1
    * - Wake, high gain (ns)
      - 33
-     - 37
+     - 38
      - 42
-     - 42
+     - 43
      - 44
      - at most 200
    * - Wake, low gain (ns)
-     - 29
+     - 30
      - 38
      - 36
      - 39
      - 39
      - at most 200
    * - Start-up gain (dB)
-     - 17.66
-     - 16.80
-     - 18.32
-     - 16.38
-     - 18.96
+     - 17.47
+     - 16.59
+     - 18.13
+     - 16.19
+     - 18.76
      - at least 14
    * - Servo phase margin (deg)
-     - 55.6
-     - 65.2
-     - 60.8
-     - 60.4
-     - 62.0
+     - 55.4
+     - 65.0
+     - 60.6
+     - 60.2
+     - 61.9
      - at least 45
    * - sg13_lv gate to channel at 1.575 V (V)
      - 1.633
      - 1.616
      - 1.621
-     - 1.618
+     - 1.616
      - 1.624
      - at most 1.65
    * - HBT Vce highest at 1.575 V (V)
@@ -392,7 +392,7 @@ figures of that run, which replace those of the first drawn core.
      - 1.590
      - 1.591
      - 1.591
-     - 1.591
+     - 1.592
      - at most 1.6
    * - Avalanche loop at 1.575 V
      - 0.037
@@ -402,11 +402,11 @@ figures of that run, which replace those of the first drawn core.
      - 0.035
      - at most 0.1
    * - Vbe held off in power-down, highest (V)
-     - 0.200
-     - 0.218
-     - 0.200
-     - 0.204
-     - 0.213
+     - 0.203
+     - 0.221
+     - 0.203
+     - 0.206
+     - 0.217
      - at most 0.3
 
 The breakdown figures are taken at 1.575 V at every crossing, as the row
@@ -667,13 +667,13 @@ signoff/lna_core.toml`` and ``signoff run signoff/lna.toml`` on commit
        line against section 2.15 of the SG13G2 Process Specification with
        two times margin, and each path's resistance against its budget. The
        RC extraction was tried again on the redrawn core (``make rc``).
-     - tests/test_current_check.py (93 known-answer tests, among them a
+     - tests/test_current_check.py (known-answer tests, among them a
        single cut per level failing, the same path with an array passing,
        a narrowed strap failing, a doubled resistance reading double, a
        missing layer, net or label and a garbled GDS failing). The RC
-       extraction still shows artefacts (doc/failures.rst 8.7), so it is
-       the 'tool:' row rc_extraction of signoff/pending, with this check
-       standing in.
+       extraction's large elements lie in parallel with low-resistance
+       paths (doc/failures.rst 8.7), and its rows are judged in
+       signoff/lna_rc.toml (RV26).
    * - RV5
      - Rows function and function_typical took the settled gain from the
        run that starts enabled, not from the enable edge.
@@ -683,14 +683,20 @@ signoff/lna_core.toml`` and ``signoff run signoff/lna.toml`` on commit
      - tests/test_envelope.py::test_wake_gain_comes_from_the_end_of_the_enable_run.
        Rows function and function_typical: 16.01 to
        19.33 dB over the corners, 17.70 dB at tt.
+   * - RV26
+     - One cut a level fed Q1's base (43.2 ohm) and the step branches (292,
+       169 ohm), hidden by the capacitance extraction.
+     - serious
+     - Via arrays, hand-drawn branches (doc/failures.rst 8.11).
+     - ``make rules`` 0.866, 8.0, 2.25 ohm; signoff/lna_rc.toml met.
 
 The resistance budget was set on the schematic before the layout was drawn.
-The budget bench (benches/budget.sp, ``make budget``) places a series
-resistance in each DC path and reads S21 and the follower's headroom. The
-table below is from ``signoff sim signoff/lna.toml budget --corner
-slow_hot,slow_cold,fast_hot --schematic`` on commit 62cb82e, with each
-resistance alone and then all at once. The currents are the bench's own at
-fast_hot.
+The budget benches (benches/budget.sp and benches/budget_noise.sp, ``make
+budget``) place a series resistance in each DC path and in each signal path
+and read S21, NF, the gain step and the follower's headroom. The tables below
+are from ``make budget`` (schematic, slow_hot, slow_cold and fast_hot) on
+commit 21fefb8, with each resistance alone and then every one at once. The
+currents are the bench's own at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -719,17 +725,45 @@ fast_hot.
    * - vdd pin
      - 15.19
      - 0.3
-     - 0.031
+     - 0.030
    * - vss pin
      - 15.31
      - 0.1
      - -0.013
-   * - All at once
-     -
-     -
-     - 0.061 (0.063 at slow_cold, 0.066 at fast_hot)
 
-All at once, the follower's emitter falls from 0.2757 V to 0.2741 V at
+The signal paths carry no DC. A series element of a branch may sit anywhere
+in it, so the bench puts the base feed in lna_gain's rfb pin, the RFB branch
+in lna_step's base pin and the RLS branch in lna_step's vss pin. Their costs
+at slow_hot are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Path
+     - Budget (ohm)
+     - S21 cost (dB)
+     - NF cost (dB)
+     - Gain step change (dB)
+   * - Base feed, Cb's top plate to Q1's base
+     - 0.9
+     - 0.091
+     - 0.085
+     - 0.000
+   * - RFB branch, 10 % of RFB
+     - 20
+     - 0.003
+     - 0.001
+     - -0.214
+   * - RLS branch, 10 % of RLS
+     - 2.4
+     - -0.004
+     - 0.000
+     - -0.191
+
+Every budget at once costs 0.150 dB of S21 at slow_hot (0.158 dB at
+slow_cold and 0.152 dB at fast_hot) and 0.085 dB of NF (0.064 and 0.091 dB).
+With them, the follower's emitter falls from 0.2757 V to 0.2741 V at
 slow_cold, and the sink's margin above saturation from 0.1239 V to 0.1209 V.
 RL's resistance raises the load, so its cost is a small gain.
 

@@ -588,14 +588,14 @@ on commit d0a5a30).
 8.7 Resistance extraction of the redrawn core
 ---------------------------------------------
 
-Magic's resistance extraction (``make rc``) was tried again on the redrawn
-core. On commit 0e5d6fa it joins pieces of vss by up to 5.9e10 ohm, leaves 25
-pieces floating, and puts up to 45 kohm inside the follower's emitter plate
-and 90 kohm inside the vdd rail, and it gives S21 of 13.32 dB at tt. Every
-one of these straps is solid metal with via arrays, so the figures are
-artefacts of the extraction. The sign-off stays on the capacitance
-extraction, the own current check stands in, and the extraction is a 'tool:'
-row of signoff/pending.
+On commit 0e5d6fa Magic's resistance extraction (``make rc``) read S21 of
+13.32 dB at tt and 11.59 dB at slow_hot, with a 5.1 dB gain step. Its netlist
+holds single resistors of 1e4 to 1e10 ohm, which were read as open straps,
+and the extraction was set aside as a 'tool:' row of signoff/pending. Those
+elements come from the star-mesh reduction and lie in parallel with
+low-resistance paths. Solved as a network, the same extraction gave 44 ohm
+from Cb's top plate to Q1's base and 40 to 60 ohm on each net of the step
+network, which is what the figures showed (8.11).
 
 8.8 Fault patches read as new files
 -----------------------------------
@@ -630,3 +630,55 @@ cuts, so no cluster on the sink return reached 19 cuts, although every cut
 was at 0.07 of its rating. The source columns now drop to the plate over
 Msw's ptap, whose arrays join them, and the sink return crosses Via1 to Via4
 in clusters of 180 cuts (``make rules`` on commit 0e5d6fa).
+
+8.11 Signal paths through one cut a level
+-----------------------------------------
+
+The base feed and the step network of the redrawn core were drawn with 0.2
+to 0.6 um drops and one via cut a level, because the current check judged DC
+paths only and the capacitance extraction carries no wiring resistance. On
+the core of commit 739303e the check, extended to the signal paths, read 43.2
+ohm from Cb's top plate to Q1's base bars, 292 ohm along the RFB branch (RFB
+is 200 ohm) and 169 ohm along the RLS branch (RLS is 24 ohm), 64.5 ohm of it
+in the 0.4 um collector strap to RLS. The configuration on the resistance
+extraction, signoff/lna_rc.toml, read S21 of 11.59 dB and NF of 6.09 dB at
+slow_hot and a gain step of 4.66 to 5.51 dB. The base feed now runs through
+via arrays into a strap south of the vss plate, and the two step branches are
+drawn by hand under their MIMs, each connection through via arrays
+(commit 889f3aa). Three drawings were tried, each judged by the sp bench at
+slow_hot.
+
+#. A base strap of Metal1 and Metal2 under the vss plate with Metal3 to
+   Metal5 south of it, a collector plate and TopMetal1 pad over the whole of
+   Q1, and the switches drawn with a Metal3 plate over their columns. The
+   resistance extraction read S21 of 13.23 dB, and the capacitance
+   extraction lost 1 dB (14.06 dB against 15.02 dB), because the base
+   carried 143.8 fF and the collector 106.6 fF of wiring against 41.6 and
+   71.8 fF.
+#. The strap wholly south of the vss plate, and the collector plate and pad
+   only where their paths need them: base 84 fF, S21 14.33 dB.
+#. Each switch with its sides' Metal2 over their own ends of the columns
+   only, the collector pad moved off Cb and CSC raised 3 um: S21 14.77 dB.
+   The plate over MFB's drains had raised fbbase to fbsw from 3.4 to 7.5 fF,
+   across the off switch between base and collector, and the plate over
+   MLS's sources had raised loadsw to vss from 31 to 54 fF, which the
+   collector sees through RLS in high gain.
+
+On commit 889f3aa the base feed reads 0.866 ohm (budget 0.9), the RFB branch
+8.0 ohm (budget 20) and the RLS branch 2.25 ohm (budget 2.4) in ``make
+rules``, and both configurations meet every row.
+
+8.12 HBT terminals hung where a net starts
+------------------------------------------
+
+Magic's resistance extraction gives HBT terminals no resistance and hangs
+them on the point where it starts a net. For the base that point was RB's
+terminal behind the three contacts of its head, so the extraction put 6.6
+ohm between Cb and Q1 that is not there. The collector failed to extract at
+all ("Error in extracting node" in the extraction log), so none of its wiring
+was counted. A plain label starts a net, so labels base, col and emitter now
+sit at Q1's base column, Q1's collector plate and Q2's emitter plate. With
+them the netlist of ``signoff run signoff/lna_rc.toml`` on commit 889f3aa,
+solved as a network, reads 0.64 ohm from Cb to the base, against 0.87 ohm in
+the own check, which also counts the kit cell's base bars.
+

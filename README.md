@@ -47,55 +47,68 @@ The ports of `lna` are listed below.
 
 Every figure in the table below is from the extracted core (Magic extraction of `layout/lna_core.tcl`, capacitance
 only, with the lumped coils) unless its row says model. They were printed by `signoff run signoff/lna.toml` on commit
-0e5d6fa (a run in a worktree on 2026-12-24), except the model rows, and the CI run of commit ec4b265 (section 5) printed
-the same figures to the digits given. The corners are
-tt (1.5 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.425 V, -40 C), slow_hot (ss MOS, wcs HBTs, bcs passives,
-1.425 V, 85 C), fast_cold (ff MOS, bcs HBTs, wcs passives, 1.575 V, -40 C) and fast_hot (ff, bcs passives and HBTs,
-1.575 V, 85 C). Breakdown figures are at 1.575 V at every corner, and the off current at 85 C at every corner. Mismatch
-is 16 fixed-seed samples at tt.
+889f3aa. The corners are tt (1.5 V, 27 C), slow_cold (ss, wcs passives and HBTs, 1.425 V, -40 C), slow_hot (ss MOS,
+wcs HBTs, bcs passives, 1.425 V, 85 C), fast_cold (ff MOS, bcs HBTs, wcs passives, 1.575 V, -40 C) and fast_hot (ff,
+bcs passives and HBTs, 1.575 V, 85 C). Breakdown figures are at 1.575 V at every corner, and the off current at 85 C
+at every corner. Mismatch is 16 fixed-seed samples at tt.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Mismatch (tt) |
 |---|---|---|---|---|---|---|---|
-| S21 high gain, lowest in band (dB) | at least 14 | 16.69 | 16.23 | 15.02 | 18.30 | 17.05 | 15.62 to 17.21 |
-| Gain step at 4.5 GHz (dB) | 8 to 12 | 10.40 | 9.86 | 9.80 | 10.78 | 10.59 | 10.21 to 10.60 |
-| S11 high gain, highest in band (dB) | at most -8 | -14.6 | -14.4 | -13.5 | -15.9 | -14.1 |  |
-| S11 low gain, highest in band (dB) | at most -8 | -16.4 | -17.2 | -17.3 | -15.2 | -15.6 |  |
-| NF high gain, highest in band (dB) | at most 4.5 | 2.44 | 2.11 | 3.14 | 1.77 | 2.69 |  |
-| NF high gain at 4.5 GHz, stretch (dB) | at most 3.0 | 2.05 |  |  |  |  |  |
+| S21 high gain, lowest in band (dB) | at least 14 | 16.45 | 15.99 | 14.77 | 18.06 | 16.81 | 15.60 to 17.02 |
+| Gain step at 4.5 GHz (dB) | 8 to 12 | 10.34 | 9.76 | 9.74 | 10.70 | 10.55 | 10.13 to 10.57 |
+| S11 high gain, highest in band (dB) | at most -8 | -15.0 | -14.1 | -13.9 | -15.5 | -14.6 |  |
+| S11 low gain, highest in band (dB) | at most -8 | -16.8 | -18.0 | -18.1 | -15.3 | -15.3 |  |
+| NF high gain, highest in band (dB) | at most 4.5 | 2.42 | 2.09 | 3.12 | 1.76 | 2.68 |  |
+| NF high gain at 4.5 GHz, stretch (dB) | at most 3.0 | 2.04 |  |  |  |  |  |
 | Wake to 1 dB, high gain (ns) | at most 200 | 40 | 54 | 31 | 56 | 33 |  |
-| Wake to 1 dB, low gain (ns) | at most 200 | 36 | 50 | 30 | 47 | 29 |  |
-| Settled gain from enable at 4.5 GHz (dB) | at least 14 | 17.70 | 17.34 | 16.01 | 19.33 | 17.94 |  |
-| Gain after a supply ramp with en high (dB) | at least 14 | 17.73 | 17.37 | 16.04 | 19.36 | 17.97 | 16.44 to 18.32 |
+| Wake to 1 dB, low gain (ns) | at most 200 | 37 | 50 | 30 | 48 | 29 |  |
+| Settled gain from enable at 4.5 GHz (dB) | at least 14 | 17.50 | 17.13 | 15.81 | 19.13 | 17.74 |  |
+| Gain after a supply ramp with en high (dB) | at least 14 | 17.53 | 17.17 | 15.85 | 19.16 | 17.77 | 16.49 to 18.17 |
 | Supply power, high gain (mW) | at most 25 | 18.7 |  |  |  |  |  |
 | Off current at 85 C, stretch (uA) | at most 1 | 0.16 | 0.12 | 0.10 | 0.48 | 0.47 |  |
-| mu, high gain, 0.1 to 50 GHz | above 1 | 1.104 | 1.098 | 1.094 | 1.101 | 1.110 |  |
-| mu, low gain, 0.1 to 50 GHz | above 1 | 1.110 | 1.103 | 1.102 | 1.101 | 1.118 |  |
-| Bias servo phase margin (deg) | at least 45 | 61.3 | 66.8 | 58.6 | 66.9 | 55.5 |  |
+| mu, high gain, 0.1 to 50 GHz | above 1 | 1.103 | 1.097 | 1.093 | 1.101 | 1.108 |  |
+| mu, low gain, 0.1 to 50 GHz | above 1 | 1.110 | 1.103 | 1.100 | 1.101 | 1.116 |  |
+| Bias servo phase margin (deg) | at least 45 | 61.1 | 66.7 | 58.4 | 66.8 | 55.3 |  |
 | Highest HBT Vce at 1.575 V (V) | at most 1.6 | 1.591 | 1.591 | 1.590 | 1.591 | 1.591 |  |
 | Avalanche loop, Iavl R_base / VT | at most 0.1 | 0.039 | 0.033 | 0.045 | 0.033 | 0.037 |  |
-| Power-down Vbe of exposed HBTs (V) | at most 0.3 | 0.207 | 0.217 | 0.204 | 0.212 | 0.200 |  |
-| sg13_lv gate to channel at 1.575 V, own row (V) | at most 1.65 | 1.618 | 1.611 | 1.623 | 1.614 | 1.633 |  |
-| IIP3 low gain at 4.5 GHz, model (dBm) (a) | at least -14 | -7.50 | -10.16 | -6.40 | -9.90 | -5.54 |  |
-| Model S21 error at 4.5 GHz, high gain (dB) (a) | at most 0.5 | 0.025 | 0.028 | 0.018 | 0.034 | 0.024 |  |
-| Model S21 error at 4.5 GHz, low gain (dB) (a) | at most 0.5 | 0.099 | 0.096 | 0.095 | 0.100 | 0.101 |  |
+| Power-down Vbe of exposed HBTs (V) | at most 0.3 | 0.210 | 0.219 | 0.207 | 0.216 | 0.203 |  |
+| sg13_lv gate to channel at 1.575 V, own row (V) | at most 1.65 | 1.618 | 1.607 | 1.623 | 1.611 | 1.633 |  |
+| IIP3 low gain at 4.5 GHz, model (dBm) | at least -14 | -7.15 | -9.87 | -6.06 | -9.53 | -5.16 |  |
+| Model S21 error at 4.5 GHz, high gain (dB) | at most 0.5 | 0.012 | 0.013 | 0.003 | 0.023 | 0.010 |  |
+| Model S21 error at 4.5 GHz, low gain (dB) | at most 0.5 | 0.098 | 0.096 | 0.094 | 0.099 | 0.099 |  |
 
-(a) The model of section 2.1, from the CI run of commit ec4b265. On 0e5d6fa the earlier two-port model read 0.000 dB
-in both model rows, because it was fitted to the core's S-parameters at 4.5 GHz.
-
-The worst S21 (slow_hot) holds 1.02 dB of margin on the extracted core. The benches also print figures that no row
+The worst S21 (slow_hot) holds 0.77 dB of margin on the extracted core. The benches also print figures that no row
 judges. Those of the same run are given in the table below.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | Gain change, low to high gain, to within 1 dB (ns) | 0.9 | 1.1 | 1.1 | 0.7 | 0.9 |
-| Gain change, high to low gain, to within 1 dB (ns) | 20.0 | 25.8 | 26.0 | 15.1 | 14.9 |
-| Highest Vce while conducting at 1.575 V (V) | 1.589 | 1.589 | 1.588 | 1.589 | 1.590 |
-| Highest Vce of Qref at 1.575 V (V) | 1.495 | 1.546 | 1.484 | 1.512 | 1.421 |
+| Gain change, high to low gain, to within 1 dB (ns) | 19.8 | 25.6 | 26.0 | 14.9 | 14.9 |
+| Highest Vce while conducting at 1.575 V (V) | 1.589 | 1.588 | 1.588 | 1.589 | 1.590 |
+| Highest Vce of Qref at 1.575 V (V) | 1.497 | 1.547 | 1.486 | 1.514 | 1.423 |
 | iref pin current with en low at 85 C (uA) | 121.8 | 121.3 | 121.3 | 122.3 | 122.3 |
 
 Qref sets the avalanche loop at every corner: at wake its Vce rises above BVCEO (1.4 V) for a few nanoseconds while its
 24 kohm base path is still in use (doc/design_review.rst AR2). The off-current row excludes the iref pin, which still
 sinks the reference in power-down, so the reference source must be switched off with en to reach the off current.
+
+The capacitance extraction carries no wiring resistance, so the sp, noise and stability benches run again at the five
+corners on Magic's resistance extraction of the same core (`signoff run signoff/lna_rc.toml`, `make rc`, and in CI),
+with rows at the specification's limits. The figures below are from that run on commit 889f3aa.
+
+| Row, resistance extraction | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| S21 high gain, lowest in band (dB) | at least 14 | 16.48 | 16.00 | 14.71 | 18.13 | 16.87 |
+| Gain step at 4.5 GHz (dB) | 8 to 12 | 10.08 | 9.50 | 9.48 | 10.46 | 10.32 |
+| S11 high gain, highest in band (dB) | at most -8 | -14.9 | -14.0 | -14.1 | -15.2 | -15.0 |
+| S11 low gain, highest in band (dB) | at most -8 | -16.7 | -18.1 | -18.2 | -14.9 | -15.2 |
+| NF high gain, highest in band (dB) | at most 4.5 | 2.48 | 2.15 | 3.18 | 1.82 | 2.73 |
+| mu, high gain, 0.1 to 50 GHz | above 1 | 1.106 | 1.100 | 1.115 | 1.098 | 1.114 |
+| mu, low gain, 0.1 to 50 GHz | above 1 | 1.106 | 1.100 | 1.115 | 1.098 | 1.114 |
+
+Magic gives HBT terminals no resistance and hangs them where a net starts, so plain labels base, col and emitter at
+Q1's and Q2's terminals set those starts. The wiring inside the kit cells' bars and in the columns that feed them is
+therefore not in this extraction, and the own check below counts it.
 
 The drawn core is signed off by `signoff run signoff/lna_core.toml` on the same commit, with the results below.
 
@@ -103,40 +116,49 @@ The drawn core is signed off by `signoff run signoff/lna_core.toml` on the same 
 |---|---|
 | DRC, kit KLayout deck | zero errors |
 | LVS | match |
-| core_s21_hg, S21 of the extracted core, lowest in band | 15.02 (slow_hot) to 18.30 dB over the five corners (at least 14) |
-| Core area, coils excluded | 54545 um2 (0.055 mm2, within the 0.06 mm2 of the plan) |
-| Wiring capacitance from PEX | 1284 fF, of which 111 fF lies between vdd and vss |
+| core_s21_hg, S21 of the extracted core, lowest in band | 14.77 (slow_hot) to 18.06 dB over the five corners (at least 14) |
+| Core area, coils excluded | 47438 um2 (0.047 mm2, within the 0.07 mm2 of the plan) |
+| Wiring capacitance from PEX | 1326 fF, of which 109 fF lies between vdd and vss |
 | LU.b and wide-line spacing, own script (`make rules`) | 12 rules, 0 violations |
-| Current density and path resistance, own check (`make rules`) | 12 paths, 0 violations |
+| Current density and path resistance, own check (`make rules`) | 22 paths and 2 branches, 0 violations |
 
 The wiring capacitance misses the aim of less than 1172 fF (the first drawn core's figure) and is listed in
-signoff/pending. Of the RF nodes, the base carries 41.6 fF, the collector 71.8 fF, the follower's emitter 211.8 fF and
-rfout 40.6 fF. Magic's resistance extraction of the core (`make rc` on 0e5d6fa) reads S21 13.32 dB at tt and 11.59 dB
-at slow_hot, but it joins pieces of vss by up to 5.9e10 ohm and puts tens of kilohms inside solid straps, so those
-figures are artefacts (the 'tool:' row rc_extraction of signoff/pending).
+signoff/pending. Of the RF nodes, the base carries 85.9 fF, the collector 87.6 fF, the follower's emitter 212.0 fF and
+rfout 40.6 fF.
 
-The capacitance-only extraction carries no wiring resistance, so the core's DC paths are judged by an own check
+The capacitance-only extraction carries no wiring resistance, so the core's paths are also judged by an own check
 (`lnameas/current_check.py`, run by `make rules` and in CI). For each path of `layout/current_paths.toml` it solves the
-resistive network of the path's metal and cuts in the GDS at the fast_hot current, with the metal at 85 C. Every cut
-and line must stay within half of its rating (SG13G2 Process Specification, section 2.15), each path within the
-resistance budget set by the schematic run `make budget` (doc/design_review.rst section 9), and the paths that carry
-the amplifier's currents on vdd and vss must cross every via level through a cluster of at least 19 cuts. A pin is a
-1 um square of metal at its port label. The table below is `make rules` on commit 0e5d6fa.
+resistive network of the path's metal and cuts in the GDS, with the metal at 85 C. A DC path is judged at its fast_hot
+current. Every cut and line must stay within half of its rating (SG13G2 Process Specification, section 2.15), each
+path within the resistance budget set by the schematic run `make budget` (doc/design_review.rst section 9), and the
+paths that carry the amplifier's currents on vdd and vss must cross every via level through a cluster of at least 19
+cuts. A pin is a 1 um square of metal at its port label. The table below is `make rules` on commit 889f3aa.
 
 | Path | Net | Current (mA) | Worst load of a rating | Resistance (ohm) | Budget (ohm) |
 |---|---|---|---|---|---|
 | q1_emitter | vss | 7.40 | 0.11 | 0.040 | 0.05 |
-| q1_collector | col | 7.40 | 0.25 | 0.179 | 0.3 |
-| rl_supply | vdd | 7.40 | 0.25 | 0.265 | 0.3 |
-| q2_collector | vdd | 7.30 | 0.14 | 0.192 | 0.3 |
+| q1_collector | col | 7.40 | 0.25 | 0.178 | 0.3 |
+| rl_supply | vdd | 7.40 | 0.25 | 0.276 | 0.3 |
+| q2_collector | vdd | 7.30 | 0.14 | 0.201 | 0.3 |
 | q2_emitter | emitter | 7.30 | 0.34 | 0.117 | 0.3 |
 | sink_foot | sinkfoot | 7.30 | 0.36 | 0.227 | 0.3 |
 | sink_return | vss | 7.30 | 0.33 | 0.203 | 0.3 |
 | bias_reference | refcol | 0.40 | 0.34 | 34.5 | 100 |
 | qref_emitter | vss | 0.40 | 0.08 | 0.833 | 2 |
-| bias_supply | vdd | 1.00 | 0.25 | 7.53 | 10 |
+| bias_supply | vdd | 1.00 | 0.25 | 7.35 | 10 |
 | bias_reffoot | vss | 0.50 | 0.32 | 5.84 | 10 |
 | bias_feet | vss | 0.20 | 0.25 | 12 | 50 |
+
+The signal paths carry no DC, because Cb and the step network's MIMs block it, so each is solved with a test current
+of 0.1 mA for its resistance. The base feed runs from Cb's top plate to both Q1 base bars. Each step branch crosses
+several nets in series, one path a net, and its budget holds for their sum: 10 % of its resistor, 20 ohm beside RFB and
+2.4 ohm beside RLS. The table below is the same run.
+
+| Path or branch | Nets | Resistance (ohm) | Budget (ohm) |
+|---|---|---|---|
+| base_feed, Cb's top plate to Q1's base bars | base | 0.866 | 0.9 |
+| feedback_branch, CSB, MFB, RFB and CSC | base, fbbase, fbsw, fbcol, col | 0.898 + 2.39 + 2.16 + 1.44 + 1.11 = 8.01 | 20 |
+| load_branch, RLS, CLS and MLS | col, loadmid, loadsw, vss | 0.441 + 0.33 + 0.651 + 0.83 = 2.25 | 2.4 |
 
 Q1 and Q2 currents come from the schematic-only bench `currents` (`make currents`, schematic), because the
 extraction merges their parallel cells and keeps no names for probes. The Q1 target is 6 mA x T/300.15 K. The run
@@ -153,13 +175,13 @@ signoff/lna.toml currents --corner tt --samples 16 --schematic` at f6f91b3). The
 10% spread whatever its Nx, and Qref is one instance (doc/failures.rst 3.7).
 
 The sp bench also prints the group delay of S21 in high gain across the band, which no row judges. `signoff sim
-signoff/lna.toml sp` at the five corners on commit 8dd2473 (the circuit of 0e5d6fa) gives the figures below.
+signoff/lna.toml` on commit 889f3aa gives the figures below.
 
 | Group delay, 3.1 to 5.8 GHz, high gain (ps) | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Lowest | 72.1 | 74.1 | 71.7 | 73.0 | 70.0 |
-| Highest | 112.5 | 114.4 | 113.7 | 111.0 | 110.2 |
-| Spread | 40.4 | 40.3 | 42.0 | 38.0 | 40.2 |
+| Lowest | 73.3 | 75.2 | 72.9 | 74.0 | 71.2 |
+| Highest | 114.2 | 116.0 | 115.7 | 112.5 | 112.0 |
+| Spread | 40.9 | 40.8 | 42.8 | 38.5 | 40.9 |
 
 ### 2.1 Model
 
@@ -172,55 +194,56 @@ mixer load, the stage's noise), with the wiring read from the served extraction 
 of the core in each mode. The core's S-parameters are only the reference of rows model_hg and model_lg. The datasheet
 (section 8) describes the fit.
 
-The table below is from the model bench of `signoff run signoff/lna.toml` in the CI run of commit ec4b265 (extracted
-core and model).
+The table below is from the model bench of `signoff run signoff/lna.toml` on commit 889f3aa (extracted core and
+model).
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Model S21 error at 4.5 GHz, high gain (dB), row model_hg | 0.025 | 0.028 | 0.018 | 0.034 | 0.024 |
-| Model S21 error at 4.5 GHz, low gain (dB), row model_lg | 0.099 | 0.096 | 0.095 | 0.100 | 0.101 |
-| Largest model S21 error 3.1 to 5.8 GHz, high gain (dB) | 0.62 | 0.58 | 0.61 | 0.64 | 0.66 |
-| Largest model S21 error 3.1 to 5.8 GHz, low gain (dB) | 0.45 | 0.52 | 0.44 | 0.44 | 0.39 |
-| NF at 50 ohm, 4.5 GHz, core (dB) | 2.05 | 1.79 | 2.67 | 1.48 | 2.27 |
-| NF at 50 ohm, 4.5 GHz, model (dB) | 2.05 | 1.78 | 2.65 | 1.48 | 2.26 |
-| Input 1 dB compression, low gain, core (dBm) | -16.5 | -19.1 | -15.7 | -18.7 | -14.6 |
-| Input 1 dB compression, low gain, model (dBm) | -17.3 | -19.7 | -16.0 | -19.4 | -15.3 |
-| IIP3 low gain at 4.5 GHz, model (dBm), row iip3_lg | -7.50 | -10.16 | -6.40 | -9.90 | -5.54 |
+| Model S21 error at 4.5 GHz, high gain (dB), row model_hg | 0.012 | 0.013 | 0.003 | 0.023 | 0.010 |
+| Model S21 error at 4.5 GHz, low gain (dB), row model_lg | 0.098 | 0.096 | 0.094 | 0.099 | 0.099 |
+| Largest model S21 error 3.1 to 5.8 GHz, high gain (dB) | 0.63 | 0.58 | 0.62 | 0.64 | 0.67 |
+| Largest model S21 error 3.1 to 5.8 GHz, low gain (dB) | 0.48 | 0.57 | 0.47 | 0.46 | 0.41 |
+| NF at 50 ohm, 4.5 GHz, core (dB) | 2.04 | 1.77 | 2.65 | 1.47 | 2.25 |
+| NF at 50 ohm, 4.5 GHz, model (dB) | 2.05 | 1.78 | 2.66 | 1.48 | 2.27 |
+| Input 1 dB compression, low gain, core (dBm) | -16.2 | -18.9 | -15.5 | -18.6 | -14.3 |
+| Input 1 dB compression, low gain, model (dBm) | -16.9 | -19.4 | -15.7 | -19.0 | -15.0 |
+| IIP3 low gain at 4.5 GHz, model (dBm), row iip3_lg | -7.15 | -9.87 | -6.06 | -9.53 | -5.16 |
 
 The model fitted on the schematic (the same bench at tt with `--schematic`, its check for the extraction's wiring
 turned off in a copy, on commit 022bba0) meets the schematic core within 0.006 dB in both modes, so the errors above
-are layout that the block runs do not carry. Across the band the model departs by up to 0.66 dB, mostly because R_in
+are layout that the block runs do not carry. Across the band the model departs by up to 0.67 dB, mostly because R_in
 and C_in hold their 4.5 GHz values.
 
 `make twotone` (outside CI) runs two tones 10 MHz apart at 4.5 GHz on the extracted core in low gain and the same
-tones on the model fitted at the corner. The table below is from `signoff sim signoff/lna.toml twotone --corner
-tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5` on commit 022bba0 (extracted core, about 12 minutes).
+tones on the model fitted at the corner. The table below is from `make twotone` on commit 889f3aa (extracted core and
+model, 17 minutes beside `make crossings`).
 
 | IIP3, low gain, 4.5 GHz (dBm) | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Core, tones of -30 dBm | -6.05 | -9.02 | -5.50 | -8.43 | -3.76 |
-| Model, tones of -30 dBm | -7.50 | -10.15 | -6.39 | -9.89 | -5.54 |
-| Core, tones of -24 dBm | -6.26 | -9.44 | -5.82 | -8.71 | -3.88 |
-| Model, tones of -24 dBm | -7.72 | -10.58 | -6.57 | -10.29 | -5.68 |
+| Core, tones of -30 dBm | -5.83 | -8.84 | -5.32 | -8.19 | -3.50 |
+| Model, tones of -30 dBm | -7.15 | -9.87 | -6.06 | -9.53 | -5.16 |
+| Core, tones of -24 dBm | -6.02 | -9.23 | -5.63 | -8.44 | -3.61 |
+| Model, tones of -24 dBm | -7.35 | -10.26 | -6.22 | -9.89 | -5.28 |
 
-The model reads 0.75 to 1.80 dB below the core at every corner and level, so row iip3_lg is judged on the pessimistic side.
+The model reads 0.59 to 1.68 dB below the core at every corner and level, so row iip3_lg is judged on the pessimistic side.
 
 ### 2.2 Planted faults
 
-The planted faults were caught in the CI run of commit ec4b265 (section 5).
+The planted faults were caught by `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` on commit
+889f3aa.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| step_polarity (tests/faults/step_polarity.patch) | the second lowgain inverter takes lowgain, so the gain-step switches close in high gain | row gain_step, -8.74 dB at fast_hot |
-| switch_supply (tests/faults/switch_supply.patch) | the second lowgain inverter's PMOS takes its source from nsink, so the step switches barely close | row iip3_lg (model), -16.67 dBm at fast_cold |
+| step_polarity (tests/faults/step_polarity.patch) | the second lowgain inverter takes lowgain, so the gain-step switches close in high gain | row gain_step, -8.66 dB at fast_hot |
+| switch_supply (tests/faults/switch_supply.patch) | the second lowgain inverter's PMOS takes its source from nsink, so the step switches barely close | row iip3_lg (model), -16.15 dBm at fast_cold |
 | cf_undersized (tests/faults/cf_undersized.patch) | CF drawn 10 um square in the layout script | LVS of lna_core |
 
 ### 2.3 Crossings
 
 The crossings outside the five corners (ff at 1.425 V and 85 C, all slow hot, all fast cold, ss with bcs passives
-cold, ff with wcs passives hot) met every row that their benches judge in `make crossings` on commit 0e5d6fa (extracted
-core; sp, stability, noise, wake, breakdown, loop and start-up benches, no mismatch), which ended SIGNOFF PASS: S21 15.42
-to 17.86 dB, NF at most 2.96 dB, lv_gate 1.616 to 1.633 V, avalanche loop at most 0.045. The figures are in
+cold, ff with wcs passives hot) met every row that their benches judge in `make crossings` on commit 889f3aa (extracted
+core; sp, stability, noise, wake, breakdown, loop and start-up benches, no mismatch), which ended SIGNOFF PASS: S21 15.17
+to 17.62 dB, NF at most 2.94 dB, lv_gate 1.616 to 1.633 V, avalanche loop at most 0.045. The figures are in
 doc/design_review.rst section 5.
 
 ### 2.4 Touchstone views
@@ -231,18 +254,18 @@ extracted core with the lumped coils and copies the two files. Each holds S-para
 steps between 50 ohm ports, followed by the Touchstone 1.1 noise parameters. The noise parameters are fitted at each
 frequency to ngspice .noise runs at 15 source impedances into a noiseless 50 ohm load. The 150 fF mixer load is not
 part of the views. The resistive tees of tests/test_touchstone.py check the extraction against their known noise
-parameters. The figures at 4.5 GHz printed by `make touchstone` on commit 0e5d6fa are listed below.
+parameters. The figures at 4.5 GHz printed by `make touchstone` on commit 889f3aa are listed below.
 
 | Figure at 4.5 GHz, tt, extracted | High gain | Low gain |
 |---|---|---|
-| S21 (dB) | 17.96 | 7.56 |
-| S11 (dB) | -15.6 | -20.7 |
-| NFmin (dB) | 1.99 | 3.30 |
-| NF with a 50 ohm source (dB) | 2.05 | 3.36 |
-| Rn (ohm) | 16.1 | 22.6 |
-| abs(Gamma_opt) | 0.158 | 0.133 |
+| S21 (dB) | 17.76 | 7.43 |
+| S11 (dB) | -15.1 | -20.2 |
+| NFmin (dB) | 1.99 | 3.34 |
+| NF with a 50 ohm source (dB) | 2.04 | 3.40 |
+| Rn (ohm) | 15.4 | 22.1 |
+| abs(Gamma_opt) | 0.137 | 0.126 |
 
-The NF with a 50 ohm source agrees with the noise bench (2.05 dB at 4.5 GHz at tt) to within 0.001 dB. That bench
+The NF with a 50 ohm source agrees with the noise bench (2.04 dB at 4.5 GHz at tt) to within 0.001 dB. That bench
 carries the 150 fF load, but a noiseless load leaves the noise factor unchanged. Above 12 GHz the optimum source
 impedance falls to a few ohm in series with an inductance, and Gamma_opt nears 0.99 at 20 GHz, so the noise
 parameters there are sensitive to small errors.
@@ -250,7 +273,7 @@ parameters there are sensitive to small errors.
 ## 3 Getting started
 
 On a fresh machine of this kind (ngspice 45, xschem, Magic, OpenVAF, the IHP SG13G2 kit in $PDK_ROOT and `signoff` on
-the path), one command installs the Python packages, builds the netlists and the layout, runs the tests and both
+the path), one command installs the Python packages, builds the netlists and the layout, runs the tests and the three
 sign-off configurations:
 
     bash .ci/run
@@ -265,11 +288,11 @@ The tests alone, after the netlists are built:
 | `make layout` | draws the core with Magic into build/layout/lna_core.gds |
 | `make layout-png` | regenerates doc/lna_core_layout.png |
 | `make plots` | regenerates the datasheet plots doc/datasheet_*.png from build/signoff/lna (after `make signoff`) |
-| `make rules` | the project's own LU.b and wide-line spacing check on the core's GDS, then its current-density and path-resistance check of the DC paths in layout/current_paths.toml (lnameas/current_check.py) |
+| `make rules` | the project's own LU.b and wide-line spacing check on the core's GDS, then its current-density and path-resistance check of the DC and signal paths in layout/current_paths.toml (lnameas/current_check.py) |
 | `make design` | prints the sizes and NF from the design equations |
 | `make currents` | Q1 and Q2 currents at the five corners, schematic |
-| `make budget` | S21 cost and follower headroom of a series resistance in each DC path, schematic, at slow_hot, slow_cold and fast_hot |
-| `make rc` | sp at tt and slow_hot on Magic's resistance extraction of the core (variants/lna_core_rc.toml), not in CI |
+| `make budget` | S21, NF and gain-step cost and follower headroom of a series resistance in each DC and signal path, schematic, at slow_hot, slow_cold and fast_hot |
+| `make rc` | `signoff run signoff/lna_rc.toml`: the sp, noise and stability rows on Magic's resistance extraction of the core, as in CI |
 | `make touchstone` | views/lna_hg.s2p and views/lna_lg.s2p, extracted core at tt |
 | `make twotone` | two-tone IIP3 of the extracted core in low gain at the five corners against the model, five runs at a time, not in CI |
 | `make crossings` | the sp, stability, noise, wake, breakdown, loop and start-up benches at the crossings outside the five corners, extracted core, not in CI (about 30 minutes on 8 cores) |
@@ -283,10 +306,11 @@ While working, one bench runs at one corner with `signoff sim signoff/lna.toml B
 `signoff` is a tool the project needs and does not contain. `signoff run signoff/lna.toml` simulates every bench on
 the extracted core at every corner and mismatch sample, compares the rows with the locked limits in
 signoff/lna.limits.toml, and plants the faults; `signoff run signoff/lna_core.toml` checks the drawn core (DRC, LVS,
-PEX, core_s21_hg). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in signoff/pending, which CI prints, and SIGNOFF FAIL or ERROR fails CI. The run on commit
-0e5d6fa and the CI run of commit ec4b265 ended SIGNOFF PASS for both configurations, with every row met and the three
-faults caught.
+PEX, core_s21_hg); `signoff run signoff/lna_rc.toml` judges the sp, noise and stability benches again on the core's
+resistance extraction, with rows of the project's own at the specification's limits, and CI runs it beside the main
+configuration. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending, which CI prints, and SIGNOFF FAIL or ERROR fails CI. The runs on commit 889f3aa
+ended SIGNOFF PASS for the three configurations, with every row met and the three faults caught.
 
 signoff takes the figures of command benches (loop, breakdown, model) as printed and labels them "met on the
 schematic" in its table, and "schematic" in spec/values.csv, although the netlist it serves them holds the extracted
@@ -303,20 +327,25 @@ sweep, CI took 856 s and 73.4 CPU minutes. The first drawn core's CI took 36 min
 capacitors against 369 now.
 
 The time of each bench at tt on the extracted core is given in the table below (`signoff sim signoff/lna.toml BENCH
---corner tt` under `/usr/bin/time`, one bench at a time, on commit 685505d, and the model bench on commit 6ffb29c). The
-sp and start-up benches also run the 16 mismatch samples at tt, in parallel.
+--corner tt` and `signoff sim signoff/lna_rc.toml BENCH --corner tt` under `/usr/bin/time`, one bench at a time, on
+commit 889f3aa). The sp and start-up benches of signoff/lna.toml also run the 16 mismatch samples at tt, in parallel.
+The same machine ran the power and loop benches on the core of commit 739303e in 15.1 s and 6.5 s within the same
+hour, so these times compare only with runs on one machine.
 
 | Bench | Wall (s) | CPU (s) |
 |---|---|---|
-| sp | 5.8 | 25.8 |
-| stability | 2.6 | 3.1 |
-| noise | 2.0 | 2.5 |
-| power | 6.2 | 10.8 |
-| loop | 2.9 | 3.4 |
-| startup | 39.0 | 234.2 |
-| wake | 251.5 | 252.5 |
-| breakdown | 188.1 | 188.7 |
-| model | 83.3 | 82.9 |
+| sp | 9.8 | 44.7 |
+| stability | 6.4 | 7.0 |
+| noise | 3.6 | 4.2 |
+| power | 8.7 | 15.4 |
+| loop | 4.6 | 5.3 |
+| startup | 58.5 | 347.5 |
+| wake | 409.3 | 410.7 |
+| breakdown | 289.2 | 290.3 |
+| model | 110.1 | 111.1 |
+| sp, resistance extraction | 15.4 | 16.0 |
+| noise, resistance extraction | 12.0 | 12.5 |
+| stability, resistance extraction | 20.1 | 20.6 |
 
 The wake bench (six transients in one deck) and the breakdown bench (four transients) take most of the time at every
 corner. The switch_supply fault reruns the model bench at the five corners.
