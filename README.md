@@ -37,8 +37,8 @@ The ports of `lna` are listed below.
 |---|---|---|
 | rfin | RF in | 50 ohm input |
 | rfout | RF out | AC-coupled output into 50 ohm in parallel with 150 fF |
-| vdd | supply | 1.425 to 1.575 V |
-| vss | ground | |
+| vdd | supply | 1.425 to 1.575 V. It must be a low-impedance supply at the pin, because the core holds no decoupling. |
+| vss | ground | Every figure is taken with an ideal source at vdd and with the source, load and supply returned on vss. |
 | en | CMOS in | high enables the amplifier, drives the sink foot switches (about 0.4 pF) |
 | lowgain | CMOS in | high steps the gain down by 10 dB |
 | iref | current in | 100 uA at 27 C, PTAT, from a PMOS mirror; the pin sits at about 0.45 V and still sinks the current with en low |
