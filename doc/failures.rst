@@ -637,12 +637,13 @@ in clusters of 180 cuts (``make rules`` on commit 0e5d6fa).
 The base feed and the step network of the redrawn core were drawn with 0.2
 to 0.6 um drops and one via cut a level, because the current check judged DC
 paths only and the capacitance extraction carries no wiring resistance. On
-the core of commit 739303e the check, extended to the signal paths, read 43.2
-ohm from Cb's top plate to Q1's base bars, 292 ohm along the RFB branch (RFB
-is 200 ohm) and 169 ohm along the RLS branch (RLS is 24 ohm), 64.5 ohm of it
-in the 0.4 um collector strap to RLS. The configuration on the resistance
-extraction, signoff/lna_rc.toml, read S21 of 11.59 dB and NF of 6.09 dB at
-slow_hot and a gain step of 4.66 to 5.51 dB. The base feed now runs through
+the core of commit 739303e the check, extended to the signal paths (``make
+rules`` on commit 21fefb8), read 43.2 ohm from Cb's top plate to Q1's base
+bars, 292 ohm along the RFB branch (RFB is 200 ohm) and 169 ohm along the RLS
+branch (RLS is 24 ohm), 64.5 ohm of it in the 0.4 um collector strap to RLS.
+The configuration on the resistance extraction (``signoff run
+signoff/lna_rc.toml`` on commit 21a719d) read S21 of 11.59 dB and NF of
+6.09 dB at slow_hot and a gain step of 4.66 to 5.51 dB. The base feed now runs through
 via arrays into a strap south of the vss plate, and the two step branches are
 drawn by hand under their MIMs, each connection through via arrays
 (commit 889f3aa). Three drawings were tried, each judged by the sp bench at

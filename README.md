@@ -319,12 +319,13 @@ listed in signoff/pending with a reason that starts with 'tool:'.
 
 ## 5 Run times
 
-`.ci/run` on commit ec4b265, in a fresh clone with an empty HOME on 8 cores, took 713 s of wall time and 62.1 CPU
-minutes (user plus sys of `time bash .ci/run`), within the project's 1200 s and 80 CPU minutes. The amplifier's rows
-took 496 s and its faults 158 s there, with signoff's default number of runs at a time, and the core's sign-off, the
-builds, the current check and the tests took the rest. On commit 7e3aba8, before the model of section 2.1 and the 4 ps
-sweep, CI took 856 s and 73.4 CPU minutes. The first drawn core's CI took 36 minutes (doc/design_review.rst RV4), and its extraction held 747
-capacitors against 369 now.
+`.ci/run` on commit 9b684db, in a fresh clone with an empty HOME on 8 cores, took 1169 s of wall time and 107.7 CPU
+minutes (user plus sys of `time bash .ci/run`): within the project's 1200 s, above its 80 CPU minutes (signoff/pending).
+The amplifier's rows took 810 s and its faults 257 s there, with signoff's default number of runs at a time, and the
+resistance-extraction configuration ran beside them in 78 s. On commit ec4b265 the same rows and faults took 496 s and
+158 s, and CI 713 s and 62.1 CPU minutes, on a faster machine: this one ran the power and loop benches of the core of
+commit 739303e 2.4 and 2.2 times slower than they were recorded on commit 685505d. The first drawn core's CI took 36
+minutes (doc/design_review.rst RV4).
 
 The time of each bench at tt on the extracted core is given in the table below (`signoff sim signoff/lna.toml BENCH
 --corner tt` and `signoff sim signoff/lna_rc.toml BENCH --corner tt` under `/usr/bin/time`, one bench at a time, on
