@@ -60,26 +60,25 @@ echo "q2_emitter_zero_v = $&q2_emitter_zero_v"
 echo "sink_foot_zero_v = $&sink_foot_zero_v"
 echo "sink_margin_zero_v = $&sink_margin_zero_v"
 
-* each path alone: S21 in high gain
-foreach path emitter load collector sink vddpin vsspin basefeed stepfb stepload
+* each DC path alone: S21 in high gain
+foreach path emitter load collector sink vddpin vsspin
   alterparam on_$path = 1
   reset
   destroy all
   sp lin 55 3.1e9 5.8e9 0
   let cost = const.s21_zero_db - vecmin(db(s_2_1))
   echo "cost_{$path}_db = $&cost"
-  set run = $curplot
-  setplot const
-  let s21_4g5_db = db({$run}.s_2_1[28])
   alterparam on_$path = 0
 end
 
-* each signal path alone: the gain step
+* each signal path alone: S21 in high gain and the gain step
 foreach path basefeed stepfb stepload
   alterparam on_$path = 1
   reset
   destroy all
   sp lin 55 3.1e9 5.8e9 0
+  let cost = const.s21_zero_db - vecmin(db(s_2_1))
+  echo "cost_{$path}_db = $&cost"
   set run = $curplot
   setplot const
   let s21_4g5_db = db({$run}.s_2_1[28])

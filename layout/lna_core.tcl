@@ -845,7 +845,6 @@ plate 3 6 -3.35 -9.0 53.25 0.77
 set base_strap {-9.5 -13.0 52.8 -9.6}
 set qref_gap   [list [expr {$qref_x - 2.29}] [expr {$qref_x + 2.29}]]
 lassign $base_strap bx1 by1 bx2 by2
-# the east column keeps its cuts clear of the sink's foot bar below
 foreach {x1 x2} [list -5.2 -0.675  17.325 20.6  29.4 32.575  50.575 52.8] {
     rect metal1 $x1 $by2 $x2 -1.02
 }
@@ -1161,7 +1160,7 @@ proc res_head {inst label} {
 # arrays; Via1 stays 0.4 um clear of the label so that it misses the cell's
 # own row of cuts under the head
 proc head_tower {inst label reach top} {
-    global size via_names metal_names
+    global size
     lassign [res_head $inst $label] x1 y1 x2 y2
     lassign [label_at $inst $label] lx ly
     lassign [bbox $inst] bx1 by1 bx2 by2
@@ -1176,18 +1175,33 @@ proc head_tower {inst label reach top} {
         set box [list $x1 [expr {min($y1, $far)}] $x2 [expr {max($y2, $far)}]]
         set cuts [list $x1 [expr {min($ly + $sign * 0.4, $far)}] $x2 [expr {max($ly + $sign * 0.4, $far)}]]
     }
-    lassign $box x1 y1 x2 y2
-    for {set level 1} {$level <= $top} {incr level} {
-        rect [dict get $metal_names $level] $x1 $y1 $x2 $y2
-    }
+    rect metal1 {*}$box
+    plate 2 $top {*}$box
     lassign $cuts cx1 cy1 cx2 cy2
     rect via1 [expr {$cx1 + 0.06}] [expr {$cy1 + 0.06}] [expr {$cx2 - 0.06}] [expr {$cy2 - 0.06}]
-    for {set level 2} {$level < $top} {incr level} {
-        set inset [expr {$level == 5 ? 0.5 : 0.06}]
-        rect [dict get $via_names $level] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
     return $box
+}
+
+# columns of a hand-drawn switch: terminals on each column's Metal1, the
+# drains on Metal2 from d_edge up to the drain bar's top and the sources from
+# the source bar's bottom up to s_edge, Via1 0.1 um inside each; the two sides'
+# Metal2 overlap little, because metal of one side over the other's columns
+# adds to the switch's off capacitance
+proc switch_columns {inst drain d_edge s_edge drain_top source_bottom} {
+    lassign [mos_columns $inst [bbox $inst]] columns low high
+    foreach column $columns {
+        lassign $column cx net
+        set x1 [expr {$cx - 0.13}]
+        set x2 [expr {$cx + 0.13}]
+        terminal $inst.[expr {$net eq $drain ? "d" : "s"}] Metal1 $x1 $low $x2 $high
+        if {$net eq $drain} {
+            rect via1 $x1 [expr {$d_edge + 0.1}] $x2 [expr {$high - 0.06}]
+            rect metal2 $x1 $d_edge $x2 $drain_top
+        } else {
+            rect via1 $x1 [expr {$low + 0.06}] $x2 [expr {$s_edge - 0.1}]
+            rect metal2 $x1 $source_bottom $x2 $s_edge
+        }
+    }
 }
 
 # a bleed's ends: p up to its MIM's bottom plate, m on Metal2 east to the
@@ -1220,28 +1234,14 @@ rect metal3 $sx1 -0.5 $sx2 56.0
 rect metal3 $sx1 -0.5 -3.0 0.5
 
 # MFB: drains north on Metal2 to RFB, sources south to a bar whose tower
-# rises into CSB; no metal of one side lies over the other's columns, which
-# would add to the switch's off capacitance across the branch
+# rises into CSB, each side's Metal2 over its own half of the columns
 set b [draw MFB -36.0 28.5]
 lassign [mos_columns MFB $b] columns low high
 lassign $b mx1 my1 mx2 my2
 set drain_bar [list [expr {$my2 + 0.35}] [expr {$my2 + 0.95}]]
 set source_bar [list [expr {$low - 2.2}] [expr {$low - 0.5}]]
-foreach column $columns {
-    lassign $column cx net
-    set x1 [expr {$cx - 0.13}]
-    set x2 [expr {$cx + 0.13}]
-    terminal MFB.[expr {$net eq "fbsw" ? "d" : "s"}] Metal1 $x1 $low $x2 $high
-    # drains on Metal2 over the upper half, sources over the lower half
-    set mid [expr {($low + $high) / 2.0}]
-    if {$net eq "fbsw"} {
-        rect via1 $x1 [expr {$mid + 0.22}] $x2 [expr {$high - 0.06}]
-        rect metal2 $x1 [expr {$mid + 0.12}] $x2 [lindex $drain_bar 1]
-    } else {
-        rect via1 $x1 [expr {$low + 0.06}] $x2 [expr {$mid - 0.22}]
-        rect metal2 $x1 [lindex $source_bar 1] $x2 [expr {$mid - 0.12}]
-    }
-}
+set mid [expr {($low + $high) / 2.0}]
+switch_columns MFB fbsw [expr {$mid + 0.12}] [expr {$mid - 0.12}] [lindex $drain_bar 1] [lindex $source_bar 1]
 rect metal2 $mx1 {*}[lrange $drain_bar 0 0] $mx2 [lindex $drain_bar 1]
 plate 2 5 [expr {$mx1 - 1.0}] [lindex $source_bar 0] [expr {$mx2 + 1.0}] [lindex $source_bar 1]
 # gate bar east, then fbgate on Metal1 under Cb and the HBT row to the decode
@@ -1317,21 +1317,9 @@ lassign [mos_columns MLS $b] columns low high
 lassign $b mx1 my1 mx2 my2
 set source_bar [list [expr {$low - 3.2}] [expr {$low - 0.6}]]
 set drain_bar [list [expr {$my2 + 0.35}] [expr {$my2 + 3.35}]]
-foreach column $columns {
-    lassign $column cx net
-    set x1 [expr {$cx - 0.13}]
-    set x2 [expr {$cx + 0.13}]
-    terminal MLS.[expr {$net eq "loadsw" ? "d" : "s"}] Metal1 $x1 $low $x2 $high
-    # each side's Metal2 covers two thirds of its columns, from its own end
-    set third [expr {($high - $low) / 3.0}]
-    if {$net eq "loadsw"} {
-        rect via1 $x1 [expr {$low + $third + 0.1}] $x2 [expr {$high - 0.06}]
-        rect metal2 $x1 [expr {$low + $third}] $x2 [lindex $drain_bar 1]
-    } else {
-        rect via1 $x1 [expr {$low + 0.06}] $x2 [expr {$high - $third - 0.1}]
-        rect metal2 $x1 [lindex $source_bar 1] $x2 [expr {$high - $third}]
-    }
-}
+# each side's Metal2 covers two thirds of its columns, from its own end
+set third [expr {($high - $low) / 3.0}]
+switch_columns MLS loadsw [expr {$low + $third}] [expr {$high - $third}] [lindex $drain_bar 1] [lindex $source_bar 1]
 plate 2 5 [expr {$mx1 - 0.5}] {*}[lrange $drain_bar 0 0] [expr {$mx2 + 0.5}] [lindex $drain_bar 1]
 lassign $source_bar sy1 sy2
 foreach metal {metal2 metal3} {
