@@ -320,7 +320,8 @@ listed in signoff/pending with a reason that starts with 'tool:'.
 ## 5 Run times
 
 `.ci/run` on commit 9b684db, in a fresh clone with an empty HOME on 8 cores, took 1169 s of wall time and 107.7 CPU
-minutes (user plus sys of `time bash .ci/run`): within the project's 1200 s, above its 80 CPU minutes (signoff/pending).
+minutes (user plus sys of `time bash .ci/run`): within the project's 1200 s, above its 80 CPU minutes. The same run on
+commit c424951, whose benches and GDS are the same, took 1397 s and 131.0 CPU minutes, above both (signoff/pending).
 The amplifier's rows took 810 s and its faults 257 s there, with signoff's default number of runs at a time, and the
 resistance-extraction configuration ran beside them in 78 s. On commit ec4b265 the same rows and faults took 496 s and
 158 s, and CI 713 s and 62.1 CPU minutes, on a faster machine: this one ran the power and loop benches of the core of
